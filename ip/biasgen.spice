@@ -1,0 +1,65 @@
+* biasgen: constant-gm beta-multiplier current reference with a DC start-up, en power-down and a
+* 3-unit PMOS output mirror (3 units in full range, 1 unit in listen).
+*
+* Pins: iout (current out, sourced into biasdist's M1 mirror diode), vdd, vss, en (1 = on),
+*       listen (1 = listen range, a third of the current). en and listen are 1.2 V CMOS inputs.
+*
+* Reference: mn1 (1 unit, diode) and mn2a..d (4 units, K = 4) share the gate line ng; mn2's sources
+* sit on rref. The PMOS pair mp1 (diode, line pg) and mp2 mirrors 1:1, so gm(mn1) ~ 1/rref
+* (strong inversion, K = 4) and the current follows 1/(mu R^2): it rises from cold to hot.
+* Output: one PMOS unit carries 1.5 Iref (3 fingers against the reference's 2 of the same width).
+* Full range: 3 units = 4.5 Iref; listen: 1 unit = 1.5 Iref.
+.subckt biasgen iout vdd vss en listen
+.param rref_l=33u
+
+* ---- input buffers: two inverters a pin (enb, enh; lsb, lsh) -------------------------------------
+* small logic inverters, l = 0.13u minimum; the load they drive is a few gates.
+xmi1p enb en  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmi1n enb en  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2p enh enb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmi2n enh enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi3p lsb listen vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmi3n lsb listen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi4p lsh lsb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmi4n lsh lsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- beta multiplier ---------------------------------------------------------------------------
+* NMOS unit w=4u l=1u: moderate inversion at 25 uA (Vgs ~0.43 V tt, 0.48 V ss cold), long L for ro
+* and matching (sigma Vth 2 mV a unit). mn2 is four separate unit instances: the K = 4 ratio matches.
+xmn1  ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2a pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2b pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2c pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2d pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+* rref sets gm(mn1) ~ 1/rref: rppd (flat in temperature), w=2u keeps the end-contact share small.
+xrref nr vss vss rppd w=2u l={rref_l} b=0
+* PMOS unit w=5u l=1u (one finger): Vsg ~0.6 V at 12.5 uA a unit, so mn2 keeps ~0.3 V of Vds at 1.08 V.
+* mp1 and mp2: 2 units each (w=10u ng=2), 1:1.
+xmp1 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xmp2 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+
+* ---- start-up, acting at DC ----------------------------------------------------------------------
+* With ng low, msd is off and the weak pull-up msu lifts x: msk then pulls pg down and ng up, and the
+* reference's loop gain (K = 4 > 1 near zero current) takes it to the live state. Live, ng ~0.45 V
+* turns msd hard on (its capacity ~tens of uA against msu's ~0.2 uA), x sits near 0 and msk's Vgs is
+* x - ng ~ -0.45 V: off, so it adds nothing to the reference. msu: w=0.3u l=10u, a weak source.
+xmsu x   enb vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
+xmsd x   ng  vss vss sg13_lv_nmos w=2u   l=0.5u ng=1
+xmsk pg  x   ng  vss sg13_lv_nmos w=1u   l=0.5u ng=1
+
+* ---- power-down (en = 0): pg to vdd, ng and x to vss; msu off (gate enb high) -----------------------
+xmpo pg enh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmno ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmxo x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- output mirror: three units, separate instances (their match sets the listen ratio) -----------
+* Unit w=15u l=1u ng=3: three fingers of mp1's width each, 1.5 Iref a unit.
+xmo1 o1 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmo2 o2 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmo3 o3 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+* Series switches, w=10u l=0.13u (~0.6 kOhm on, ~20 mV at 37 uA): unit 1's is on while en = 1 (the
+* same drop in every unit keeps them matched), units 2 and 3 are off in listen (gate lsh high).
+xms1 iout enb o1 vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xms2 iout lsh o2 vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xms3 iout lsh o3 vdd sg13_lv_pmos w=10u l=0.13u ng=1
+.ends biasgen

@@ -1,0 +1,15 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix, and the run that showed it.
+
+## biasgen: output mirror at the edge of saturation at ss_hot
+
+- What failed: with PMOS units of w=5u l=1u (reference 10u ng=2, output unit 15u ng=3), the output
+  unit's Vds at ss_hot (1.08 V, 85 C) was 0.266 V against a Vdsat of 0.257 V: no margin, with the
+  M1 mirror diode at 0.79 V on iout and 21 mV across the series range switch.
+- Cause: the 1.5u x 0.13u mirror diode needs 0.75-0.83 V at 70-170 uA, which leaves 0.25-0.3 V at
+  1.08 V for the output unit and its switch; the units ran at too high a current density.
+- Fix: PMOS units doubled to w=10u a finger (reference 20u ng=2, output unit 30u ng=3): Vdsat
+  0.21 V at ss_hot against 0.255 V of Vds, and the output ratio came closer to 4.5 Iref.
+- Run: build/t/bg2.sp (biasgen driving a lone 1.5u x 0.13u rfmode=1 diode) at tt, ss_cold, ss_hot,
+  ff_cold and ff_hot, printing the PSP vds and vdss of xmo1.
