@@ -1,7 +1,7 @@
 * Provant LNA: operating point of the whole IP in both ranges (headroom rows, design review R1, R2)
-* Two instances on one supply level: xdut in full range (listen = 0), xdutl in listen (listen = 1),
-* each with its own supply source, its corner's trim codes, 50 ohm ports with 100 fF pads, and its
-* control pins driven through 1 kOhm.
+* Instances on one supply level: xdut in full range (listen = 0), xdutl in listen (listen = 1), and
+* xdutoff powered down (en = 0, full-range codes) for the off current; each with its own supply
+* source, its corner's trim codes, 50 ohm ports with 100 fF pads, control pins driven through 1 kOhm.
 .include ../ip/lna.spice
 .include ../trim/codes.spice
 
@@ -59,6 +59,31 @@ rm0l  cmid0l_s cmid0l 1k
 rm1l  cmid1l_s cmid1l 1k
 rm2l  cmid2l_s cmid2l 1k
 
+* ---- powered down (en = 0) ----------------------------------------------------------------------------
+vddo  vddo 0 {vdd}
+xdutoff rfino rfouto vddo 0 eno listeno cin0o cin1o cin2o cmid0o cmid1o cmid2o lna
+vso   srco 0 0
+rso   srco rfino 50
+cpio  rfino 0 100f
+cpoo  rfouto 0 100f
+rlo   rfouto 0 50
+veno  eno_s   0 0
+vlso  lso_s   0 0
+vc0o  cin0o_s 0 {vdd * bit(cin_full, 0)}
+vc1o  cin1o_s 0 {vdd * bit(cin_full, 1)}
+vc2o  cin2o_s 0 {vdd * bit(cin_full, 2)}
+vm0o  cmid0o_s 0 {vdd * bit(cmid_full, 0)}
+vm1o  cmid1o_s 0 {vdd * bit(cmid_full, 1)}
+vm2o  cmid2o_s 0 {vdd * bit(cmid_full, 2)}
+reno  eno_s eno 1k
+rlso  lso_s listeno 1k
+rc0o  cin0o_s cin0o 1k
+rc1o  cin1o_s cin1o 1k
+rc2o  cin2o_s cin2o 1k
+rm0o  cmid0o_s cmid0o 1k
+rm1o  cmid1o_s cmid1o 1k
+rm2o  cmid2o_s cmid2o 1k
+
 .control
 op
 * the stack current is the current of the source inductor Ls (outside the core, so its name holds
@@ -67,6 +92,7 @@ let istack_ma        = 1e3 * i(l.xdut.xls.l1)
 let istack_listen_ma = 1e3 * i(l.xdutl.xls.l1)
 let idd_ma           = -1e3 * i(vdd)
 let idd_listen_ma    = -1e3 * i(vddl)
+let idd_off_ua       = -1e6 * i(vddo)
 let vds1_v           = v(xdut.d1) - v(xdut.s1)
 let vds1_listen_v    = v(xdutl.d1) - v(xdutl.s1)
 let vds2_v           = v(xdut.d2) - v(xdut.sh)
@@ -88,7 +114,7 @@ if vds2_listen_v < vds2_min_v
   let vds2_min_v = vds2_listen_v
 end
 let listen_ratio     = istack_listen_ma / istack_ma
-print istack_ma istack_listen_ma listen_ratio idd_ma idd_listen_ma
+print istack_ma istack_listen_ma listen_ratio idd_ma idd_listen_ma idd_off_ua
 print vds1_v vds1_listen_v vds2_v vds2_listen_v
 print vdd_vg2_v vdd_vg2_listen_v sh_v sh_listen_v
 print vg1_v vg1_listen_v g1_v g2_v

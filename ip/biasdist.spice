@@ -18,6 +18,9 @@ xmi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ---- M1 mirror diode ------------------------------------------------------------------------------
 * One finger of M1 (same w a finger, same l, rfmode=1): the ratio N = 64 holds over process.
 xmd iin iin vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+* mdo holds the diode, and through rf1 vg1, at vss while en = 0 (else the node floats to ~0.1 V on
+* the mirror's leakage); w=0.5u: off while en = 1, its leakage is pA against 25-180 uA.
+xmdo iin enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * rf1 ~3 kOhm (rppd w=1u l=11.3u) and cf1 4.1 pF (cmim 52u x 52u): tau = (rf1 + 1/gm(md)) cf1, about
 * 16 ns full and 20 ns listen at tt. cf1 is 9 ohm at 4.4 GHz, so the diode's and the mirror's
 * noise reach vg1 shunted, and Rb1 (>= 100 kOhm) isolates what is left from M1's gate.

@@ -57,9 +57,9 @@ xmxo x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmo1 o1 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmo2 o2 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmo3 o3 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-* Series switches, w=10u l=0.13u (~0.6 kOhm on, ~20 mV at 37 uA): unit 1's is on while en = 1 (the
+* Series switches, w=20u l=0.13u ng=2 (~0.3 kOhm on, ~11 mV at 37 uA): unit 1's is on while en = 1 (the
 * same drop in every unit keeps them matched), units 2 and 3 are off in listen (gate lsh high).
-xms1 iout enb o1 vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xms2 iout lsh o2 vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xms3 iout lsh o3 vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xms1 iout enb o1 vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xms2 iout lsh o2 vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xms3 iout lsh o3 vdd sg13_lv_pmos w=20u l=0.13u ng=2
 .ends biasgen

@@ -10,6 +10,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Cause: the 1.5u x 0.13u mirror diode needs 0.75-0.83 V at 70-170 uA, which leaves 0.25-0.3 V at
   1.08 V for the output unit and its switch; the units ran at too high a current density.
 - Fix: PMOS units doubled to w=10u a finger (reference 20u ng=2, output unit 30u ng=3): Vdsat
-  0.21 V at ss_hot against 0.255 V of Vds, and the output ratio came closer to 4.5 Iref.
+  0.21 V at ss_hot against 0.255 V of Vds, and the output ratio came closer to 4.5 Iref. The series
+  range switches then went from w=10u to w=20u (21 mV to 11 mV): Vds 0.273 V against Vdsat 0.207 V.
 - Run: build/t/bg2.sp (biasgen driving a lone 1.5u x 0.13u rfmode=1 diode) at tt, ss_cold, ss_hot,
   ff_cold and ff_hot, printing the PSP vds and vdss of xmo1.
