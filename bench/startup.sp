@@ -66,25 +66,22 @@ rm2r cmid2r_s cmid2r 1k
 .save i(vdd) i(vddr)
 .control
 tran 2n 20u 0 20n
-meas tran idd_op  find i(vddr) at=0
-meas tran idd_3u  find i(vdd) at=3u
-meas tran idd_14u find i(vdd) at=14u
-meas tran idd_fin avg  i(vdd) from=19u to=20u
-let iop  = -idd_op
-let ifin = -idd_fin
-let e1   = 100 * abs(-idd_3u - ifin) / ifin
-let e2   = 100 * abs(-idd_14u - ifin) / ifin
-let err_pct = e1
-if e2 > e1
-  let err_pct = e2
+* supply currents as positive vectors, in mA
+let iddr_ma = -1e3 * i(vddr)
+let idd_run = -1e3 * i(vdd)
+meas tran idd_op_ma  find iddr_ma at=0
+meas tran idd_3u_ma  find idd_run at=3u
+meas tran idd_14u_ma find idd_run at=14u
+meas tran idd_ma     avg  idd_run from=19u to=20u
+let err_3u_pct  = 100 * abs(idd_3u_ma - idd_ma) / idd_ma
+let err_14u_pct = 100 * abs(idd_14u_ma - idd_ma) / idd_ma
+let err_pct = err_3u_pct
+if err_14u_pct > err_3u_pct
+  let err_pct = err_14u_pct
 end
-if ifin < 0.5 * iop
+if idd_ma < 0.5 * idd_op_ma
   let err_pct = 100
 end
-let idd_ma     = 1e3 * ifin
-let idd_op_ma  = 1e3 * iop
-let err_3u_pct  = e1
-let err_14u_pct = e2
-print idd_ma idd_op_ma err_3u_pct err_14u_pct err_pct
+print err_3u_pct err_14u_pct err_pct
 .endc
 .end
