@@ -1,0 +1,47 @@
+Provant LNA: the whole circuit from a supply ramp and enable amplifies a 4.4 GHz tone (full range)
+* vdd ramps 0 to vdd in 1 us; en rises at 1 us (1 ns edge, through 1 kOhm); the codes follow the supply.
+* A -40 dBm tone (available power from the 50 ohm source) starts at 4 us. tools/post_tone.tcl takes the
+* DFT of rfout and of the source's open-circuit voltage over whole periods from 4.0 to 4.2 us and prints
+* gain_db = 20 log10(2 |Vout| / |Vemf|), the transducer gain into 50 ohm. idle_pp_mv is rfout's
+* peak-to-peak over 3.5 to 3.99 us, before the tone: an idle oscillation would show there.
+.include ../ip/lna.spice
+.include ../trim/codes.spice
+.param vdd=1.2 code_in={cin_full} code_mid={cmid_full}
+.func bit0(c) {c - 2*floor(c/2)}
+.func bit1(c) {floor(c/2) - 2*floor(c/4)}
+.func bit2(c) {floor(c/4) - 2*floor(c/8)}
+.param vemf = {sqrt(8*50*1e-7)}
+vdd vdd 0 pwl(0 0 1u {vdd})
+ven en_s 0 pwl(0 0 1u 0 1.001u {vdd})
+ren en_s en 1k
+rlisten listen 0 1k
+bcin0 ci0_s 0 v = {bit0(code_in)} * v(vdd)
+rcin0 ci0_s cin0 1k
+bcin1 ci1_s 0 v = {bit1(code_in)} * v(vdd)
+rcin1 ci1_s cin1 1k
+bcin2 ci2_s 0 v = {bit2(code_in)} * v(vdd)
+rcin2 ci2_s cin2 1k
+bcmid0 cm0_s 0 v = {bit0(code_mid)} * v(vdd)
+rcmid0 cm0_s cmid0 1k
+bcmid1 cm1_s 0 v = {bit1(code_mid)} * v(vdd)
+rcmid1 cm1_s cmid1 1k
+bcmid2 cm2_s 0 v = {bit2(code_mid)} * v(vdd)
+rcmid2 cm2_s cmid2 1k
+vsrc emf 0 dc 0 sin(0 {vemf} 4.4e9 4u)
+rsrc emf rfin 50
+cpad1 rfin 0 100f
+xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+cpad2 rfout 0 100f
+rload rfout 0 50
+.control
+save v(rfout) v(emf) i(vdd)
+tran 1n 4.2u
+meas tran idle_pp pp v(rfout) from=3.5u to=3.99u
+meas tran idd_a avg i(vdd) from=3.5u to=3.99u
+let idle_pp_mv = idle_pp*1000
+let idd_ma = -idd_a*1000
+print idle_pp_mv idd_ma
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v(emf) v(rfout)
+.endc

@@ -1,0 +1,28 @@
+Provant LNA: S-parameters, full range, the corner's trim codes
+* 50 ohm ports through 100 fF of pad at rfin and rfout, 2 to 7 GHz (sp.txt, read by tools/post_sp.tcl).
+* Then S21 at 4.4 GHz over every cmid code at the chosen cin (mid_<code>, tools/post_midbank.tcl):
+* the interstage bank must put the gain peak inside its range.
+.include ../ip/lna.spice
+.include ../trim/codes.spice
+.param vdd=1.2 listen_on=0 code_in={cin_full} code_mid={cmid_full}
+.include fixture.spice
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+cpad1 rfin 0 100f
+xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+cpad2 rfout 0 100f
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let idd_ma = -i(vdd)*1000
+print idd_ma
+sp lin 101 2e9 7e9
+wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code_mid = $code
+  reset
+  sp lin 3 4.3e9 4.5e9
+  wrdata mid_$code s_1_1 s_2_1 s_1_2 s_2_2
+end
+.endc

@@ -1,0 +1,15 @@
+* lna: the Provant 4.4 GHz current-reused LNA, top level. The drawn core (lna_core) plus the four lumped
+* inductors outside it (models/inductor_q10.spice: series L and R, Q = 10 at 4.4 GHz).
+* Ports: rfin rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2.
+*   en = 1 runs the IP, en = 0 draws under 1 uA; listen = 1 selects the low-power listen range.
+*   cin2..0: input bank code (bank_gs), cmid2..0: interstage bank code (bank_mid); binary, bit 0 the LSB,
+*   1.2 V CMOS levels, static while the IP runs.
+.include ../models/inductor_q10.spice
+.include lna_core.spice
+.subckt lna rfin rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
+xlg rfin rfg ind_q10 l=4.5n     $ gate inductor: with Ls, resonates Ct (Cgs1 + Cex + bank_gs) at 4.4 GHz
+xls s1 vss ind_q10 l=0.25n      $ source degeneration: Re(Zin) = gm1 Ls / Ct; 0.25 nH gave the deepest S11 at tt (0.09-0.25 nH swept)
+xlint d1 sh ind_q10 l=1.5n      $ interstage inductor: the d1 tank with the capacitance at d1 and bank_mid; carries the stack current
+xlout vdd d2 ind_q10 l=1.15n    $ output inductor: the d2 tank, tapped to 50 ohm by Ctap1/Ctap2; carries the stack current
+xcore rfg s1 d1 sh d2 rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_core
+.ends lna
