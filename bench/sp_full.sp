@@ -1,6 +1,6 @@
 Provant LNA: S-parameters, full range, the corner's trim codes
 * 50 ohm ports through 100 fF of pad at rfin and rfout, 2 to 7 GHz (sp.txt, read by tools/post_sp.tcl).
-* Then S21 at 4.4 GHz over every cmid code at the chosen cin (mid_<code>, tools/post_midbank.tcl):
+* Then S21 at 4.4 GHz over every cmid code at the chosen cin (mid_<code>.txt, tools/post_midbank.tcl):
 * the interstage bank must put the gain peak inside its range.
 .include ../ip/lna.spice
 .include ../trim/codes.spice
@@ -23,6 +23,6 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam code_mid = $code
   reset
   sp lin 3 4.3e9 4.5e9
-  wrdata mid_$code s_1_1 s_2_1 s_1_2 s_2_2
+  wrdata mid_{$code}.txt s_1_1 s_2_1 s_1_2 s_2_2
 end
 .endc
