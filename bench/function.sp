@@ -1,7 +1,7 @@
 Provant LNA: the whole circuit from a supply ramp and enable amplifies a 4.4 GHz tone (full range)
 * vdd ramps 0 to vdd in 1 us; en rises at 1 us (1 ns edge, through 1 kOhm); the codes follow the supply.
 * A -40 dBm tone (available power from the 50 ohm source) starts at 4 us. tools/post_tone.tcl takes the
-* DFT of rfout and of the source's open-circuit voltage over whole periods from 4.0 to 4.2 us and prints
+* DFT of rfout and of the source's open-circuit voltage over whole periods from 4.01 to 4.2 us and prints
 * gain_db = 20 log10(2 |Vout| / |Vemf|), the transducer gain into 50 ohm. idle_pp_mv is rfout's
 * peak-to-peak over 3.5 to 3.99 us, before the tone: an idle oscillation would show there.
 .include ../ip/lna.spice

@@ -16,6 +16,7 @@ rload rfout 0 50 noisy=0
 op
 let idd_ma = -i(vdd)*1000
 print idd_ma
+set numdgt=12
 noise v(rfout) vsrc lin 1 4.4e9 4.4e9 1
-print inoise_spectrum
+print all > noise.txt
 .endc
