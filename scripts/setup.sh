@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Installs what the project uses that a fresh machine of this kind may lack: Debian's tcl, tcllib and
+# make. The sign-off command (signoff), ngspice and the IHP SG13G2 kit under PDK_ROOT come with the
+# machine; their absence is an error here, never a skip.
+set -euo pipefail
+need=()
+for pkg in tcl tcllib make; do
+  dpkg -s "$pkg" >/dev/null 2>&1 || need+=("$pkg")
+done
+if [ ${#need[@]} -gt 0 ]; then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -q
+  apt-get install -y -q "${need[@]}"
+fi
+for tool in tclsh signoff ngspice; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+: "${PDK_ROOT:=/opt/pdk}"
+[ -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ] || { echo "setup: no IHP SG13G2 kit under $PDK_ROOT" >&2; exit 1; }
+echo 'package require tcltest' | tclsh >/dev/null || { echo "setup: tclsh has no tcltest" >&2; exit 1; }
+echo "setup: tcl, tcllib, make, signoff, ngspice and the kit are present"
