@@ -21,7 +21,7 @@ xb2 top vss vdd vss c2 capbank_mid_bit4
 
 .subckt capbank_mid_bit1 top bot vdd vss c
 xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
-xsw n1 g bot vss sg13_lv_nmos w=80u l=0.13u ng=2   $ 1 x the unit switch, so every bit has the same Q
+xsw n1 g bot vss sg13_lv_nmos w=80u l=0.13u ng=16   $ 1 x the unit switch (5 um fingers), so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
 xi1 cb c vdd vss ctl_inv   $ cb = not c
 xi2 g cb vdd vss ctl_inv   $ g = c, buffered
@@ -30,7 +30,7 @@ xi2 g cb vdd vss ctl_inv   $ g = c, buffered
 .subckt capbank_mid_bit2 top bot vdd vss c
 xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
 xc2 top n1 cap_cmim w=8u l=8u
-xsw n1 g bot vss sg13_lv_nmos w=160u l=0.13u ng=4   $ 2 x the unit switch, so every bit has the same Q
+xsw n1 g bot vss sg13_lv_nmos w=160u l=0.13u ng=32   $ 2 x the unit switch, so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
 xi1 cb c vdd vss ctl_inv   $ cb = not c
 xi2 g cb vdd vss ctl_inv   $ g = c, buffered
@@ -41,7 +41,7 @@ xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
 xc2 top n1 cap_cmim w=8u l=8u
 xc3 top n1 cap_cmim w=8u l=8u
 xc4 top n1 cap_cmim w=8u l=8u
-xsw n1 g bot vss sg13_lv_nmos w=320u l=0.13u ng=8   $ 4 x the unit switch, so every bit has the same Q
+xsw n1 g bot vss sg13_lv_nmos w=320u l=0.13u ng=64   $ 4 x the unit switch, so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
 xi1 cb c vdd vss ctl_inv   $ cb = not c
 xi2 g cb vdd vss ctl_inv   $ g = c, buffered
