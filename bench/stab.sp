@@ -17,7 +17,7 @@ set wr_vecnames
 op
 let idd_ma = -i(vdd)*1000
 print idd_ma
-sp dec 200 0.1e9 20e9
+sp dec 200 0.1e9 20.3e9
 wrdata stab_full_chosen.txt s_1_1 s_2_1 s_1_2 s_2_2
 foreach r 0 1
   foreach ci 0 7
@@ -26,7 +26,7 @@ foreach r 0 1
       alterparam code_in = $ci
       alterparam code_mid = $cm
       reset
-      sp dec 200 0.1e9 20e9
+      sp dec 200 0.1e9 20.3e9
       wrdata stab_r{$r}_{$ci}_{$cm}.txt s_1_1 s_2_1 s_1_2 s_2_2
     end
   end
@@ -35,6 +35,6 @@ alterparam listen_on = 1
 alterparam code_in = {cin_listen}
 alterparam code_mid = {cmid_listen}
 reset
-sp dec 200 0.1e9 20e9
+sp dec 200 0.1e9 20.3e9
 wrdata stab_listen_chosen.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
