@@ -8,7 +8,8 @@
 * The d1 tank has a Q near 2 (M1 has no cascode: its output resistance at Vds 0.3 V and its Cgd feedback
 * through the matched input load d1 to about 60 ohm), so a +-9 % bank moved the interstage gain by 0.05 dB
 * only (run: sp_full at tt, 5 um units). The bank therefore spans about +-20 % of the d1 capacitance, which
-* puts a gain peak 0.27 dB above the better end inside the code range at tt.
+* puts the gain peak inside the code range at every corner (0.23 to 0.69 dB above the better end; run:
+* sp_full at the five corners, Lint 1.2 nH).
 * Unit: 8 um x 8 um cap_cmim, 97 fF. Unit switch 80 um: Ron 11.5 ohm at ss, 85 C, gate 1.08 V (924 ohm um),
 * so Q = 32 at 4.4 GHz; its off capacitance (50 fF) leaves 33 fF in series with an off unit, so one LSB
 * steps d1 by about 64 fF.

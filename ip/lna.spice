@@ -9,7 +9,7 @@
 .subckt lna rfin rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
 xlg rfin rfg ind_q10 l=4.5n     $ gate inductor: with Ls, resonates Ct (Cgs1 + Cex + bank_gs) at 4.4 GHz
 xls s1 vss ind_q10 l=0.25n      $ source degeneration: Re(Zin) = gm1 Ls / Ct; 0.25 nH gave the deepest S11 at tt (0.09-0.25 nH swept)
-xlint d1 sh ind_q10 l=1.1n      $ interstage inductor: resonates the d1 capacitance and bank_mid at mid-code at 4.4 GHz; carries the stack current
+xlint d1 sh ind_q10 l=1.2n      $ interstage inductor: with bank_mid at code 3 the gain peaks at every corner (1.1 nH put the peak at code 5); carries the stack current
 xlout vdd d2 ind_q10 l=1.15n    $ output inductor: the d2 tank, tapped to 50 ohm by Ctap1/Ctap2; carries the stack current
 xcore rfg s1 d1 sh d2 rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_core
 .ends lna
