@@ -26,9 +26,9 @@ proc dft::window {t0 t1 fbase} {
 
 # The parabola through (x0,y0) (x1,y1) (x2,y2), at x.
 proc dft::lagrange {x x0 y0 x1 y1 x2 y2} {
-    expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
-        + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
-        + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}
+    expr {$y0 * double($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
+        + $y1 * double($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
+        + $y2 * double($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}
 }
 
 # Complex amplitude {re im} of frequency f in v(t), over the window [t0, t1] trimmed to whole periods of

@@ -43,7 +43,7 @@ proc pick::at {xs ys x} {
     }
     set x0 [lindex $xs $i]; set x1 [lindex $xs $j]
     set y0 [lindex $ys $i]; set y1 [lindex $ys $j]
-    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+    expr {$y0 + ($y1 - $y0) * double($x - $x0) / ($x1 - $x0)}
 }
 
 # max - min of y over [lo, hi], the band edges read by interpolation; the band must hold a table point.

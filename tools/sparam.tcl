@@ -28,7 +28,7 @@ proc sparam::mul {a b} {
 }
 proc sparam::div {a b} {
     lassign [check $a] ar ai; lassign [check $b] br bi
-    set d [expr {$br * $br + $bi * $bi}]
+    set d [expr {double($br * $br + $bi * $bi)}]
     if {$d == 0.0} { error "sparam: division by a complex zero" }
     list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
 }
