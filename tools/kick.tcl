@@ -10,7 +10,7 @@
 #
 # Envelope of a window: the window's straight-line fit (its mean and slope) is taken away, so that slow
 # bias settling does not count (the mean alone would leave a 2 ns slice of a settling exponential as a
-# ramp: 5 mV settling with 0.3 us reads 14 uV, over the floor), and the rest's RMS times sqrt(2) is the
+# ramp: 5 mV settling with 0.3 us reads about 13 uV, over the floor), and the rest's RMS times sqrt(2) is the
 # amplitude of the equivalent sine. The integrals are exact for straight lines between samples.
 #
 # Figures: decay = max(last envelope, floor) / max(first envelope, floor), and rising = the number of
