@@ -66,8 +66,10 @@ proc t::post {script env args} {
     set errfile [file join [t::tmpdir] stderr]
     set rc [catch {exec [info nameofexecutable] [file join tools $script] {*}$args 2> $errfile} out]
     cd $here
-    array unset ::env
-    array set ::env $saved
+    foreach k [array names ::env] {
+        if {![dict exists $saved $k]} { unset ::env($k) }
+    }
+    dict for {k v} $saved { set ::env($k) $v }
     set figures [dict create]
     foreach line [split $out \n] {
         if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} { dict set figures $name $value }

@@ -3,7 +3,8 @@
 # design): a GaAs FET found potentially unstable, K = 0.607, |Delta| = 0.696, and one found
 # unconditionally stable, K = 1.195, |Delta| = 0.488. A matched pad of voltage ratio a has the closed form
 # K = (1 + a^4) / (2 a^2), |Delta| = a^2. The third row of the case files, S11 = S22 = 0, S21 = 2,
-# S12 = 0.6, has K = (1 + 1.44) / 2.4 = 1.01667 and |Delta| = 1.2: K over 1 yet not stable.
+# S12 = 0.6, has K = (1 + 1.44) / 2.4 = 1.01667 and |Delta| = 1.2: K over 1 yet not stable. Pads of
+# a = 0.5 stand at 0.1 and 20 GHz, the span of the stab bench.
 source [file join [file dirname [info script]] helpers.tcl]
 
 proc p {m d} { sparam::polar $m $d }

@@ -46,16 +46,15 @@ provant::main [info script] {
     } else {
         set f1 4.39e9
         set f2 4.41e9
-        foreach f [list $f1 $f2] {
+        foreach f [list $f1 $f2] z [dft::amplitudes $t $emf [list $f1 $f2] $t0 $t1 20e6] {
             # available power of the source: |E|^2 / (8 Rs)
-            set e [sparam::abs [dft::amplitude $t $emf $f $t0 $t1 20e6]]
+            set e [sparam::abs $z]
             set pav [dbm [expr {$e / 2.0}]]
             if {abs($pav - $p) > 0.05} { error "the tone at $f Hz is [format %.3f $pav] dBm available, not $p dBm" }
         }
-        set a1 [sparam::abs [dft::amplitude $t $out $f1 $t0 $t1 20e6]]
-        set a2 [sparam::abs [dft::amplitude $t $out $f2 $t0 $t1 20e6]]
-        set lo [sparam::abs [dft::amplitude $t $out [expr {2 * $f1 - $f2}] $t0 $t1 20e6]]
-        set hi [sparam::abs [dft::amplitude $t $out [expr {2 * $f2 - $f1}] $t0 $t1 20e6]]
+        lassign [lmap z [dft::amplitudes $t $out [list $f1 $f2 [expr {2 * $f1 - $f2}] [expr {2 * $f2 - $f1}]] $t0 $t1 20e6] {
+            sparam::abs $z
+        }] a1 a2 lo hi
         set pfund [expr {0.5 * ([dbm $a1] + [dbm $a2])}]
         set pim3 [dbm [expr {max($lo, $hi)}]]
         puts stderr [format "fundamentals %.3f and %.3f dBm; products %.3f dBm (2f1-f2), %.3f dBm (2f2-f1)" \

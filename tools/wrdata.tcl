@@ -36,7 +36,8 @@ proc wrdata::read {path} {
     set rows [lrange $lines 1 end]
     if {[llength $rows] == 0} { error "wrdata: $path has a header and no rows" }
     set ncol [llength $header]
-    set columns [lrepeat [llength $names] {}]
+    array set col {}
+    for {set k 0} {$k < [llength $names]} {incr k} { set col($k) {} }
     set lineno 1
     foreach row $rows {
         incr lineno
@@ -53,18 +54,19 @@ proc wrdata::read {path} {
         set k 0
         foreach w $widths {
             if {$w == 1} {
-                lset columns $k [linsert [lindex $columns $k] end [expr {double([lindex $fields $at])}]]
+                lappend col($k) [expr {double([lindex $fields $at])}]
             } else {
-                set pair [list [expr {double([lindex $fields $at])}] [expr {double([lindex $fields $at+1])}]]
-                lset columns $k [linsert [lindex $columns $k] end $pair]
+                lappend col($k) [list [expr {double([lindex $fields $at])}] [expr {double([lindex $fields $at+1])}]]
             }
             incr at $w
             incr k
         }
     }
     set table [dict create]
-    foreach name $names column $columns w $widths {
-        dict set table $name $column
+    set k 0
+    foreach name $names w $widths {
+        dict set table $name $col($k)
+        incr k
         dict set table @kind $name [expr {$w == 2 ? "complex" : "real"}]
     }
     dict set table @path $path
