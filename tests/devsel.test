@@ -68,6 +68,11 @@ tcltest::test devsel-no-top {a netlist without lna_core fails} -body {
     devsel::select [file join $::cases core_blocks.spice]
 } -returnCodes error -match glob -result {*no .subckt lna_core*}
 
+tcltest::test devsel-if {a conditional netlist fails rather than count both branches} -body {
+    set dir [t::tmpdir]
+    devsel::select [t::write [file join $dir c.spice] ".subckt lna_core vdd vss vg1\n.if (1)\nxr1 vg1 vss vss rppd w=1u l=1u\n.endif\n.ends\n"]
+} -returnCodes error -match glob -result {*conditional netlists*}
+
 tcltest::test devsel-kind {an element kind the selection does not handle fails} -body {
     set dir [t::tmpdir]
     devsel::select [t::write [file join $dir q.spice] ".subckt lna_core vdd vss vg1\nq1 vdd vg1 vss npn\n.ends\n"]

@@ -130,6 +130,7 @@ proc devsel::parse {path {into {}} {depth 0}} {
                 if {[llength $w] == 2} { set skip .endl }
             }
             .control { set skip .endc }
+            .if - .elseif - .else - .endif { error "devsel: $path: conditional netlists (.if) are not read: both branches would count" }
             .global { dict set into globals [concat [dict get $into globals] [lrange $w 1 end]] }
             .end { break }
             .* {}
