@@ -6,11 +6,13 @@
 *
 * Reference: mn1 (1 unit, diode) and mn2a..d (4 units, K = 4) share the gate line ng; mn2's sources
 * sit on rref. The PMOS pair mp1 (diode, line pg) and mp2 mirrors 1:1, so gm(mn1) ~ 1/rref
-* (strong inversion, K = 4) and the current follows 1/(mu R^2): it rises from cold to hot.
+* (K = 4) and the current follows 1/(mu R^2): it rises from cold to hot. Simulated (lone biasgen into a
+* 1.5u x 0.13u diode): gm(mn1) x rref = 0.94 to 1.10 over the five corners; Iref 25.6 uA at tt,
+* 16.8 uA at ss_cold, 25.3 uA at ss_hot, 26.9 uA at ff_cold, 39.2 uA at ff_hot.
 * Output: one PMOS unit carries 1.5 Iref (3 fingers against the reference's 2 of the same width).
-* Full range: 3 units = 4.5 Iref; listen: 1 unit = 1.5 Iref.
+* Full range: 3 units = 4.5 Iref (112 uA at tt); listen: 1 unit = 1.5 Iref (0.337 of full at tt).
+* The block draws 34-79 uA besides iout (reference, start-up and buffers).
 .subckt biasgen iout vdd vss en listen
-.param rref_l=33u
 
 * ---- input buffers: two inverters a pin (enb, enh; lsb, lsh) -------------------------------------
 * small logic inverters, l = 0.13u minimum; the load they drive is a few gates.
@@ -31,18 +33,22 @@ xmn2a pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
 xmn2b pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
 xmn2c pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
 xmn2d pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
-* rref sets gm(mn1) ~ 1/rref: rppd (flat in temperature), w=2u keeps the end-contact share small.
-xrref nr vss vss rppd w=2u l={rref_l} b=0
-* PMOS unit w=5u l=1u (one finger): Vsg ~0.6 V at 12.5 uA a unit, so mn2 keeps ~0.3 V of Vds at 1.08 V.
-* mp1 and mp2: 2 units each (w=10u ng=2), 1:1.
+* rref ~4.3 kOhm at tt (rppd w=2u l=33u; flat in temperature, w=2u keeps the end contacts' share
+* small): l=33u gives iout 112 uA at tt (32u gave 117 uA).
+xrref nr vss vss rppd w=2u l=33u b=0
+* PMOS unit one finger w=10u l=1u, ~12.5 uA a finger at tt: Vsg 0.48-0.55 V, so mn2 keeps 0.41 V or
+* more of Vds at 1.08 V and the output units keep their saturation margin (docs/failures.md: 5u was
+* too narrow). mp1 and mp2: 2 units each (w=20u ng=2), 1:1.
 xmp1 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xmp2 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * ---- start-up, acting at DC ----------------------------------------------------------------------
 * With ng low, msd is off and the weak pull-up msu lifts x: msk then pulls pg down and ng up, and the
 * reference's loop gain (K = 4 > 1 near zero current) takes it to the live state. Live, ng ~0.45 V
-* turns msd hard on (its capacity ~tens of uA against msu's ~0.2 uA), x sits near 0 and msk's Vgs is
-* x - ng ~ -0.45 V: off, so it adds nothing to the reference. msu: w=0.3u l=10u, a weak source.
+* turns msd hard on (its capacity ~tens of uA against msu's 0.6-1.7 uA), x sits at 4-9 mV and msk's
+* Vgs is x - ng ~ -0.4 V: off (under 20 pA), so it adds nothing to the reference. msu: w=0.3u l=10u, a
+* weak source. Held at ng = 0, the start-up pushes 0.19-0.56 mA into ng: the zero state is no DC
+* solution, and a sweep of a held ng from 0 to 0.7 V crosses zero current once, at the live point.
 xmsu x   enb vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 xmsd x   ng  vss vss sg13_lv_nmos w=2u   l=0.5u ng=1
 xmsk pg  x   ng  vss sg13_lv_nmos w=1u   l=0.5u ng=1
@@ -53,7 +59,8 @@ xmno ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmxo x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- output mirror: three units, separate instances (their match sets the listen ratio) -----------
-* Unit w=15u l=1u ng=3: three fingers of mp1's width each, 1.5 Iref a unit.
+* Unit w=30u l=1u ng=3: three fingers of mp1's width (10u) each, 1.5 Iref a unit. Vds 0.27 V against
+* a Vdsat of 0.21 V at ss_hot with the M1 mirror diode at 0.80 V on iout.
 xmo1 o1 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmo2 o2 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmo3 o3 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
