@@ -4,7 +4,7 @@
 *       vdd, vss, en (1 = on; 1.2 V CMOS input).
 *
 * vg1: iin flows into md, one finger of M1 (M1 is w=96u l=0.13u ng=64 rfmode=1), so the stack carries
-*      about 64 x iin. rf1 and cf1 filter the diode's voltage to vg1 (tau ~20 ns, under the 0.05 us
+*      about 64 x iin. rf1 and cf1 filter the diode's voltage to vg1 (tau 15-29 ns, under the 0.05 us
 *      budget; the core's Rb1 (Cblk + Ct) is the one dominant pole). No DC current flows in rf1.
 * vg2: 0.9 vdd from ten equal rppd units (one above, nine below), a ratio flat in process and
 *      temperature; nothing here comes from the constant-gm current. mps switches the divider off
@@ -21,17 +21,19 @@ xmd iin iin vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
 * mdo holds the diode, and through rf1 vg1, at vss while en = 0 (else the node floats to ~0.1 V on
 * the mirror's leakage); w=0.5u: off while en = 1, its leakage is pA against 25-180 uA.
 xmdo iin enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* rf1 ~3 kOhm (rppd w=1u l=11.3u) and cf1 4.1 pF (cmim 52u x 52u): tau = (rf1 + 1/gm(md)) cf1, about
-* 16 ns full and 20 ns listen at tt. cf1 is 9 ohm at 4.4 GHz, so the diode's and the mirror's
-* noise reach vg1 shunted, and Rb1 (>= 100 kOhm) isolates what is left from M1's gate.
+* rf1 ~3.0 kOhm (rppd w=1u l=11.3u) and cf1 4.06 pF (cmim 52u x 52u): tau = (rf1 + 1/gm(md)) cf1,
+* from the AC pole of vg1 per iin: 17.7 ns at 110 uA and 23 ns at 37 uA (tt), 29 ns at 25 uA
+* (ss_cold, the listen current there). cf1 is 9 ohm at 4.4 GHz, so the diode's and the mirror's noise
+* reach vg1 shunted, and Rb1 (>= 100 kOhm) isolates what is left from M1's gate.
 xrf1 iin vg1 vss rppd w=1u l=11.3u b=0
 xcf1 vg1 vss cap_cmim w=52u l=52u
 
 * ---- vg2 divider ----------------------------------------------------------------------------------
-* mps: w=20u l=0.13u, on-resistance ~0.1 kOhm against the 4 kOhm top unit: vg2 moves ~3 mV with it.
+* mps: w=20u l=0.13u, ~0.12 kOhm on against the 3.95 kOhm top unit: 3.6 mV across it at tt, so
+* vg2 / vdd = 0.897 (0.8965 to 0.898 over the five corners).
 xmps dt enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1
-* Ten equal units, rppd w=1u l=15u (~4.0 kOhm each; 40 kOhm in all, 30 uA at 1.2 V). Equal
-* geometry makes the ratio exact, end contacts included. Thevenin at vg2: 0.09 x 40k = 3.6 kOhm.
+* Ten equal units, rppd w=1u l=15u (~3.95 kOhm each; 39.5 kOhm in all, 30 uA at 1.2 V). Equal
+* geometry makes the ratio exact, end contacts included. Thevenin at vg2: 0.09 x 39.5k = 3.6 kOhm.
 xrt  dt  vg2 vss rppd w=1u l=15u b=0
 xrb1 vg2 n1  vss rppd w=1u l=15u b=0
 xrb2 n1  n2  vss rppd w=1u l=15u b=0
@@ -42,7 +44,7 @@ xrb6 n5  n6  vss rppd w=1u l=15u b=0
 xrb7 n6  n7  vss rppd w=1u l=15u b=0
 xrb8 n7  n8  vss rppd w=1u l=15u b=0
 xrb9 n8  vss vss rppd w=1u l=15u b=0
-* cf2 4.1 pF (cmim 52u x 52u): tau = 3.6k x 4.1p ~15 ns (under 0.05 us at wcs); 9 ohm at 4.4 GHz
-* shunts the divider's noise before Rb2.
+* cf2 4.06 pF (cmim 52u x 52u): tau = 3.6k x 4.06p, 14.8 ns at tt, 17.8 ns at ss_cold (res and cap
+* wcs), from the AC pole of vg2 per vdd; 9 ohm at 4.4 GHz shunts the divider's noise before Rb2.
 xcf2 vg2 vss cap_cmim w=52u l=52u
 .ends biasdist
