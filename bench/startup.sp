@@ -61,6 +61,11 @@ rm0r cmid0r_s cmid0r 1k
 rm1r cmid1r_s cmid1r 1k
 rm2r cmid2r_s cmid2r 1k
 
+* Trapezoidal integration in this deck: with a reference stuck at zero (the case this bench must
+* catch), the stack's off nodes (sh, d1) float while vg2 falls after en goes low, and gear integration
+* there took steps of picoseconds and timed out at ss_cold (5 minutes and more); trap ran the same case
+* in 4 s and printed 100. The live design gives the same figures with either.
+.option method=trap
 * Only the two supply currents are kept. Steps of at most 20 ns: no RF is driven, and the slowest
 * settling in the bias is ~0.3 us, so 20 ns resolves every edge's tail that the 2 us figure sees.
 .save i(vdd) i(vddr)

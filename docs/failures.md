@@ -14,3 +14,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   range switches then went from w=10u to w=20u (21 mV to 11 mV): Vds 0.273 V against Vdsat 0.207 V.
 - Run: build/t/bg2.sp (biasgen driving a lone 1.5u x 0.13u rfmode=1 diode) at tt, ss_cold, ss_hot,
   ff_cold and ff_hot, printing the PSP vds and vdss of xmo1.
+
+## startup bench: a stuck reference timed out instead of failing
+
+- What failed: with the start-up device msk removed from a copy of biasgen (a reference that stays at
+  zero), `signoff sim signoff/lna.toml startup --corner ss_cold` ran past 240 s and was stopped; the
+  same case at tt printed err_pct = 100 in 12 s.
+- Cause: with the stack never on, d1 and sh float on the bypass capacitors (0.55-0.65 V) while vg2 and
+  g2 fall after en goes low at 10 us; M2's gate then sits below its source and gear integration took
+  steps of picoseconds near 10.3 us (46,000 steps in 45 ns, in a hand run of the deck). A bench that
+  must catch a stuck reference then reports a time-out, not the figure.
+- Fix: the startup deck sets `.option method=trap` (after the configuration's gear). The stuck case
+  then printed err_pct = 100 at ss_cold and ff_cold (132 s and 196 s for 17 runs each through
+  signoff), and the design itself gave the same figures as under gear (ss_cold 0.78 % against 0.78 %).
+  rshunt=1e12, gmin=1e-10 and chgtol=1e-16 did not help; reltol=1e-3 passed that spot in 15 s.
+- Run: build/f2 (a copy of the worktree with msk commented out), bench/su_f2.sp at ss_cold by hand, and
+  signoff sim ... startup --corner ss_cold / ff_cold on the same patch applied in place and removed.
