@@ -29,4 +29,5 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   signoff), and the design itself gave the same figures as under gear (ss_cold 0.78 % against 0.78 %).
   rshunt=1e12, gmin=1e-10 and chgtol=1e-16 did not help; reltol=1e-3 passed that spot in 15 s.
 - Run: build/f2 (a copy of the worktree with msk commented out), bench/su_f2.sp at ss_cold by hand, and
-  signoff sim ... startup --corner ss_cold / ff_cold on the same patch applied in place and removed.
+  signoff sim ... startup --corner ss_cold and ff_cold with the same change (now
+  tests/faults/no_startup.patch) made in the worktree for those runs and then undone.
