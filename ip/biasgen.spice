@@ -7,11 +7,11 @@
 * Reference: mn1 (1 unit, diode) and mn2a..d (4 units, K = 4) share the gate line ng; mn2's sources
 * sit on rref. The PMOS pair mp1 (diode, line pg) and mp2 mirrors 1:1, so gm(mn1) ~ 1/rref
 * (K = 4) and the current follows 1/(mu R^2): it rises from cold to hot. Simulated (lone biasgen into a
-* 1.5u x 0.13u diode): gm(mn1) x rref = 0.94 to 1.10 over the five corners; Iref 25.6 uA at tt,
-* 16.8 uA at ss_cold, 25.3 uA at ss_hot, 26.9 uA at ff_cold, 39.2 uA at ff_hot.
+* 1.5u x 0.13u diode): gm(mn1) x rref = 0.96 to 1.11 over the five corners; Iref 25.2 uA at tt,
+* 16.7 uA at ss_cold, 25.6 uA at ss_hot, 25.8 uA at ff_cold, 38.6 uA at ff_hot.
 * Output: one PMOS unit carries 1.5 Iref (3 fingers against the reference's 2 of the same width).
-* Full range: 3 units = 4.5 Iref (112 uA at tt); listen: 1 unit = 1.5 Iref (0.337 of full at tt).
-* The block draws 34-79 uA besides iout (reference, start-up and buffers).
+* Full range: 3 units = 4.5 Iref (110 uA at tt); listen: 1 unit = 1.5 Iref (0.337 of full at tt).
+* The block draws 34-78 uA besides iout (reference, start-up and buffers).
 .subckt biasgen iout vdd vss en listen
 
 * ---- input buffers: two inverters a pin (enb, enh; lsb, lsh) -------------------------------------
@@ -26,15 +26,16 @@ xmi4p lsh lsb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmi4n lsh lsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- beta multiplier ---------------------------------------------------------------------------
-* NMOS unit w=4u l=1u: moderate inversion at 25 uA (Vgs ~0.43 V tt, 0.48 V ss cold), long L for ro
-* and matching (sigma Vth 2 mV a unit). mn2 is four separate unit instances: the K = 4 ratio matches.
-xmn1  ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmn2a pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
-xmn2b pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
-xmn2c pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
-xmn2d pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+* NMOS unit w=8u l=2u: moderate inversion at 25 uA (Vgs ~0.43 V tt, 0.48 V ss cold), long L for ro
+* and matching (sigma Vth 1 mV a unit; 4u x 1u gave iout a 4.0 % sigma over 16 samples at ss_cold,
+* 8u x 2u gives 2.6 %). mn2 is four separate unit instances: the K = 4 ratio matches.
+xmn1  ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1
+xmn2a pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
+xmn2b pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
+xmn2c pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
+xmn2d pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
 * rref ~4.3 kOhm at tt (rppd w=2u l=33u; flat in temperature, w=2u keeps the end contacts' share
-* small): l=33u gives iout 112 uA at tt (32u gave 117 uA).
+* small): l=33u gives iout 110 uA at tt.
 xrref nr vss vss rppd w=2u l=33u b=0
 * PMOS unit one finger w=10u l=1u, ~12.5 uA a finger at tt: Vsg 0.48-0.55 V, so mn2 keeps 0.41 V or
 * more of Vds at 1.08 V and the output units keep their saturation margin (docs/failures.md: 5u was
@@ -46,9 +47,10 @@ xmp2 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 * With ng low, msd is off and the weak pull-up msu lifts x: msk then pulls pg down and ng up, and the
 * reference's loop gain (K = 4 > 1 near zero current) takes it to the live state. Live, ng ~0.45 V
 * turns msd hard on (its capacity ~tens of uA against msu's 0.6-1.7 uA), x sits at 4-9 mV and msk's
-* Vgs is x - ng ~ -0.4 V: off (under 20 pA), so it adds nothing to the reference. msu: w=0.3u l=10u, a
+* Vgs is x - ng ~ -0.4 V: off (under 50 pA), so it adds nothing to the reference. msu: w=0.3u l=10u, a
 * weak source. Held at ng = 0, the start-up pushes 0.19-0.56 mA into ng: the zero state is no DC
-* solution, and a sweep of a held ng from 0 to 0.7 V crosses zero current once, at the live point.
+* solution, and a sweep of a held ng from 0 to 0.7 V crosses zero current once, at the live point
+* (five corners, 16 mismatch samples each).
 xmsu x   enb vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 xmsd x   ng  vss vss sg13_lv_nmos w=2u   l=0.5u ng=1
 xmsk pg  x   ng  vss sg13_lv_nmos w=1u   l=0.5u ng=1
@@ -60,7 +62,7 @@ xmxo x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- output mirror: three units, separate instances (their match sets the listen ratio) -----------
 * Unit w=30u l=1u ng=3: three fingers of mp1's width (10u) each, 1.5 Iref a unit. Vds 0.27 V against
-* a Vdsat of 0.21 V at ss_hot with the M1 mirror diode at 0.80 V on iout.
+* a Vdsat of 0.21 V at ss_hot with the M1 mirror diode at 0.80 V on iout (0.30 against 0.14 at ss_cold).
 xmo1 o1 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmo2 o2 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 xmo3 o3 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3

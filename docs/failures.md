@@ -31,3 +31,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Run: build/f2 (a copy of the worktree with msk commented out), bench/su_f2.sp at ss_cold by hand, and
   signoff sim ... startup --corner ss_cold and ff_cold with the same change (now
   tests/faults/no_startup.patch) made in the worktree for those runs and then undone.
+
+## biasgen: reference NMOS too small for the stack current's spread
+
+- What failed: over 16 mismatch samples at ss_cold, biasgen's iout (into a lone mirror diode) had a
+  sigma of 4.0 % with NMOS reference units of w=4u l=1u; with the 1.5u x 0.13u M1 mirror diode on top,
+  the whole LNA's stack current spread 3.73-4.85 mA (sigma 7 %) at ss_cold.
+- Cause: mismatch runs with one group's mismatch switched off (mm_ok=0) left 1.1 % with the NMOS
+  reference pair quiet, 3.2-3.4 % with the PMOS or rref quiet: the K = 4 pair's Vth mismatch, against
+  only ~0.1 V across rref, dominates.
+- Fix: NMOS units w=8u l=2u (four times the area, same W/L): sigma 2.6 % at ss_cold, iout 110 uA at tt.
+- Run: build/t/bg9.sp and bg9m.sp with mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch, seeds 1-16.
