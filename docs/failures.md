@@ -42,3 +42,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   only ~0.1 V across rref, dominates.
 - Fix: NMOS units w=8u l=2u (four times the area, same W/L): sigma 2.6 % at ss_cold, iout 110 uA at tt.
 - Run: build/t/bg9.sp and bg9m.sp with mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch, seeds 1-16.
+
+## biasgen: off-state leakage of the reference NMOS
+
+- What failed: with en = 0 the whole LNA drew 1.68 uA at ff_hot (spec: under 1 uA); 0.43 uA of it
+  was the four 8u x 2u mn2 units, drain at pg (pulled to vdd), source on rref to vss.
+- Cause: lv NMOS subthreshold leakage at 85 C and 1.32 V with Vgs = 0 and the full supply across one
+  device; the larger units (previous entry) doubled it.
+- Fix: footer switch mnf (w=20u l=0.13u, gate enh) under rref: off, it stacks under mn2, whose source
+  then rises and cuts the leak 20 times (mn2 4.8 nA a unit). biasgen and biasdist together now draw
+  81 nA at ff_hot with en = 0; the LNA 1.28 uA, the rest in the two banks' off switches (0.82 uA in
+  bank_mid bit 2, 0.18 uA in bank_gs bit 2 at codes 3/3), outside this branch's files.
+- Run: build/dbg/off2.sp (whole LNA, en = 0, per-device ids) and build/t/off_blk.sp, ff_hot.
