@@ -7,11 +7,11 @@
 * Reference: mn1 (1 unit, diode) and mn2a..d (4 units, K = 4) share the gate line ng; mn2's sources
 * sit on rref. The PMOS pair mp1 (diode, line pg) and mp2 mirrors 1:1, so gm(mn1) ~ 1/rref
 * (K = 4) and the current follows 1/(mu R^2): it rises from cold to hot. Simulated (lone biasgen into a
-* 1.5u x 0.13u diode): gm(mn1) x rref = 0.96 to 1.11 over the five corners; Iref 24.9 uA at tt,
-* 16.5 uA at ss_cold, 25.3 uA at ss_hot, 25.6 uA at ff_cold, 38.2 uA at ff_hot.
+* 1.5u x 0.13u diode): gm(mn1) x rref = 0.95 to 1.10 over the five corners; Iref 26.0 uA at tt,
+* 17.2 uA at ss_cold, 26.4 uA at ss_hot, 26.7 uA at ff_cold, 39.8 uA at ff_hot.
 * Output: one PMOS unit carries 1.5 Iref (3 fingers against the reference's 2 of the same width).
-* Full range: 3 units = 4.5 Iref (109 uA at tt); listen: 1 unit = 1.5 Iref (0.337 of full at tt).
-* The block draws 34-77 uA besides iout (reference, start-up and buffers). With en = 0, biasgen and
+* Full range: 3 units = 4.5 Iref (114 uA at tt); listen: 1 unit = 1.5 Iref (0.337 of full at tt).
+* The block draws 35-80 uA besides iout (reference, start-up and buffers). With en = 0, biasgen and
 * biasdist together draw 1.3 nA at tt and 81 nA at ff_hot.
 .subckt biasgen iout vdd vss en listen
 
@@ -35,9 +35,9 @@ xmn2a pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
 xmn2b pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
 xmn2c pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
 xmn2d pg ng nr  vss sg13_lv_nmos w=8u l=2u ng=1
-* rref ~4.3 kOhm at tt (rppd w=2u l=33u; flat in temperature, w=2u keeps the end contacts' share
-* small): l=33u gives iout 109 uA at tt.
-xrref nr nf vss rppd w=2u l=33u b=0
+* rref ~4.2 kOhm at tt (rppd w=2u l=32u; flat in temperature, w=2u keeps the end contacts' share
+* small): l=32u gives iout 114 uA at tt and a 7.0 mA stack (33u gave 109 uA and 6.8 mA).
+xrref nr nf vss rppd w=2u l=32u b=0
 * mnf: footer switch under rref, on while en = 1 (w=20u l=0.13u, ~40 ohm against rref's 4.3 kOhm).
 * Off, it stacks under mn2: with pg pulled to vdd, mn2 alone leaked 0.43 uA at ff_hot (85 C, 1.32 V).
 xmnf nf enh vss vss sg13_lv_nmos w=20u l=0.13u ng=2
