@@ -27,7 +27,7 @@ xmi4p lsh lsb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmi4n lsh lsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- beta multiplier ---------------------------------------------------------------------------
-* NMOS unit w=8u l=2u: moderate inversion at 25 uA (Vgs ~0.43 V tt, 0.48 V ss cold), long L for ro
+* NMOS unit w=8u l=2u: moderate inversion at 26 uA (Vgs 0.40 V tt, 0.37-0.43 V over corners), long L for ro
 * and matching (sigma Vth 1 mV a unit; 4u x 1u gave iout a 4.0 % sigma over 16 samples at ss_cold,
 * 8u x 2u gives 2.6 %). mn2 is four separate unit instances: the K = 4 ratio matches.
 xmn1  ng ng vss vss sg13_lv_nmos w=8u l=2u ng=1
@@ -49,7 +49,7 @@ xmp2 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * ---- start-up, acting at DC ----------------------------------------------------------------------
 * With ng low, msd is off and the weak pull-up msu lifts x: msk then pulls pg down and ng up, and the
-* reference's loop gain (K = 4 > 1 near zero current) takes it to the live state. Live, ng ~0.45 V
+* reference's loop gain (K = 4 > 1 near zero current) takes it to the live state. Live, ng 0.37-0.43 V
 * turns msd hard on (its capacity ~tens of uA against msu's 0.6-1.7 uA), x sits at 4-9 mV and msk's
 * Vgs is x - ng ~ -0.4 V: off (under 50 pA), so it adds nothing to the reference. msu: w=0.3u l=10u, a
 * weak source. Held at ng = 0, the start-up pushes 0.19-0.56 mA into ng: the zero state is no DC
