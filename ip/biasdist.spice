@@ -3,8 +3,8 @@
 * Pins: iin (biasgen's iout), vg1 (to Rb1 and M1's gate in the core), vg2 (to Rb2 and M2's gate),
 *       vdd, vss, en (1 = on; 1.2 V CMOS input).
 *
-* vg1: iin flows into md, one finger of M1 (M1 is w=96u l=0.13u ng=64 rfmode=1), so the stack carries
-*      about 64 x iin. rf1 and cf1 filter the diode's voltage to vg1 (tau 15-29 ns, under the 0.05 us
+* vg1: iin flows into md, one finger of M1 (M1 is w=96u l=0.13u ng=24 rfmode=1, 4 um fingers), so the
+*      stack carries about 24 x iin. rf1 and cf1 filter the diode's voltage to vg1 (tau 15-29 ns, under the 0.05 us
 *      budget; the core's Rb1 (Cblk + Ct) is the one dominant pole). No DC current flows in rf1.
 * vg2: 0.9 vdd from ten equal rppd units (one above, nine below), a ratio flat in process and
 *      temperature; nothing here comes from the constant-gm current. mps switches the divider off
@@ -16,8 +16,8 @@ xmi1p enb en vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- M1 mirror diode ------------------------------------------------------------------------------
-* One finger of M1 (same w a finger, same l, rfmode=1): the ratio N = 64 holds over process.
-xmd iin iin vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 rfmode=1
+* One finger of M1 (same w a finger, 4 um, same l, rfmode=1): the ratio N = 24 holds over process.
+xmd iin iin vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * mdo holds the diode, and through rf1 vg1, at vss while en = 0 (else the node floats to ~0.1 V on
 * the mirror's leakage); w=0.5u: off while en = 1, its leakage is pA against 25-180 uA.
 xmdo iin enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

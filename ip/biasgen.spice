@@ -9,8 +9,9 @@
 * (K = 4) and the current follows 1/(mu R^2): it rises from cold to hot. Simulated (lone biasgen into a
 * 1.5u x 0.13u diode): gm(mn1) x rref = 0.95 to 1.10 over the five corners; Iref 26.0 uA at tt,
 * 17.2 uA at ss_cold, 26.4 uA at ss_hot, 26.7 uA at ff_cold, 39.8 uA at ff_hot.
-* Output: one PMOS unit carries 1.5 Iref (3 fingers against the reference's 2 of the same width).
-* Full range: 3 units = 4.5 Iref (114 uA at tt); listen: 1 unit = 1.5 Iref (0.337 of full at tt).
+* Output: one PMOS unit carries 4.5 Iref (9 fingers against the reference's 2 of the same width).
+* Full range: 3 units = 13.5 Iref; listen: 1 unit = 4.5 Iref, a third. The M1 mirror diode is one 4 um
+* finger of M1 (N = 24), so the full range needs about 300 uA for a 7 mA stack.
 * The block draws 35-80 uA besides iout (reference, start-up and buffers). With en = 0, biasgen and
 * biasdist together draw 1.3 nA at tt and 81 nA at ff_hot.
 .subckt biasgen iout vdd vss en listen
@@ -65,14 +66,15 @@ xmno ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmxo x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- output mirror: three units, separate instances (their match sets the listen ratio) -----------
-* Unit w=30u l=1u ng=3: three fingers of mp1's width (10u) each, 1.5 Iref a unit. Vds 0.27 V against
+* Unit w=90u l=1u ng=9: nine fingers of mp1's width (10u) each, 4.5 Iref a unit (8 fingers gave a 6.2 mA
+* stack at tt with the 4 um diode). Vds 0.27 V against
 * a Vdsat of 0.21 V at ss_hot with the M1 mirror diode at 0.80 V on iout (0.30 against 0.14 at ss_cold).
-xmo1 o1 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmo2 o2 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmo3 o3 pg vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-* Series switches, w=20u l=0.13u ng=2 (~0.3 kOhm on, ~11 mV at 37 uA): unit 1's is on while en = 1 (the
+xmo1 o1 pg vdd vdd sg13_lv_pmos w=90u l=1u ng=9
+xmo2 o2 pg vdd vdd sg13_lv_pmos w=90u l=1u ng=9
+xmo3 o3 pg vdd vdd sg13_lv_pmos w=90u l=1u ng=9
+* Series switches, w=54u l=0.13u ng=6 (~0.11 kOhm on, ~11 mV at 100 uA): unit 1's is on while en = 1 (the
 * same drop in every unit keeps them matched), units 2 and 3 are off in listen (gate lsh high).
-xms1 iout enb o1 vdd sg13_lv_pmos w=20u l=0.13u ng=2
-xms2 iout lsh o2 vdd sg13_lv_pmos w=20u l=0.13u ng=2
-xms3 iout lsh o3 vdd sg13_lv_pmos w=20u l=0.13u ng=2
+xms1 iout enb o1 vdd sg13_lv_pmos w=54u l=0.13u ng=6
+xms2 iout lsh o2 vdd sg13_lv_pmos w=54u l=0.13u ng=6
+xms3 iout lsh o3 vdd sg13_lv_pmos w=54u l=0.13u ng=6
 .ends biasgen

@@ -13,37 +13,40 @@
 * Unit: 8 um x 8 um cap_cmim, 97 fF. Unit switch 80 um: Ron 11.5 ohm at ss, 85 C, gate 1.08 V (924 ohm um),
 * so Q = 32 at 4.4 GHz; its off capacitance (50 fF) leaves 33 fF in series with an off unit, so one LSB
 * steps d1 by about 64 fF.
-* Ports: top vdd vss c0 c1 c2 (c0 the LSB). Its code buffers are ctl_inv (ip/ctl_inv.spice, included by lna_core).
-.subckt capbank_mid top vdd vss c0 c1 c2
-xb0 top vss vdd vss c0 capbank_mid_bit1
-xb1 top vss vdd vss c1 capbank_mid_bit2
-xb2 top vss vdd vss c2 capbank_mid_bit4
+* Ports: top vdd vss en c0 c1 c2 (c0 the LSB). Its code gates are ctl_inv and ctl_nor2 (ip/ctl_inv.spice,
+* ip/ctl_nor2.spice, included by lna_core). With en = 0 every switch is on and every pull-up is at 0 V, so
+* no wide switch leaks with vdd across it (1.0 uA at ff_hot before this gating).
+.subckt capbank_mid top vdd vss en c0 c1 c2
+xie enb en vdd vss ctl_inv   $ enb = not en, for the bits' pull-up gating
+xb0 top vss vdd vss enb c0 capbank_mid_bit1
+xb1 top vss vdd vss enb c1 capbank_mid_bit2
+xb2 top vss vdd vss enb c2 capbank_mid_bit4
 .ends capbank_mid
 
-.subckt capbank_mid_bit1 top bot vdd vss c
+.subckt capbank_mid_bit1 top bot vdd vss enb c
 xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
 xsw n1 g bot vss sg13_lv_nmos w=80u l=0.13u ng=16   $ 1 x the unit switch (5 um fingers), so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
-xi1 cb c vdd vss ctl_inv   $ cb = not c
-xi2 g cb vdd vss ctl_inv   $ g = c, buffered
+xi1 cb c enb vdd vss ctl_nor2   $ cb = not c while en = 1; 0 while en = 0, so no off switch holds vdd across it (leakage)
+xi2 g cb vdd vss ctl_inv   $ g = c while en = 1; every switch on while en = 0
 .ends capbank_mid_bit1
 
-.subckt capbank_mid_bit2 top bot vdd vss c
+.subckt capbank_mid_bit2 top bot vdd vss enb c
 xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
 xc2 top n1 cap_cmim w=8u l=8u
 xsw n1 g bot vss sg13_lv_nmos w=160u l=0.13u ng=32   $ 2 x the unit switch, so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
-xi1 cb c vdd vss ctl_inv   $ cb = not c
-xi2 g cb vdd vss ctl_inv   $ g = c, buffered
+xi1 cb c enb vdd vss ctl_nor2   $ cb = not c while en = 1; 0 while en = 0, so no off switch holds vdd across it (leakage)
+xi2 g cb vdd vss ctl_inv   $ g = c while en = 1; every switch on while en = 0
 .ends capbank_mid_bit2
 
-.subckt capbank_mid_bit4 top bot vdd vss c
+.subckt capbank_mid_bit4 top bot vdd vss enb c
 xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
 xc2 top n1 cap_cmim w=8u l=8u
 xc3 top n1 cap_cmim w=8u l=8u
 xc4 top n1 cap_cmim w=8u l=8u
 xsw n1 g bot vss sg13_lv_nmos w=320u l=0.13u ng=64   $ 4 x the unit switch, so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
-xi1 cb c vdd vss ctl_inv   $ cb = not c
-xi2 g cb vdd vss ctl_inv   $ g = c, buffered
+xi1 cb c enb vdd vss ctl_nor2   $ cb = not c while en = 1; 0 while en = 0, so no off switch holds vdd across it (leakage)
+xi2 g cb vdd vss ctl_inv   $ g = c while en = 1; every switch on while en = 0
 .ends capbank_mid_bit4

@@ -54,3 +54,54 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   81 nA at ff_hot with en = 0; the LNA 1.28 uA, the rest in the two banks' off switches (0.82 uA in
   bank_mid bit 2, 0.18 uA in bank_gs bit 2 at codes 3/3), outside this branch's files.
 - Run: build/dbg/off2.sp (whole LNA, en = 0, per-device ids) and build/t/off_blk.sp, ff_hot.
+## Signal path: NF 4.5 dB with a wide M1 in narrow fingers
+
+- What failed: the first cut (M1 192 um in 128 fingers of 1.5 um, M2 200 um) gave NF 4.5 dB at tt with an
+  ideal stand-in bias, against 5.0 dB at every corner and a 3.5 dB budget.
+- Cause: the kit's RF variant (rfmode=1) adds gate resistance and a substrate network; M1's gate
+  resistance was its largest noise term, above its channel noise, and grew with the finger count at this
+  width. The wide device also lowered fT and the input Q.
+- Fix: M1 96 um in 24 fingers of 4 um: NF 3.1 dB at tt with 22 dB of S21 (96, 144 and 192 um and finger
+  widths 1.5 to 12 um compared).
+- Run: hand ngspice .noise and .sp runs of a scratch deck at tt (kit models, ideal bias); not kept.
+
+## Signal path: gain peak at 3.9 GHz, bank_mid sweep one-sided
+
+- What failed: S21 peaked at 3.9 GHz and fell monotonically over cmid 0 to 7 (21.9 to 21.0 dB at 4.4 GHz).
+- Cause: with Lint 1.85 nH the d1 tank resonated below the band even at code 0.
+- Fix: Lint reduced (then set with the bank below).
+- Run: bench sp_full at tt on a scratch copy with an ideal stand-in bias.
+
+## Signal path: bank_mid moved the interstage gain by 0.05 dB
+
+- What failed: with bank_mid at d1 spanning +-9 % of the d1 capacitance, S21 over its codes varied by
+  0.05 dB (row mid_bank_centres 0.048 dB against 0.2 dB).
+- Cause: the d1 tank has a Q near 2: M1 has no cascode, and at Vds near 0.3 V its output resistance and its
+  Cgd feedback through the matched input load d1 to about 60 ohm (an AC current injected at d1 gave a
+  58 ohm peak with Q 2.1).
+- Fix: bank_mid spans about +-20 % (8 um units, 80 um unit switches) and Lint is 1.2 nH; the gain peaks
+  inside the code range at every corner (0.23 to 0.69 dB above the better end). About 0.9 dB of S21 went.
+- Run: signoff sim signoff/lna.toml sp_full (tt, then the five corners).
+
+## Benches: ngspice crashed on a measure of an S-parameter sweep
+
+- What failed: ngspice 45 ended with a segmentation fault on `meas sp ...` after an `sp` analysis.
+- Cause: ngspice's measure does not serve the sp plot.
+- Fix: the sp decks write their tables with wrdata and tools/post_sp.tcl reads them.
+- Run: the first hand run of the sp deck at tt.
+
+## Benches: stab table ended at 19.95 GHz
+
+- What failed: tools/post_stab.tcl refused the stab tables: they ended at 19.95 GHz, not 20 GHz.
+- Cause: `sp dec 200 0.1e9 20e9` stops at the last decade point under 20 GHz.
+- Fix: the sweep runs to 20.3 GHz.
+- Run: signoff sim signoff/lna.toml stab --corner tt.
+
+## Benches: the function transient took 3.4 minutes
+
+- What failed: the whole-circuit transient (4.2 us) took 3 min 23 s.
+- Cause: ngspice takes the step argument as the largest step when it is under a fiftieth of the run, so
+  `tran 10p 4.2u` held 10 ps steps through the microseconds of settling before the tone.
+- Fix: `tran 1n 4.2u`: the step control shortens the step under the tone by itself; gain read 20.711 dB
+  against 20.706 dB with 10 ps steps (DFT over the same window), in 30 s.
+- Run: bench function at tt on a scratch copy with an ideal stand-in bias, both step settings.
