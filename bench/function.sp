@@ -6,27 +6,13 @@ Provant LNA: the whole circuit from a supply ramp and enable amplifies a 4.4 GHz
 * peak-to-peak over 3.5 to 3.99 us, before the tone: an idle oscillation would show there.
 .include ../ip/lna.spice
 .include ../trim/codes.spice
+.include pins.spice
 .param vdd=1.2 code_in={cin_full} code_mid={cmid_full}
-.func bit0(c) {c - 2*floor(c/2)}
-.func bit1(c) {floor(c/2) - 2*floor(c/4)}
-.func bit2(c) {floor(c/4) - 2*floor(c/8)}
 .param vemf = {sqrt(8*50*1e-7)}
 vdd vdd 0 pwl(0 0 1u {vdd})
 ven en_s 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_s en 1k
-rlisten listen 0 1k
-bcin0 ci0_s 0 v = {bit0(code_in)} * v(vdd)
-rcin0 ci0_s cin0 1k
-bcin1 ci1_s 0 v = {bit1(code_in)} * v(vdd)
-rcin1 ci1_s cin1 1k
-bcin2 ci2_s 0 v = {bit2(code_in)} * v(vdd)
-rcin2 ci2_s cin2 1k
-bcmid0 cm0_s 0 v = {bit0(code_mid)} * v(vdd)
-rcmid0 cm0_s cmid0 1k
-bcmid1 cm1_s 0 v = {bit1(code_mid)} * v(vdd)
-rcmid1 cm1_s cmid1 1k
-bcmid2 cm2_s 0 v = {bit2(code_mid)} * v(vdd)
-rcmid2 cm2_s cmid2 1k
+xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={code_in} code_mid={code_mid}
 vsrc emf 0 dc 0 sin(0 {vemf} 4.4e9 4u)
 rsrc emf rfin 50
 cpad1 rfin 0 100f

@@ -5,26 +5,11 @@ Provant LNA: internal stability, the response of rfout to a kick
 * (kick_<range>_<cin>_<cmid>.txt). tools/post_kick.tcl judges the envelope after the ordinary ringing:
 * it must keep falling, window by window, to the numerical floor.
 .include ../ip/lna.spice
+.include pins.spice
 .param vdd=1.2 listen_on=0 code_in=0 code_mid=0
-.func bit0(c) {c - 2*floor(c/2)}
-.func bit1(c) {floor(c/2) - 2*floor(c/4)}
-.func bit2(c) {floor(c/4) - 2*floor(c/8)}
 vdd vdd 0 pwl(0 {vdd} 2n {vdd} 2.02n {vdd+0.02})
 ren vdd en 1k
-vlisten li_s 0 {vdd*listen_on}
-rlisten li_s listen 1k
-vcin0 ci0_s 0 {vdd*bit0(code_in)}
-rcin0 ci0_s cin0 1k
-vcin1 ci1_s 0 {vdd*bit1(code_in)}
-rcin1 ci1_s cin1 1k
-vcin2 ci2_s 0 {vdd*bit2(code_in)}
-rcin2 ci2_s cin2 1k
-vcmid0 cm0_s 0 {vdd*bit0(code_mid)}
-rcmid0 cm0_s cmid0 1k
-vcmid1 cm1_s 0 {vdd*bit1(code_mid)}
-rcmid1 cm1_s cmid1 1k
-vcmid2 cm2_s 0 {vdd*bit2(code_mid)}
-rcmid2 cm2_s cmid2 1k
+xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}
 vsrc emf 0 pwl(0 0 2n 0 2.02n 10m)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
