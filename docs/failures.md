@@ -105,3 +105,23 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix: `tran 1n 4.2u`: the step control shortens the step under the tone by itself; gain read 20.711 dB
   against 20.706 dB with 10 ps steps (DFT over the same window), in 30 s.
 - Run: bench function at tt on a scratch copy with an ideal stand-in bias, both step settings.
+
+## Banks: 1.3 uA drawn with en = 0 at ff_hot
+
+- What failed: with en = 0 the whole LNA drew 1.28 uA at ff_hot, over the 1 uA of the pin rule.
+- Cause: an off bank switch keeps its drain pulled to vdd, so the wide bit-2 switches of bank_mid (0.82 uA)
+  and bank_gs (0.18 uA) leaked with vdd across them while the IP was off.
+- Fix: each bank takes en; a bit's pull-up comes from ctl_nor2 (not c and en), so with en = 0 every pull-up
+  is at 0 V and every switch is on: 0.44 uA at ff_hot. Row off_current (op.idd_off_ua at most 1 uA) keeps it.
+- Run: signoff sim signoff/lna.toml op --corner ff_hot (idd_off_ua 1.28, then 0.437).
+
+## Bias: the M1 mirror diode was narrower than M1's fingers
+
+- What failed: the 1.5 um mirror diode no longer matched M1 once M1 moved to 4 um fingers; the stack over
+  iin read 57 to 66 across corners against a width ratio of 64, and the diode's mismatch dominated the
+  stack's spread (7 % sigma at ss_cold).
+- Cause: narrow-width effects differ between a 1.5 um and a 4 um finger.
+- Fix: the diode is one 4 um finger of M1 (N = 24); biasgen's output units went to 9 fingers (4.5 Iref a
+  unit, 8 fingers gave a 6.2 mA stack at tt) and their range switches to 54 um: stack 6.86 mA at tt.
+- Run: signoff sim signoff/lna.toml op --corner tt (istack_ma 7.05 with the 1.5 um diode, 6.18 with the
+  4 um diode and 8-finger units, 6.86 with 9-finger units).
