@@ -45,7 +45,38 @@ DC path: vdd, Lout, M2, sh, Lint, M1, Ls, vss: one current serves both stages.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the **schematic** (lna_core simulated from its SPICE netlist; no layout is drawn
+yet), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and
+ff_hot (1.32 V, 85 C), with 16 fixed-seed mismatch samples at tt where a row asks for them. The table is
+signoff's own spec table (build/signoff/lna/spec/table.md), copied from `.ci/run` (`signoff run
+signoff/lna.toml`) on a clean clone at commit 11e4a5e, whose verdict was SIGNOFF OPEN: every row that is not met
+(model_s21, no model yet) stands in `signoff/pending`. The trim codes are one hand-chosen pair per range,
+the same at every corner (`trim/codes.spice`).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole-circuit transient gain at 4.4 GHz, full range, typical | at least 10 | 19.827 | dB | tt | 19.827 | 19.827 | met on the schematic |
+| whole-circuit transient gain at 4.4 GHz, full range, every corner | at least 10 | 17.03 | dB | ss_hot | 17.03 | 21.07 | met on the schematic |
+| supply power, full range | at most 12 | 8.7388 | mW | tt | 8.7388 | 8.7388 | met on the schematic |
+| S21 at 4.4 GHz, full range, after trim | at least 10 | 17.437 | dB | ss_hot | 17.437 | 21.453 | met on the schematic |
+| noise figure at 4.4 GHz from .noise, 290 K source, full range, after trim | at most 5 | 3.8702 | dB | ss_hot | 2.7148 | 3.8702 | met on the schematic |
+| S11 at 4.4 GHz, full range, after trim | at most -8 | -10.731 | dB | ss_cold | -15.369 | -10.731 | met on the schematic |
+| S21 at 4.4 GHz, low-power listen range, after trim | at least 6 | 10.796 | dB | ss_cold | 10.796 | 16.956 | met on the schematic |
+| least Rollett K from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at least 1 | 3.1223 |  | tt | 3.1223 | 3.3282 | met on the schematic |
+| largest \|Delta\| from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at most 1 | 0.99711 |  | ff_hot | 0.99526 | 0.99711 | met on the schematic |
+| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.67472 | % | ss_cold | 0.019562 | 0.67472 | met on the schematic |
+| noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.010504 | dB | ff_hot | 0.0086314 | 0.010504 | met on the schematic |
+| S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 20.029 | dB | tt sample 13 | 20.029 | 20.478 | met on the schematic |
+| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.1488 | % | tt sample 13 | 0.13771 | 0.1488 | met on the schematic |
+| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 |  | dB |  |  |  | not measured |
+| input third-order intercept, full range, typical | at least -10 | -10.997 | dBm | tt | -10.997 | -10.997 | missed on the schematic (stretch) |
+| noise figure at 4.4 GHz, full range, typical | at most 3.5 | 3.1185 | dB | tt | 3.1185 | 3.1185 | met on the schematic (stretch) |
+| window steps where rfout's envelope rose above the floor after a kick (internal stability) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| rfout's envelope in the last window over the first, after ordinary ringing (internal stability) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| least M1 drain-source voltage, both ranges | at least 0.2 | 0.26361 | V | ss_hot | 0.26361 | 0.49595 | met on the schematic |
+| least M2 drain-source voltage, both ranges | at least 0.4 | 0.67736 | V | ff_hot | 0.67736 | 0.71663 | met on the schematic |
+| supply current with en = 0 | at most 1 | 0.43735 | uA | ff_hot | 0.0022675 | 0.43735 | met on the schematic |
+| best S21 over the cmid codes less the better of codes 0 and 7 (an interior gain peak) | at least 0.2 | 0.22143 | dB | ff_hot | 0.22143 | 0.7573 | met on the schematic |
 
 ## Tools the project needs
 
@@ -63,4 +94,6 @@ On a fresh machine, from the repository's root:
     make main     # set-up, then the main job: the whole-circuit transient at typical, printing gain_db
     make test     # set-up, the Tcl tests, signoff run on each configuration in signoff/, the pending list
 
-`make sim BENCH=nf CORNER=ss_hot` runs one bench at one corner while designing. `.ci/run` calls `make test`.
+`make sim BENCH=nf CORNER=ss_hot` runs one bench at one corner while designing. `.ci/run` calls `make test`;
+on a clean clone at commit 11e4a5e with an empty HOME it took 393 s on an 8-core machine (not yet timed on
+2 cores, where CI aims at 30 minutes).
