@@ -17,12 +17,7 @@ namespace eval noise {
 
 # dict name -> list of values (a name may repeat).
 proc noise::read {path} {
-    if {![file isfile $path]} { error "noise: no file $path" }
-    set f [open $path r]
-    set text [::read $f]
-    close $f
-    if {[string trim $text] eq ""} { error "noise: $path is empty" }
-    if {[string index $text end] ne "\n"} { error "noise: $path does not end in a newline: cut short" }
+    set text [wrdata::whole $path noise "cut short"]
     set table [dict create]
     set n 0
     foreach line [split $text \n] {

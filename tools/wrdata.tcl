@@ -11,13 +11,20 @@ namespace eval wrdata {
     namespace export read column real complex
 }
 
-proc wrdata::read {path} {
-    if {![file isfile $path]} { error "wrdata: no file $path" }
+# The whole text of a result file, which must exist, hold something and end in a newline (a file that
+# does not was cut short). who names the reader in the messages, cut says what a missing newline means.
+proc wrdata::whole {path who cut} {
+    if {![file isfile $path]} { error "$who: no file $path" }
     set f [open $path r]
     set text [::read $f]
     close $f
-    if {[string trim $text] eq ""} { error "wrdata: $path is empty" }
-    if {[string index $text end] ne "\n"} { error "wrdata: $path does not end in a newline: cut mid-row" }
+    if {[string trim $text] eq ""} { error "$who: $path is empty" }
+    if {[string index $text end] ne "\n"} { error "$who: $path does not end in a newline: $cut" }
+    return $text
+}
+
+proc wrdata::read {path} {
+    set text [whole $path wrdata "cut mid-row"]
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     # names and how many columns each takes (1 real, 2 complex)
