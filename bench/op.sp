@@ -6,8 +6,7 @@
 .include ../ip/lna.spice
 .include ../trim/codes.spice
 
-* bit k of a code, 0 or 1: floor(code / 2^k) mod 2
-.func bit(c, k) {floor(c / 2**k) - 2 * floor(c / 2**(k + 1))}
+.include pins.spice
 
 * range (0 full, 1 listen) and enable (1 on, 0 off), changed between the operating points
 .param lsn = 0
@@ -22,22 +21,9 @@ rs   src rfin 50
 cpi  rfin 0 100f
 cpo  rfout 0 100f
 rl   rfout 0 50
-ven  en_s   0 {vdd * enon}
-vls  ls_s   0 {vdd * lsn}
-vc0  cin0_s 0 {vdd * bit(cin, 0)}
-vc1  cin1_s 0 {vdd * bit(cin, 1)}
-vc2  cin2_s 0 {vdd * bit(cin, 2)}
-vm0  cmid0_s 0 {vdd * bit(cmid, 0)}
-vm1  cmid1_s 0 {vdd * bit(cmid, 1)}
-vm2  cmid2_s 0 {vdd * bit(cmid, 2)}
+ven  en_s 0 {vdd * enon}
 ren  en_s en 1k
-rls  ls_s listen 1k
-rc0  cin0_s cin0 1k
-rc1  cin1_s cin1 1k
-rc2  cin2_s cin2 1k
-rm0  cmid0_s cmid0 1k
-rm1  cmid1_s cmid1 1k
-rm2  cmid2_s cmid2 1k
+xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={lsn} code_in={cin} code_mid={cmid}
 
 .control
 * ---- full range

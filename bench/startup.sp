@@ -8,8 +8,7 @@
 .include ../ip/lna.spice
 .include ../trim/codes.spice
 
-* bit k of a code, 0 or 1: floor(code / 2^k) mod 2
-.func bit(c, k) {floor(c / 2**k) - 2 * floor(c / 2**(k + 1))}
+.include pins.spice
 
 * ---- the ramped instance ---------------------------------------------------------------------------
 vdd  vdd 0 pwl(0 0 1u {vdd})
@@ -20,21 +19,8 @@ cpi  rfin 0 100f
 cpo  rfout 0 100f
 rl   rfout 0 50
 ven  en_s 0 pwl(0 0 1u 0 1.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd})
-vls  ls_s 0 0
-ec0  cin0_s  0 vdd 0 {bit(cin_full, 0)}
-ec1  cin1_s  0 vdd 0 {bit(cin_full, 1)}
-ec2  cin2_s  0 vdd 0 {bit(cin_full, 2)}
-em0  cmid0_s 0 vdd 0 {bit(cmid_full, 0)}
-em1  cmid1_s 0 vdd 0 {bit(cmid_full, 1)}
-em2  cmid2_s 0 vdd 0 {bit(cmid_full, 2)}
 ren  en_s en 1k
-rls  ls_s listen 1k
-rc0  cin0_s cin0 1k
-rc1  cin1_s cin1 1k
-rc2  cin2_s cin2 1k
-rm0  cmid0_s cmid0 1k
-rm1  cmid1_s cmid1 1k
-rm2  cmid2_s cmid2 1k
+xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={cin_full} code_mid={cmid_full}
 
 * ---- the steady instance (operating-point current) -------------------------------------------------
 vddr vddr 0 {vdd}
@@ -45,21 +31,8 @@ cpir rfinr 0 100f
 cpor rfoutr 0 100f
 rlr  rfoutr 0 50
 venr enr_s 0 {vdd}
-vlsr lsr_s 0 0
-vc0r cin0r_s  0 {vdd * bit(cin_full, 0)}
-vc1r cin1r_s  0 {vdd * bit(cin_full, 1)}
-vc2r cin2r_s  0 {vdd * bit(cin_full, 2)}
-vm0r cmid0r_s 0 {vdd * bit(cmid_full, 0)}
-vm1r cmid1r_s 0 {vdd * bit(cmid_full, 1)}
-vm2r cmid2r_s 0 {vdd * bit(cmid_full, 2)}
 renr enr_s enr 1k
-rlsr lsr_s listenr 1k
-rc0r cin0r_s cin0r 1k
-rc1r cin1r_s cin1r 1k
-rc2r cin2r_s cin2r 1k
-rm0r cmid0r_s cmid0r 1k
-rm1r cmid1r_s cmid1r 1k
-rm2r cmid2r_s cmid2r 1k
+xpinsr vddr listenr cin0r cin1r cin2r cmid0r cmid1r cmid2r lna_pins listen_on=0 code_in={cin_full} code_mid={cmid_full}
 
 * Trapezoidal integration in this deck: with a reference stuck at zero (the case this bench must
 * catch), the stack's off nodes (sh, d1) float while vg2 falls after en goes low, and gear integration
