@@ -49,7 +49,7 @@ Every figure below is from the **schematic** (lna_core simulated from its SPICE 
 yet), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and
 ff_hot (1.32 V, 85 C), with 16 fixed-seed mismatch samples at tt where a row asks for them. The table is
 signoff's own spec table (build/signoff/lna/spec/table.md), copied from `.ci/run` (`signoff run
-signoff/lna.toml`) on a clean clone at commit 11e4a5e, whose verdict was SIGNOFF OPEN: every row that is not met
+signoff/lna.toml`) on a clean clone at commit 8c4a835, whose verdict was SIGNOFF OPEN: every row that is not met
 (model_s21, no model yet) stands in `signoff/pending`. The trim codes are one hand-chosen pair per range,
 the same at every corner (`trim/codes.spice`).
 
@@ -64,10 +64,10 @@ the same at every corner (`trim/codes.spice`).
 | S21 at 4.4 GHz, low-power listen range, after trim | at least 6 | 10.796 | dB | ss_cold | 10.796 | 16.956 | met on the schematic |
 | least Rollett K from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at least 1 | 3.1223 |  | tt | 3.1223 | 3.3282 | met on the schematic |
 | largest \|Delta\| from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at most 1 | 0.99711 |  | ff_hot | 0.99526 | 0.99711 | met on the schematic |
-| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.67472 | % | ss_cold | 0.019562 | 0.67472 | met on the schematic |
+| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.6755 | % | ss_cold | 0.019477 | 0.6755 | met on the schematic |
 | noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.010504 | dB | ff_hot | 0.0086314 | 0.010504 | met on the schematic |
 | S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 20.029 | dB | tt sample 13 | 20.029 | 20.478 | met on the schematic |
-| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.1488 | % | tt sample 13 | 0.13771 | 0.1488 | met on the schematic |
+| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.14894 | % | tt sample 13 | 0.13771 | 0.14894 | met on the schematic |
 | largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 |  | dB |  |  |  | not measured |
 | input third-order intercept, full range, typical | at least -10 | -10.997 | dBm | tt | -10.997 | -10.997 | missed on the schematic (stretch) |
 | noise figure at 4.4 GHz, full range, typical | at most 3.5 | 3.1185 | dB | tt | 3.1185 | 3.1185 | met on the schematic (stretch) |
@@ -95,5 +95,5 @@ On a fresh machine, from the repository's root:
     make test     # set-up, the Tcl tests, signoff run on each configuration in signoff/, the pending list
 
 `make sim BENCH=nf CORNER=ss_hot` runs one bench at one corner while designing. `.ci/run` calls `make test`;
-on a clean clone at commit 11e4a5e with an empty HOME it took 393 s on an 8-core machine (not yet timed on
+on a clean clone at commit 8c4a835 with an empty HOME it took 377 s on an 8-core machine (not yet timed on
 2 cores, where CI aims at 30 minutes).
