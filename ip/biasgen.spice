@@ -43,7 +43,7 @@ xrref nr nf vss rppd w=2u l=32u b=0
 * Off, it stacks under mn2: with pg pulled to vdd, mn2 alone leaked 0.43 uA at ff_hot (85 C, 1.32 V).
 xmnf nf enh vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 * PMOS unit one finger w=10u l=1u, ~12.5 uA a finger at tt: Vsg 0.48-0.55 V, so mn2 keeps 0.41 V or
-* more of Vds at 1.08 V and the output units keep their saturation margin (docs/failures.md: 5u was
+* more of Vds at 1.08 V and the output units keep their saturation margin (doc/failures.md: 5u was
 * too narrow). mp1 and mp2: 2 units each (w=20u ng=2), 1:1.
 xmp1 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xmp2 ng pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2
