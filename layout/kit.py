@@ -56,10 +56,12 @@ def box(cell, name, x1, y1, x2, y2, purpose=0):
         db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
-def via(cell, x, y, bottom="Metal1", top="Metal2", cols=1, rows=1):
-    """The kit's via_stack PCell centred at (x, y) um, from `bottom` (Activ, GatPoly or a metal) up to `top`;
-    cols x rows cuts in the lowest via, one cut in each higher via."""
-    return pcell(cell, "via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=cols, vn_rows=rows)
+def via(cell, x, y, bottom="Metal1", top="Metal2", cols=1, rows=1, tcols=1, trows=1):
+    """The kit's via_stack PCell centred at (x, y) um, from `bottom` (Activ, GatPoly or a metal) up to `top`:
+    cols x rows cuts in each of Cont and Via1 to Via4 that the stack crosses, tcols x trows in TopVia1 and
+    TopVia2."""
+    return pcell(cell, "via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=cols, vn_rows=rows,
+                 vt1_columns=tcols, vt1_rows=trows, vt2_columns=tcols, vt2_rows=trows)
 
 
 def pin(cell, net, metal, x1, y1, x2, y2):
