@@ -59,7 +59,8 @@ def box(cell, name, x1, y1, x2, y2, purpose=0):
 def via(cell, x, y, bottom="Metal1", top="Metal2", cols=1, rows=1, tcols=1, trows=1):
     """The kit's via_stack PCell centred at (x, y) um, from `bottom` (Activ, GatPoly or a metal) up to `top`:
     cols x rows cuts in each of Cont and Via1 to Via4 that the stack crosses, tcols x trows in TopVia1 and
-    TopVia2."""
+    TopVia2. The centre snaps to the 10 nm grid, so that every cut edge lies on the kit's 5 nm grid."""
+    x, y = round(x * 100) / 100, round(y * 100) / 100
     return pcell(cell, "via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=cols, vn_rows=rows,
                  vt1_columns=tcols, vt1_rows=trows, vt2_columns=tcols, vt2_rows=trows)
 
