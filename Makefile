@@ -2,14 +2,17 @@
 #   make main                 the main job: the whole-circuit transient (bench function) at typical
 #   make sim BENCH=nf CORNER=ss_hot   one bench at one corner, while designing
 #   make tests                the Tcl measurement code's tests (ends with 'N passed, N failed')
+#   make trim                 the trim search at every corner on the netlist under test: build/trim/table.csv
+#                             and build/trim/codes.spice
+#   make trim-save            copies those two files to trim/ (committed; [[rebuilt]] compares the codes)
 #   make signoff              signoff run on every configuration in signoff/, then the pending list
-#   make test                 setup, tests and signoff: what CI runs
+#   make test                 setup, tests, trim and signoff: what CI runs
 CONFIG ?= signoff/lna.toml
 BENCH ?= function
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main sim tests signoff test pending
+.PHONY: setup main sim tests trim trim-save signoff test pending
 
 setup:
 	bash scripts/setup.sh
@@ -23,6 +26,17 @@ sim:
 tests:
 	tclsh tests/all.tcl
 
+# The trim bench (tools/trim.tcl) once a corner, then the collector (tools/trim_table.tcl). build/trim is
+# emptied first, so that a failed search leaves no stale codes for [[rebuilt]] to compare.
+TRIM_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+trim:
+	rm -rf build/trim
+	signoff sim signoff/lna.toml trim --corner $(TRIM_CORNERS) --out build/trim/run -j 2
+	tclsh tools/trim_table.tcl build/trim/run build/trim
+
+trim-save:
+	cp build/trim/table.csv build/trim/codes.spice trim/
+
 pending:
 	@echo "== signoff/pending: every figure not yet met and every part not built yet"
 	@cat signoff/pending
@@ -31,4 +45,4 @@ signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@$(MAKE) --no-print-directory pending
 
-test: setup tests signoff
+test: setup tests trim signoff
