@@ -8,12 +8,20 @@
 # lies under cf2 on Metal1..Metal3, where the vss plate above shields it:
 #   south row   the en inverter and mps (one NWell, one ntap), then the ten divider units side by side,
 #               same orientation, rt in the middle of the row (position 5 of 0..9) so that a linear
-#               gradient along the row moves rt and the nine lower units alike;
+#               gradient along the row moves rt and the nine lower units alike, and a dummy unit (both
+#               heads on vss) at each end of the row;
 #   east        rf1 and mdo at the iin node, below cf1's top-plate tab.
-# Each top plate leaves its cap on a TopMetal1 tab at the east edge and comes down a via stack to Metal3
-# (the stack's Metal4 and Metal5 landings are the only Metal4/Metal5 outside the plates).
+# Each top plate leaves its cap on a TopMetal1 tab at the east edge and comes down a via stack to its pin
+# (vg1 from Metal3, vg2 from Metal2); the bottom plates come down stacks in cf2's south margin onto the vss
+# pin (the stacks' Metal4 and Metal5 landings are the only Metal4/Metal5 outside the plates).
 # Pins: vg1, vg2 and iin Metal3 on the east edge (the edge that faces the core), en Metal2 and vdd
 # Metal3 on the west edge, vss Metal3 along the south edge.
+#
+# Run: $PYTHON_EXE layout/biasdist.py writes build/gds/biasdist.gds. Checked alone with a scratch config of
+# kind analog (cell biasdist, layout build/gds/biasdist.gds, corners tt, ss, ff) whose schematic is
+# ip/biasdist.spice with the xmd line deleted (build/bias/biasdist_noxmd.spice, made by sed):
+# `signoff run build/bias/biasdist.toml --only drc,lvs -j 1` gave drc: no violation, lvs: 17 devices and
+# 6 ports match (signoff 1.6c; the two end dummies extract shorted on vss and are dropped).
 import os
 import sys
 
@@ -46,7 +54,7 @@ def draw(ly):
     pins["vss"] = ("Metal3", 1.0, 0.0, 50.0, 3.0)
     x = 1.5
     while x < 49.6:
-        stack(c, x, 0.3, "Metal3", "Metal5", cols=2, pad=None)
+        stack(c, x, 0.3, "Metal3", "Metal5", cols=2, pad="h")       # Metal4 landing grown (M4.d)
         stack(c, x + 1.5, 0.7, "Metal1", "Metal3", rows=2, cols=2, pad=None)   # and the ring
         x += 3.0
 
@@ -57,6 +65,11 @@ def draw(ly):
         pcell(c, "rppd", x, YR, w="1u", l="15u", b="0")
         unit[name] = x + 0.5                                  # head centre x
     yb, yt = YR - 0.28, YR + 15.0 + 0.28                      # bottom and top head centres
+    # a dummy unit at each end of the row, both heads on vss (a Metal1 strip over the body to the ring):
+    # the outer live units rb5 and rb9 see the same neighbours as the inner ones
+    for x in (XR0 - PR, XR0 + PR * len(ORDER)):
+        pcell(c, "rppd", x, YR, w="1u", l="15u", b="0")
+        box(c, "Metal1", x + 0.35, 1.0, x + 0.65, yt + 0.15)
     # chain rt (dt bottom, vg2 top) - rb1 - ... - rb9 (vss bottom); neighbours joined on Metal1 heads
     for a, b, y in (("rt", "rb1", yt), ("rb1", "rb2", yb), ("rb2", "rb3", yt), ("rb3", "rb4", yb),
                     ("rb4", "rb5", yt), ("rb6", "rb7", yt), ("rb7", "rb8", yb), ("rb8", "rb9", yt)):

@@ -3,9 +3,10 @@
 #
 # Floor (outline 67.0 x 31.0, a ptap1 guard ring on vss all round):
 #   top band    one PMOS row in one NWell, 33 fingers of 10u x 1u at 1.9 um pitch: dummy, the output
-#               units mo1..mo3 interdigitated A B C A B C ..., the reference pair mp1/mp2 as P Q Q P in the
-#               middle of the row (so the mirror's diode sits at the output units' centroid), dummy;
-#               gates joined by one GatPoly strap (pg) along the row's lower edge, vdd rail and ntap above.
+#               units mo1..mo3 (27 fingers, A B C C B A repeated), the reference pair mp1/mp2 as P Q Q P
+#               after the 13th output finger (so the mirror's diode sits within 0.2 to 0.8 finger pitch
+#               of each output unit's centroid), dummy; gates joined by one GatPoly strap (pg) along the
+#               row's lower edge, vdd rail and ntap above.
 #   lower band  west: the logic inverters, start-up and power-down devices (en, listen pins on the west
 #               edge); middle: the reference NMOS row D B B A B B D (mn2a, mn2b, mn1, mn2c, mn2d between
 #               dummies), mn1 under the centre of mp1/mp2, with rref a straight bar just above it and the
@@ -13,8 +14,14 @@
 # Pins: iout Metal2 on the east edge (the edge that faces the core), en and listen Metal2 on the west
 # edge, vdd Metal3 along the north edge, vss Metal3 along the south edge.
 #
+# Run: $PYTHON_EXE layout/biasgen.py writes build/gds/biasgen.gds. Checked alone with a scratch config of
+# kind analog (cell biasgen, schematic ip/biasgen.spice, layout build/gds/biasgen.gds, corners tt, ss, ff):
+# `signoff run build/bias/biasgen.toml --only drc,lvs -j 1` gave drc: no violation, lvs: 29 devices and
+# 5 ports match (signoff 1.6c).
+#
 # Small primitives shared with layout/biasdist.py: Mos (a MOS PCell with its strip and gate places),
-# stack() (a kit via stack whose lone intermediate pads are grown to the metals' minimum area), ring().
+# stack() (a kit via stack, GatPoly or Metal1 up to TopMetal1, whose lone intermediate pads are grown to
+# the metals' minimum area), ring().
 import os
 import sys
 
@@ -23,7 +30,7 @@ import kit  # noqa: E402
 from kit import box, pcell  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3"]
+LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
 def fmt(v):
@@ -96,7 +103,11 @@ W, H = 67.0, 31.0
 # top band (PMOS row)
 XP0, PP = 2.6, 1.9          # first finger, finger pitch (D via pad to next S strip 0.3 um)
 YP, WP = 17.6, 10.0         # active bottom, finger width
-ROW = ["d"] + ["o1", "o2", "o3"] * 4 + ["mp1", "mp2", "mp2", "mp1"] + ["o1", "o2", "o3"] * 5 + ["d"]
+# Output fingers in the sequence A B C C B A repeated (o1 o2 o3 o3 o2 o1 ...), the reference quad P Q Q P
+# after the 13th: the centroids of o1, o2, o3 lie 0.17, 0.72 and 0.83 finger pitches east of mp1's
+# (A B C A B C ... with the quad after the 12th gave 0.72, 1.72 and 2.72).
+_SEQ = (["o1", "o2", "o3", "o3", "o2", "o1"] * 5)[:27]
+ROW = ["d"] + _SEQ[:13] + ["mp1", "mp2", "mp2", "mp1"] + _SEQ[13:] + ["d"]
 BAR_P = {"mp1": 18.6, "mp2": 20.6, "o1": 22.6, "o2": 24.6, "o3": 26.6}   # Metal2 drain bars (centre y)
 NET_P = {"mp1": "pg", "mp2": "ng", "o1": "o1", "o2": "o2", "o3": "o3"}
 YSTRAP_P = 17.15            # gate strap contact row (poly 16.9 .. 17.5, 0.37 um below the active)
@@ -106,7 +117,7 @@ YRAIL = (27.85, 29.3)       # vdd Metal1 rail over the ntap (28.3 .. 29.3)
 X0 = 2.0                    # logic cluster: column origin
 YN, YPL = 2.4, 4.4          # cluster NMOS / PMOS active bottoms
 YG = 3.65                   # cluster gate-contact row, between the NMOS and PMOS actives
-XN0, PN, YR = 19.75, 3.3, 2.0   # reference NMOS row: first unit, pitch, active bottom (8u units)
+XN0, PN, YR = 21.65, 3.3, 2.0   # reference NMOS row: first unit, pitch, active bottom (8u units)
 REF = ["d", "mn2a", "mn2b", "mn1", "mn2c", "mn2d", "d"]
 XS, PS, YS = 53.8, 3.96, 2.4    # switches ms1..ms3: first origin, pitch, active bottom
 
@@ -114,7 +125,7 @@ XS, PS, YS = 53.8, 3.96, 2.4    # switches ms1..ms3: first origin, pitch, active
 # (enh at mnf, enb at ms1, lsh at ms3), lowest first, so no gate stub crosses a live track.
 TR = {"pg": 9.0, "ng": 9.7, "x": 10.4, "lsb": 11.1, "en": 11.6, "listen": 12.9,
       "enh": 13.9, "enb": 14.6, "lsh": 15.3}
-XPG, XNG = 29.9, 31.9       # Metal3 drops of pg and ng between the PMOS row and the reference row
+XPG, XNG = 31.8, 33.8       # Metal3 drops of pg and ng between the PMOS row and the reference row
 
 
 def draw(ly):
