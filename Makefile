@@ -1,6 +1,7 @@
 # Provant LNA: make targets. Every simulation goes through the sign-off command, `signoff`.
 #   make main                 the main job: the whole-circuit transient (bench function) at typical
 #   make sim BENCH=nf CORNER=ss_hot   one bench at one corner, while designing
+#   make layout               draws lna_core (layout/lna_core.py): build/gds/lna_core.gds and doc/layout.png
 #   make tests                the Tcl measurement code's tests (ends with 'N passed, N failed')
 #   make trim                 the trim search at every corner on the netlist under test: build/trim/table.csv
 #                             and build/trim/codes.spice
@@ -12,7 +13,9 @@ BENCH ?= function
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main sim tests trim trim-save signoff test pending
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: setup main sim tests layout trim trim-save signoff test pending
 
 setup:
 	bash scripts/setup.sh
@@ -25,6 +28,11 @@ sim:
 
 tests:
 	tclsh tests/all.tcl
+
+# The drawn core: every block script is imported by layout/lna_core.py; the PNG is committed (doc/).
+layout:
+	$(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
+	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/layout.png 800
 
 # The trim bench (tools/trim.tcl) once a corner, then the collector (tools/trim_table.tcl). build/trim is
 # emptied first, so that a failed search leaves no stale codes for [[rebuilt]] to compare.
@@ -45,4 +53,4 @@ signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@$(MAKE) --no-print-directory pending
 
-test: setup tests trim signoff
+test: setup tests layout trim signoff

@@ -99,6 +99,7 @@ def mim(cell, x, y, s):
 # ---- the signal path ---------------------------------------------------------------------------------
 W, H = 220.0, 270.0
 RING = 3.0                      # the vss ring on Metal4 round the outline
+YV = 140.0                      # the vss bus on Metal4 under the signal row (y 140 .. 143)
 Y0 = 152.0                      # active bottom of M1, md and M2
 X_M1, X_M2 = 52.0, 122.0
 
@@ -186,6 +187,15 @@ def draw_signal(c, pins):
     box(c, "TopMetal1", 190.0, 112.0, W, 124.0)
     kit.pin(c, "rfout", "TopMetal1", W - 4.0, 112.0, W, 124.0)
     pins["rfout"] = ("TopMetal1", W - 4.0, 112.0, W, 124.0)
+    # Rdq2: d2 (north, onto the d2 bus) to vdd (south, the vdd pin on the east edge, where Lout meets it)
+    pcell(c, "rppd", 205.0, 131.0, w="1u", l="8u", b="0")
+    box(c, "Metal1", 205.02, 139.13, 205.98, 146.6)
+    farm(c, 204.5, d2_bus[1] + 0.2, 206.5, d2_bus[3] - 0.2, "Metal1", "Metal3")
+    box(c, "Metal1", 205.02, 128.2, 205.98, 130.87)
+    farm(c, 204.5, 127.6, 206.5, 130.0, "Metal1", "Metal3")
+    box(c, "Metal3", 204.5, 127.0, W, 130.0)
+    kit.pin(c, "vdd", "Metal3", W - 3.0, 127.0, W, 130.0)
+    pins["vdd"] = ("Metal3", W - 3.0, 127.0, W, 130.0)
     mim(c, 198.0, 110.0, 16.0)
 
     # ---- vss: a Metal4 ring on the outline; each transistor ring, Ctap2 and Cbyp's plates drop onto it
@@ -196,10 +206,12 @@ def draw_signal(c, pins):
     x1 = ring_m1[2]
     box(c, "Metal1", x1 - 0.8, 146.0, 74.0, Y0 - 1.6)
     farm(c, x1 + 0.5, 146.0, 74.0, Y0 - 1.6, "Metal1", "Metal4")
-    box(c, "Metal4", x1 + 0.5, 0.0, 74.0, Y0 - 1.6)
     box(c, "Metal1", 114.5, Y0 - 1.6, X_M2 - 2.6, Y0 + 5.6)
     farm(c, 114.5, Y0 - 1.6, 117.8, Y0 + 5.6, "Metal1", "Metal4")
-    box(c, "Metal4", 114.5, 0.0, 117.8, Y0 + 5.6)
+    # both drop onto a Metal4 bus under the row, from the west side of the ring
+    box(c, "Metal4", x1 + 0.5, YV, 74.0, Y0 - 1.6)
+    box(c, "Metal4", 114.5, YV, 117.8, Y0 + 5.6)
+    box(c, "Metal4", 0.0, YV, 117.8, YV + 3.0)
     farm(c, 200.0, 109.6, 212.0, 112.0, "Metal4", "Metal5")
     box(c, "Metal4", 200.0, 109.6, W, 112.0)
     box(c, "Metal5", xb + 2 * s + gap, 200.0, W, 230.0)
