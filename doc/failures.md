@@ -125,3 +125,43 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   unit, 8 fingers gave a 6.2 mA stack at tt) and their range switches to 54 um: stack 6.86 mA at tt.
 - Run: signoff sim signoff/lna.toml op --corner tt (istack_ma 7.05 with the 1.5 um diode, 6.18 with the
   4 um diode and 8-finger units, 6.86 with 9-finger units).
+
+## Trim: cin chosen at code 0 at every corner
+
+- What failed: the trim search (make trim on the schematic, trim/table.csv) chose cin = 0, the bank's
+  smallest capacitance, at all five corners in both ranges: the input bank had no room left to re-centre
+  a corner that needs less Ct.
+- Cause: S21 rises as Ct falls (a smaller Ct raises Re(Zin) = gm1 Ls / Ct towards 50 ohm and the input
+  Q), while S11 stays under -10 dB over the lower codes, so the rule (highest S21 with S11 <= -10 dB) walks
+  to the rail. With Cex removed (scratch copy, sp_full at tt and ss_hot) the choice moved only to 0 and 1.
+- Fix: re-centre bank_gs on the extracted core, whose wiring adds to Ct, by Lg and Cex so that the typical
+  choice sits near mid-scale; see the section on the extracted core below.
+- Run: make trim on the schematic at fc8b23c (trim/table.csv).
+
+## Layout: a gate pad under another net's Metal1 hung the extraction
+
+- What failed: signoff's LVS and extraction of a control-gate cell timed out (3 min) with no report.
+- Cause: a GatPoly contact pad drawn under the drain's Metal1 strip (another net); the extractor never
+  finished on it.
+- Fix: every gate pad lies clear of other nets' Metal1 (layout/ctl.py, layout/biasgen.py, and the RF
+  transistors' end straps in layout/lna_core.py, which only the gate's own Metal1 covers).
+- Run: signoff run on the scratch configuration of ctl_inv (--only drc,lvs), before and after.
+
+## Layout: biasdist's via stacks
+
+- What failed: layout/biasdist.py stopped (the shared stack() helper went up to Metal3 only), then DRC
+  found 17 Metal4 landings under the minimum area (M4.d) in the vss via stacks.
+- Cause: the helper was written for biasgen, whose stacks end at Metal3; a lone Metal4 landing of a stack
+  is a minimum via pad.
+- Fix: stack() goes up to TopMetal1 and grows every lone intermediate landing to the minimum area.
+- Run: signoff run on the scratch configuration of biasdist alone (--only drc,lvs).
+
+## Layout: cap_cmim terminals are polar in LVS
+
+- What failed: the first LVS of the signal path matched no capacitor of Cex, Cc and Ctap1.
+- Cause: LVS tells cap_cmim's terminals apart (the first is the top plate, TopMetal1; the second the
+  bottom plate, Metal5); the netlist had listed them in the other order for these three.
+- Fix: ip/lna_core.spice lists them in the drawn order (the kit's cap_cmim is a plain capacitor with 55
+  mOhm in series, so the simulation is the same); the bottom plate, which carries the substrate parasitic,
+  sits on the node where the trim absorbs it (g1, d1) or where the tap sees it (d2).
+- Run: signoff run on the scratch configuration of the signal path (--only drc,lvs), before and after.
