@@ -17,7 +17,8 @@
 #             C B C        every centroid is the array's centre.
 #           The outer ring of 16 units are dummies. Every dummy has both plates on 'top' (their Metal5
 #           bottom plates are joined and tied up to the TopMetal1 sheet by TopVia1 in the gaps), so it is a
-#           shorted device that LVS drops and it adds no capacitance to the bank.
+#           shorted device that LVS drops (seen in both runs: 25 cmim extracted, 18 with both plates on
+#           top); it adds no MIM capacitance, only the wiring capacitance of its Metal5 plate on 'top'.
 #           Each live unit's bottom plate (n1_k) drops by a Metal3-Metal5 stack in its south margin onto a
 #           Metal3 line under the array, down to its bit's Metal2 track.
 # Nets:     'top' is one TopMetal1 sheet over the whole array (short and wide), its pin on the north edge.
@@ -27,9 +28,11 @@
 # Pins:     top TopMetal1 and (gs) bot Metal3 on the north edge; en, c0, c1, c2 Metal2 on the south edge;
 #           vdd Metal3 (3 um) on the south edge; vss Metal3 (3 um) on the east edge.
 #
-# Outlines: capbank_gs 60.0 x 52.2 um, capbank_mid 91.6 x 73.2 um (lower-left at 0, 0).
+# Outlines: capbank_gs 60.7 x 52.2 um, capbank_mid 91.9 x 73.2 um (lower-left at 0, 0; ring inset 0.3 um).
 # Run: $PYTHON_EXE layout/capbank.py   writes build/gds/capbank_gs.gds and build/gds/capbank_mid.gds.
-# Checked alone with build/banks/capbank_{gs,mid}.toml: signoff run ... --only drc,lvs -j 1.
+# Checked alone with scratch configs build/banks/capbank_{gs,mid}.toml (schematic: ip/ctl_inv.spice,
+# ip/ctl_nor2.spice and the bank file): `signoff run build/banks/capbank_gs.toml --only drc,lvs -j 1`, the
+# same for mid: zero DRC errors and an LVS match for each bank.
 import os
 import sys
 
