@@ -97,18 +97,19 @@ def mim(cell, x, y, s):
 
 
 # ---- the signal path ---------------------------------------------------------------------------------
-W, H = 220.0, 270.0
+W, H = 250.0, 280.0
 RING = 3.0                      # the vss ring on Metal4 round the outline
-YV = 140.0                      # the vss bus on Metal4 under the signal row (y 140 .. 143)
-Y0 = 152.0                      # active bottom of M1, md and M2
+Y0 = 162.0                      # active bottom of M1, md and M2
+YV = Y0 - 12.0                  # the vss bus on Metal4 under the signal row (3 um)
 X_M1, X_M2 = 52.0, 122.0
+XT = 182.0                      # Ctap1's MIM west edge; Ctap2, Rdq2 and the east pins follow it
 
 
 def draw_signal(c, pins):
     # Cblk: top plate rfg (west pin on TopMetal1), bottom plate g1 (Metal5)
     mim(c, 4.0, Y0, 36.5)
-    kit.pin(c, "rfg", "TopMetal1", 0.0, 163.0, 6.0, 173.0)
-    pins["rfg"] = ("TopMetal1", 0.0, 163.0, 6.0, 173.0)
+    kit.pin(c, "rfg", "TopMetal1", 0.0, Y0 + 11.0, 6.0, Y0 + 21.0)
+    pins["rfg"] = ("TopMetal1", 0.0, Y0 + 11.0, 6.0, Y0 + 21.0)
 
     # M1: 24 x 4 um; sources (s1) south, drains (d1) north; ring round M1 and md
     m1, g1, s1_bus, d1_bus = rf_mos(c, X_M1, Y0, 24, 4.0, source_up=False)
@@ -144,10 +145,10 @@ def draw_signal(c, pins):
     box(c, "Metal3", d1_bus[0], d1_bus[1], xc + 4.0, d1_bus[3])
     farm(c, xc + 0.5, d1_bus[1] + 0.2, xc + 3.8, d1_bus[3] - 0.2, "Metal3", "Metal5")
     # d1 north to its pin: Metal5 off Cc's plate, TopMetal1 to the north edge
-    box(c, "Metal5", 94.0, 188.0, 102.0, 203.0)
-    farm(c, 94.0, 197.0, 102.0, 203.0, "Metal5", "TopMetal1")
-    kit.pin(c, "d1", "TopMetal1", 94.0, 197.0, 102.0, H)
-    pins["d1"] = ("TopMetal1", 94.0, 197.0, 102.0, H)
+    box(c, "Metal5", 94.0, Y0 + 36.0, 102.0, Y0 + 51.0)
+    farm(c, 94.0, Y0 + 45.0, 102.0, Y0 + 51.0, "Metal5", "TopMetal1")
+    kit.pin(c, "d1", "TopMetal1", 94.0, Y0 + 45.0, 102.0, H)
+    pins["d1"] = ("TopMetal1", 94.0, Y0 + 45.0, 102.0, H)
 
     # M2: 50 x 4 um; sources (sh) north, drains (d2) south; own ring
     m2, g2, d2_bus, sh_bus = rf_mos(c, X_M2, Y0, 50, 4.0, source_up=True)
@@ -156,7 +157,7 @@ def draw_signal(c, pins):
     box(c, "TopMetal1", xc + 34.0, g2[1] - 2.0, g2[0] + 0.8, g2[1] + 2.0)       # g2: Cc's top plate to M2's gate
 
     # Cbyp: 4 x 50 um in 2 x 2, MIMs 2 um apart; top plates joined (sh), bottom plates joined (vss)
-    xb, yb, s, gap = 115.0, 166.0, 50.0, 2.0
+    xb, yb, s, gap = 115.0, Y0 + 14.0, 50.0, 2.0
     for i in range(2):
         for j in range(2):
             mim(c, xb + i * (s + gap), yb + j * (s + gap), s)
@@ -166,63 +167,257 @@ def draw_signal(c, pins):
     box(c, "TopMetal1", 126.0, sh_bus[1], 136.0, yb + 1.0)
     farm(c, 126.0, sh_bus[1] + 0.2, 136.0, sh_bus[3] - 0.2, "Metal3", "TopMetal1")
     # sh pin on the north edge, beside d1 (Lint's two ends), with Rdq1 between them
-    box(c, "TopMetal1", 104.0, 250.0, xb + 1.0, 258.0)
-    kit.pin(c, "sh", "TopMetal1", 104.0, 250.0, 112.0, H)
-    pins["sh"] = ("TopMetal1", 104.0, 250.0, 112.0, H)
-    pcell(c, "rppd", 106.0, 215.0, w="1u", l="8u", b="0")                         # Rdq1: d1 (south) to sh (north)
-    box(c, "Metal1", 103.0, 214.57, 106.98, 214.87)
-    farm(c, 101.0, 214.0, 103.2, 216.2, "Metal1", "TopMetal1")
-    box(c, "Metal1", 106.02, 223.13, 107.0, 230.0)
-    farm(c, 105.2, 229.0, 107.6, 231.4, "Metal1", "TopMetal1")
-    box(c, "TopMetal1", 105.2, 229.0, 112.0, 252.0)
+    yt = yb + 2 * s + gap                                                           # Cbyp's north MIM edge
+    box(c, "TopMetal1", 104.0, yt - 18.0, xb + 1.0, yt - 10.0)
+    kit.pin(c, "sh", "TopMetal1", 104.0, yt - 18.0, 112.0, H)
+    pins["sh"] = ("TopMetal1", 104.0, yt - 18.0, 112.0, H)
+    yr = Y0 + 63.0                                                                  # Rdq1: d1 (south) to sh (north)
+    pcell(c, "rppd", 106.0, yr, w="1u", l="8u", b="0")
+    box(c, "Metal1", 103.0, yr - 0.43, 106.98, yr - 0.13)
+    farm(c, 101.0, yr - 1.0, 103.2, yr + 1.2, "Metal1", "TopMetal1")
+    box(c, "Metal1", 106.02, yr + 8.13, 107.0, yr + 15.0)
+    farm(c, 105.2, yr + 14.0, 107.6, yr + 16.4, "Metal1", "TopMetal1")
+    box(c, "TopMetal1", 105.2, yr + 14.0, 112.0, yt - 16.0)
 
     # Ctap1 (bottom plate d2, on M2's south bus), Ctap2 (bottom plate vss); their top plates are rfout
-    mim(c, 152.0, 100.0, 41.0)
-    box(c, "Metal5", 155.0, 141.0, 190.0, d2_bus[3])
+    mim(c, XT, Y0 - 52.0, 41.0)
+    box(c, "Metal5", XT + 3.0, Y0 - 11.0, XT + 38.0, d2_bus[3])
     box(c, "Metal2", d2_bus[0], d2_bus[1], W, d2_bus[3])
     box(c, "Metal3", d2_bus[0], d2_bus[1], W, d2_bus[3])
-    farm(c, 155.5, d2_bus[1] + 0.2, 189.5, d2_bus[3] - 0.2, "Metal3", "Metal5")
+    farm(c, XT + 3.5, d2_bus[1] + 0.2, XT + 37.5, d2_bus[3] - 0.2, "Metal3", "Metal5")
     kit.pin(c, "d2", "Metal3", W - 3.0, d2_bus[1], W, d2_bus[3])
     pins["d2"] = ("Metal3", W - 3.0, d2_bus[1], W, d2_bus[3])
-    box(c, "TopMetal1", 190.0, 112.0, W, 124.0)
-    kit.pin(c, "rfout", "TopMetal1", W - 4.0, 112.0, W, 124.0)
-    pins["rfout"] = ("TopMetal1", W - 4.0, 112.0, W, 124.0)
+    mim(c, XT + 46.0, Y0 - 42.0, 16.0)
+    box(c, "TopMetal1", XT + 38.0, Y0 - 40.0, W, Y0 - 28.0)
+    kit.pin(c, "rfout", "TopMetal1", W - 4.0, Y0 - 40.0, W, Y0 - 28.0)
+    pins["rfout"] = ("TopMetal1", W - 4.0, Y0 - 40.0, W, Y0 - 28.0)
     # Rdq2: d2 (north, onto the d2 bus) to vdd (south, the vdd pin on the east edge, where Lout meets it)
-    pcell(c, "rppd", 205.0, 131.0, w="1u", l="8u", b="0")
-    box(c, "Metal1", 205.02, 139.13, 205.98, 146.6)
-    farm(c, 204.5, d2_bus[1] + 0.2, 206.5, d2_bus[3] - 0.2, "Metal1", "Metal3")
-    box(c, "Metal1", 205.02, 128.2, 205.98, 130.87)
-    farm(c, 204.5, 127.6, 206.5, 130.0, "Metal1", "Metal3")
-    box(c, "Metal3", 204.5, 127.0, W, 130.0)
-    kit.pin(c, "vdd", "Metal3", W - 3.0, 127.0, W, 130.0)
-    pins["vdd"] = ("Metal3", W - 3.0, 127.0, W, 130.0)
-    mim(c, 198.0, 110.0, 16.0)
+    xq = XT + 53.0
+    pcell(c, "rppd", xq, Y0 - 21.0, w="1u", l="8u", b="0")
+    box(c, "Metal1", xq + 0.02, Y0 - 12.87, xq + 0.98, Y0 - 5.4)
+    farm(c, xq - 0.5, d2_bus[1] + 0.2, xq + 1.5, d2_bus[3] - 0.2, "Metal1", "Metal3")
+    box(c, "Metal1", xq + 0.02, Y0 - 23.8, xq + 0.98, Y0 - 21.13)
+    farm(c, xq - 0.5, Y0 - 24.4, xq + 1.5, Y0 - 22.0, "Metal1", "Metal3")
+    box(c, "Metal3", xq - 0.5, Y0 - 25.0, W, Y0 - 22.0)
+    kit.pin(c, "vdd", "Metal3", W - 3.0, Y0 - 25.0, W, Y0 - 22.0)
+    pins["vdd"] = ("Metal3", W - 3.0, Y0 - 25.0, W, Y0 - 22.0)
 
     # ---- vss: a Metal4 ring on the outline; each transistor ring, Ctap2 and Cbyp's plates drop onto it
     for b in ((0.0, 0.0, W, RING), (0.0, H - RING, W, H), (0.0, 0.0, RING, H), (W - RING, 0.0, W, H)):
         box(c, "Metal4", *b)
-    kit.pin(c, "vss", "Metal4", 20.0, 0.0, 40.0, RING)
-    pins["vss"] = ("Metal4", 20.0, 0.0, 40.0, RING)
     x1 = ring_m1[2]
-    box(c, "Metal1", x1 - 0.8, 146.0, 74.0, Y0 - 1.6)
-    farm(c, x1 + 0.5, 146.0, 74.0, Y0 - 1.6, "Metal1", "Metal4")
+    box(c, "Metal1", x1 - 0.8, Y0 - 6.0, 74.0, Y0 - 1.6)
+    farm(c, x1 + 0.5, Y0 - 6.0, 74.0, Y0 - 1.6, "Metal1", "Metal4")
     box(c, "Metal1", 114.5, Y0 - 1.6, X_M2 - 2.6, Y0 + 5.6)
     farm(c, 114.5, Y0 - 1.6, 117.8, Y0 + 5.6, "Metal1", "Metal4")
     # both drop onto a Metal4 bus under the row, from the west side of the ring
     box(c, "Metal4", x1 + 0.5, YV, 74.0, Y0 - 1.6)
     box(c, "Metal4", 114.5, YV, 117.8, Y0 + 5.6)
     box(c, "Metal4", 0.0, YV, 117.8, YV + 3.0)
-    farm(c, 200.0, 109.6, 212.0, 112.0, "Metal4", "Metal5")
-    box(c, "Metal4", 200.0, 109.6, W, 112.0)
-    box(c, "Metal5", xb + 2 * s + gap, 200.0, W, 230.0)
-    farm(c, W - RING + 0.2, 200.2, W - 0.2, 229.8, "Metal4", "Metal5")
-    return dict(m1=m1, m2=m2, md=md, g1=g1, g2=g2)
+    farm(c, XT + 48.0, Y0 - 42.4, XT + 60.0, Y0 - 40.0, "Metal4", "Metal5")
+    box(c, "Metal4", XT + 48.0, Y0 - 42.4, W, Y0 - 40.0)
+    box(c, "Metal5", xb + 2 * s + gap, Y0 + 48.0, W, Y0 + 78.0)
+    farm(c, W - RING + 0.2, Y0 + 48.2, W - 0.2, Y0 + 77.8, "Metal4", "Metal5")
+    return dict(m1=m1, m2=m2, md=md, g1=g1, g2=g2, s1_bus=s1_bus, d2_bus=d2_bus)
+
+
+def place_block(c, child, pins, x, y, rot=0, mirror=False):
+    """Places a block cell so that its outline's lower-left lands at (x, y): rot 0 or 90 (anticlockwise), or
+    mirror=True for the block mirrored east-west. Returns its pins in core coordinates, net -> (metal, box)."""
+    bb = child.dbbox()
+    w, h = bb.right, bb.top
+    if mirror:
+        t = kit.db.DTrans(2, True, x + w, y)
+    elif rot == 90:
+        t = kit.db.DTrans(1, False, x + h, y)
+    else:
+        t = kit.db.DTrans(0, False, x, y)
+    c.insert(kit.db.DCellInstArray(child.cell_index(), t))
+    out = {}
+    for net, (metal, x1, y1, x2, y2) in pins.items():
+        r = t * kit.db.DBox(x1, y1, x2, y2)
+        out[net] = (metal, r.left, r.bottom, r.right, r.top)
+    return out
+
+
+def cx(p):
+    return (p[1] + p[3]) / 2
+
+
+def cy(p):
+    return (p[2] + p[4]) / 2
+
+
+def jog(c, x1, y1, x2, y2, metal, w=0.4):
+    """A straight wire of width w on `metal` from (x1, y1) to (x2, y2), horizontal or vertical."""
+    if y1 == y2:
+        box(c, metal, min(x1, x2) - w / 2, y1 - w / 2, max(x1, x2) + w / 2, y1 + w / 2)
+    else:
+        box(c, metal, x1 - w / 2, min(y1, y2) - w / 2, x1 + w / 2, max(y1, y2) + w / 2)
+
+
+def v23(c, x, y):
+    """One Via2 with its Metal2 and Metal3 pads (0.4 um squares), centred on (x, y)."""
+    kit.via(c, x, y, "Metal2", "Metal3")
+    box(c, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(c, "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# Under the row (y from the south edge): the bias band (biasdist turned, biasgen), the supply trunk, the
+# control tracks, then the two banks with Rb1 between them and Rb2 east of bank_mid.
+Y_BIAS = 3.5                    # bias blocks' south edge
+Y_IIN, Y_VG1 = 59.3, 60.5       # iin (Metal3) over the bias band; vg1's Metal3 run
+Y_VDD = (62.0, 65.0)            # vdd trunk, Metal3
+Y_TRK = 66.2                    # first control track (Metal3, 0.9 um pitch)
+X_CH = 111.15                   # first channel line (Metal2, 0.8 um pitch) between biasdist and biasgen
+CHANNEL = ["en", "cmid2", "cin2", "cin1", "cin0", "cmid1", "cmid0", "spare", "listen"]
 
 
 def draw(ly):
+    import biasgen
+    import biasdist
+    import capbank
     c = ly.create_cell("lna_core")
     pins = {}
-    draw_signal(c, pins)
+    sig = draw_signal(c, pins)
+
+    # ---- blocks ---------------------------------------------------------------------------------------
+    bd = place_block(c, *biasdist.draw(ly), 4.0, Y_BIAS, rot=90)
+    bg = place_block(c, *biasgen.draw(ly), 118.0, Y_BIAS)
+    gs = place_block(c, *capbank.draw(ly, "capbank_gs"), 4.0, 96.5)
+    mid = place_block(c, *capbank.draw(ly, "capbank_mid"), 77.7, 75.5, mirror=True)
+
+    # ---- g1: bank_gs's top up to g1's Metal5 (Cblk's plate); Rb1 between the banks, its g1 end on TopMetal1
+    t = gs["top"]
+    box(c, "TopMetal1", t[1], t[4] - 0.5, t[3], Y0 + 4.0)
+    farm(c, t[1] + 0.8, Y0 + 1.2, t[3] - 0.2, Y0 + 3.8, "Metal5", "TopMetal1")
+    pcell(c, "rppd", 76.2, 148.0, rot=180, w="0.5u", l="19.2u", b="9")           # Rb1: pads north
+    box(c, "Metal1", 69.6, 148.1, 70.06, 149.6)
+    farm(c, 69.0, 148.1, 70.6, 149.6, "Metal1", "Metal5")
+    box(c, "Metal5", 49.0, 148.9, 70.6, 150.5)                                   # north of bank_gs, west to g1
+    box(c, "Metal5", 49.0, 148.9, 51.0, Y0 + 1.5)
+    # s1: bank_gs's bot up to the s1 bus
+    b = gs["bot"]
+    box(c, "Metal3", b[1], b[4] - 0.5, b[3], sig["s1_bus"][1] + 1.0)
+    # d1: bank_mid's top up to Cc's bottom plate
+    t = mid["top"]
+    box(c, "TopMetal1", t[1], t[4] - 0.5, t[3], 150.6)
+    farm(c, t[1], 148.9, t[1] + 2.3, 150.6, "Metal5", "TopMetal1")
+    box(c, "Metal5", 110.5, 148.9, t[1] + 2.3, 150.6)
+    box(c, "Metal5", 110.5, 148.9, 113.1, Y0 - 0.4)
+    # g2: Rb2 east of bank_mid, its g2 end up Metal2 and west under the row to M2's gate stack
+    pcell(c, "rppd", 173.0, 148.0, rot=180, w="0.5u", l="20u", b="1")             # Rb2: pads north
+    xg2 = sig["g2"][0] - 0.2
+    jog(c, 172.07, 148.3, 172.07, 153.0, "Metal2")
+    kit.via(c, 172.07, 148.3, "Metal1", "Metal2")
+    jog(c, 172.07, 153.0, xg2, 153.0, "Metal2")
+    jog(c, xg2, 153.0, xg2, sig["g2"][1], "Metal2")
+
+    # ---- iin: md's drain down Metal2, biasdist's iin, biasgen's iout -----------------------------------
+    xmd = sig["md"].strip(1)
+    cuts(c, "Via1", xmd - 0.095, Y0 + 0.1, xmd + 0.095, Y0 + 3.9, 0.19, 0.25)
+    box(c, "Metal1", xmd - 0.13, Y0, xmd + 0.13, Y0 + 4.0)
+    box(c, "Metal2", xmd - 0.2, Y_IIN - 0.2, xmd + 0.2, Y0 + 4.0)
+    p = bd["iin"]
+    jog(c, xmd, Y_IIN, cx(p), Y_IIN, "Metal2")
+    box(c, "Metal3", p[1], p[2], p[3], Y_IIN + 0.3)
+    v23(c, cx(p), Y_IIN)
+    p = bg["iout"]
+    xe = p[3] + 1.5
+    jog(c, cx(bd["iin"]), Y_IIN, xe, Y_IIN, "Metal3")
+    jog(c, xe, Y_IIN, xe, cy(p), "Metal3")
+    v23(c, xe, cy(p))
+    jog(c, p[1], cy(p), xe, cy(p), "Metal2")
+
+    # ---- vg1: Rb1's east pad down Metal2, west on Metal3 to biasdist's vg1 ------------------------------
+    xv1 = 75.95
+    kit.via(c, xv1, 148.28, "Metal1", "Metal2")
+    jog(c, xv1, 148.28, xv1, Y_VG1, "Metal2")
+    v23(c, xv1, Y_VG1)
+    p = bd["vg1"]
+    jog(c, xv1, Y_VG1, cx(p), Y_VG1, "Metal3")
+    jog(c, cx(p), Y_VG1, cx(p), p[4] - 0.2, "Metal3")
+
+    # ---- vg2: biasdist's vg2 up Metal2 to a track, east on Metal3, up Metal2 to Rb2's east pad ------------
+    p = bd["vg2"]
+    yt = Y_TRK
+    v23(c, cx(p), p[4] - 0.3)
+    jog(c, cx(p), p[4] - 0.3, cx(p), yt, "Metal2")
+    v23(c, cx(p), yt)
+    xr2 = 174.8
+    jog(c, cx(p), yt, xr2, yt, "Metal3")
+    v23(c, xr2, yt)
+    jog(c, xr2, yt, xr2, 148.28, "Metal2")
+    kit.via(c, xr2, 148.28, "Metal1", "Metal2")
+    box(c, "Metal1", 172.52, 148.13, xr2 + 0.2, 148.43)
+
+    # ---- controls: each bank pin down Metal2 to its own track, along Metal3 to its channel line, down to
+    # the south edge; biasgen and biasdist join en (and listen) from the channel ----------------------------
+    xch = {net: X_CH + 0.8 * k for k, net in enumerate(CHANNEL)}
+    taps = [(gs, "c0", "cin0"), (gs, "c1", "cin1"), (gs, "c2", "cin2"), (gs, "en", "en"),
+            (mid, "en", "en"), (mid, "c1", "cmid1"), (mid, "c0", "cmid0")]
+    ytrk = {"cin0": Y_TRK + 0.9, "cin1": Y_TRK + 1.8, "cin2": Y_TRK + 2.7, "en": Y_TRK + 3.6,
+            "cmid1": Y_TRK + 4.5, "cmid0": Y_TRK + 5.4}
+    for blk, pin_, net in taps:
+        p = blk[pin_]
+        jog(c, cx(p), p[2] + 0.2, cx(p), ytrk[net], "Metal2", 0.3)
+        v23(c, cx(p), ytrk[net])
+    for net, y in ytrk.items():
+        xs = [cx(blk[pn]) for blk, pn, n in taps if n == net] + [xch[net]]
+        jog(c, min(xs), y, max(xs), y, "Metal3")
+        v23(c, xch[net], y)
+    ytop = {net: ytrk.get(net, 0.0) for net in CHANNEL}
+    ytop["cmid2"] = mid["c2"][2] + 0.2
+    ytop["listen"] = cy(bg["listen"])
+    assert abs(xch["cmid2"] - cx(mid["c2"])) < 0.05, "cmid2's channel line must sit under bank_mid's c2 pin"
+    for net in CHANNEL:
+        if net == "spare":
+            continue
+        jog(c, xch[net], 0.15, xch[net], ytop[net], "Metal2", 0.3)
+        kit.pin(c, net, "Metal2", xch[net] - 0.15, 0.0, xch[net] + 0.15, 1.0)
+        pins[net] = ("Metal2", xch[net] - 0.15, 0.0, xch[net] + 0.15, 1.0)
+    p = bg["listen"]
+    jog(c, xch["listen"], cy(p), p[3] - 0.3, cy(p), "Metal2", 0.3)
+    p = bg["en"]
+    v23(c, xch["en"], cy(p))
+    jog(c, xch["en"], cy(p), p[3] - 0.3, cy(p), "Metal3", 0.3)
+    v23(c, p[3] - 0.3, cy(p))
+    p = bd["en"]
+    jog(c, cx(p), p[4] - 0.3, cx(p), 1.6, "Metal2", 0.3)
+    v23(c, cx(p), 1.6)
+    jog(c, cx(p), 1.6, xch["en"], 1.6, "Metal3", 0.3)
+    v23(c, xch["en"], 1.6)
+
+    # ---- vdd: the east pin down Metal3 to the trunk; Metal4 drops to each block's vdd pin ----------------
+    xe = W - RING - 4.0
+    box(c, "Metal3", xe, Y_VDD[0], xe + 3.0, Y0 - 22.0)
+    box(c, "Metal3", 30.0, Y_VDD[0], xe + 3.0, Y_VDD[1])
+    for blk in (gs, mid, bd):
+        p = blk["vdd"]
+        box(c, "Metal4", p[1], min(p[2], Y_VDD[0]), p[3], max(p[4], Y_VDD[1]))
+        farm(c, p[1], Y_VDD[0] + 0.2, p[3], Y_VDD[1] - 0.2, "Metal3", "Metal4")
+        farm(c, p[1], p[2], p[3], p[4], "Metal3", "Metal4")
+    p = bg["vdd"]
+    box(c, "Metal4", 150.0, p[2], 153.0, Y_VDD[1])
+    farm(c, 150.0, Y_VDD[0] + 0.2, 153.0, Y_VDD[1] - 0.2, "Metal3", "Metal4")
+    farm(c, 150.0, p[2], 153.0, p[4], "Metal3", "Metal4")
+
+    # ---- vss: each block's vss pin onto the Metal4 ring ---------------------------------------------------
+    p = gs["vss"]
+    box(c, "Metal3", p[1], p[2], p[3] + 1.1, p[4])
+    farm(c, p[3] - 0.7, p[2], p[3] + 1.1, p[4], "Metal3", "Metal4")
+    box(c, "Metal4", p[3] - 0.7, 0.0, p[3] + 1.1, p[4])
+    p = mid["vss"]
+    box(c, "Metal3", p[1] - 0.9, p[2], p[3], p[4])
+    farm(c, p[1] - 0.9, p[2], p[1] + 0.9, p[4], "Metal3", "Metal4")
+    box(c, "Metal4", p[1] - 0.9, 0.0, p[1] + 0.9, p[4])
+    p = bd["vss"]
+    box(c, "Metal4", p[3] - 0.8, 0.0, p[3], p[4])      # over biasdist's own Metal3-Metal5 vss stacks
+    p = bg["vss"]
+    farm(c, p[1] + 0.5, p[2] + 0.2, p[3] - 0.5, p[4] - 0.2, "Metal3", "Metal4")
+    box(c, "Metal4", p[1] + 0.5, 0.0, p[3] - 0.5, p[4] - 0.2)
+    kit.pin(c, "vss", "Metal4", 20.0, 0.0, 30.0, RING)
+    pins["vss"] = ("Metal4", 20.0, 0.0, 30.0, RING)
     return c, pins
 
 
