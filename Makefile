@@ -20,7 +20,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 setup:
 	bash scripts/setup.sh
 
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) function --corner tt
 
 sim:

@@ -18,4 +18,7 @@ done
 : "${PDK_ROOT:=/opt/pdk}"
 [ -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ] || { echo "setup: no IHP SG13G2 kit under $PDK_ROOT" >&2; exit 1; }
 echo 'package require tcltest' | tclsh >/dev/null || { echo "setup: tclsh has no tcltest" >&2; exit 1; }
-echo "setup: tcl, tcllib, make, signoff, ngspice and the kit are present"
+# The layout scripts run in the machine's KLayout Python ($PYTHON_EXE), which loads the kit's PCells.
+: "${PYTHON_EXE:=/opt/eda/bin/python3}"
+"$PYTHON_EXE" -c 'import klayout.db, klayout.lay' || { echo "setup: $PYTHON_EXE has no klayout module" >&2; exit 1; }
+echo "setup: tcl, tcllib, make, signoff, ngspice, the kit and KLayout Python are present"
