@@ -165,3 +165,22 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   mOhm in series, so the simulation is the same); the bottom plate, which carries the substrate parasitic,
   sits on the node where the trim absorbs it (g1, d1) or where the tap sees it (d2).
 - Run: signoff run on the scratch configuration of the signal path (--only drc,lvs), before and after.
+
+## Extraction: the input match lost (S11 -4.5 dB at tt)
+
+- What failed: the first run on the extracted core (sp_full at tt, Lg 4.5 nH, Ls 0.25 nH, codes 0/3) read
+  S11 -4.5 dB and S21 25.5 dB, against -14.5 dB and 20.7 dB on the schematic; make trim at tt on the
+  extraction found no cin with S11 <= -10 dB in the listen range and only the rail code in the full range.
+- Cause: the extraction gives each of M1's 24 fingers as its own device (ng=1, pre_layout=0). The kit's RF
+  model adds a gate resistance per device (rgo 40 ohm), so the schematic's one 24-finger M1 sees 42.5 ohm
+  at its gate and the extracted 24 fingers 4.6 ohm in parallel (Re(1/Y11) at 4.4 GHz, tt; scratch deck
+  build/lead/exp/rg.sp). That gate resistance had been most of Re(Zin) on the schematic; without it
+  Re(Zin) = gm1 Ls / Ct alone was far under 50 ohm. The same split lowers the NF (1.7 dB at tt) and
+  raises the gain.
+- Fix: Ls 0.85 nH and Lg 3.75 nH (ip/lna.spice), from a sweep of Ls 0.25-1.0 nH and Lg 3.0-5.5 nH over every
+  cin at the five corners on the extracted netlist: the S11 = -10 dB edge, where the trim rule settles,
+  lies at cin 2-4 at every corner, inside the bank's range both ways.
+- Run: signoff sim signoff/lna.toml sp_full --corner tt (extraction of build/gds/lna_core.gds at
+  commit 40f1371), then the sweep decks of build/lead/exp_corner.py on that run's netlists.
+- Left open: which gate resistance is true for the drawn M1 (fingers strapped at both ends) is a modelling
+  question the kit leaves open; the rows are judged on the extraction, as the specification asks.
