@@ -11,6 +11,8 @@
 #   trim_sweep.sp  one run; for each range (listen_on 0, 1) and each of the 64 code pairs, alterparam and
 #                  reset, S-parameters at 4.4 GHz (at_r<range>_<cin>_<cmid>.txt) and from 0.1 to 22.4 GHz at
 #                  20 points a decade (sweep_r<range>_<cin>_<cmid>.txt; the grid's first point past 20 GHz)
+#                  and frees the plots of the pair (destroy all): kept, the 256 plots of the extracted core
+#                  grew past 12 GB and the kernel killed ngspice (make trim on the extraction, two corners at once)
 #   trim_nf.sp     .noise at 4.4 GHz at the chosen and the fixed pair (3,3) of each range, source and load
 #                  noisy=0 as bench/nf.sp (noise_<range>_<chosen|fixed>.txt), and the supply current of
 #                  each operating point (op_<range>_<chosen|fixed>.txt)
@@ -106,6 +108,7 @@ proc trim::sweep_deck {dir} {
         "      wrdata at_r{$r}_{$ci}_{$cm}.txt s_1_1 s_2_1 s_1_2 s_2_2"
         "      sp dec 20 0.1e9 22.4e9"
         "      wrdata sweep_r{$r}_{$ci}_{$cm}.txt s_1_1 s_2_1 s_1_2 s_2_2"
+        "      destroy all"
         "    end"
         "  end"
         "end"
