@@ -134,9 +134,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Cause: S21 rises as Ct falls (a smaller Ct raises Re(Zin) = gm1 Ls / Ct towards 50 ohm and the input
   Q), while S11 stays under -10 dB over the lower codes, so the rule (highest S21 with S11 <= -10 dB) walks
   to the rail. With Cex removed (scratch copy, sp_full at tt and ss_hot) the choice moved only to 0 and 1.
-- Fix: re-centre bank_gs on the extracted core, whose wiring adds to Ct, by Lg and Cex so that the typical
-  choice sits near mid-scale; see the section on the extracted core below.
 - Run: make trim on the schematic at fc8b23c (trim/table.csv).
+- On the extracted core (Lg 3.75 nH, Ls 0.85 nH; section below), the best S11 over cmid lies at cin 4 at
+  tt (-54 dB), cin 2 at ss_cold and ss_hot and cin 4 to 7 at the fast corners, so the match is centred in
+  the bank; the rule still spends the margin on gain and settles at cin 0 or 1 (S11 -10.7 to -15.3 dB).
+  Lg 2.75 nH would make the rule settle at cin 2 to 4, but only by a worse match at every code (best S11
+  -14 dB at tt), so Lg stays at 3.75 nH and the rail choice stands as the rule's, not as a lost range: a
+  corner or crossing whose match falls moves cin up. Run: 64-pair sweeps at 4.4 GHz on the extraction,
+  Lg 2.75, 3.25 and 3.75 nH, at the five corners (build/lead/exp2.py).
 
 ## Layout: a gate pad under another net's Metal1 hung the extraction
 
