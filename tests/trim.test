@@ -206,6 +206,22 @@ tcltest::test trim-table-rows {the table: rounded to 0.01, the fixed pair beside
         [lmap l [lrange $lines 3 end] { lindex [split $l ,] 0 }]
 } -result {13 1 tt,full,0,3,20.69,-12.69,3.22,4.28,met,s11_10db,64,3,3,20.22,-12.80,3.12,4.78 ss_hot,listen,2,6,9.12,-5.90,4.32,2.13,met,best_s21,55,3,3,8.60,-5.50,4.40,2.20 {tt tt ss_cold ss_cold ss_hot ss_hot ff_cold ff_cold ff_hot ff_hot}}
 
+# The view of the netlist under test: signoff names the extraction lna_core.spice, its first line saying so.
+proc extracted_run {first} {
+    set run [run_dir]
+    file delete [file join $run netlists lna_core.schematic.spice]
+    t::write [file join $run netlists lna_core.spice] "$first\n.subckt lna_core\n"
+    return $run
+}
+tcltest::test trim-table-extracted {an extraction of the layout is named as such in the table} -body {
+    set r [collect [extracted_run "* lna_core, extracted by Magic"]]
+    list [dict get $r rc] [string match "*netlist: lna_core extracted)*" [t::slurp [file join [dict get $r dir] table.csv]]]
+} -result {0 1}
+tcltest::test trim-table-unnamed-view {a lna_core.spice that does not say it is an extraction fails} -body {
+    set r [collect [extracted_run "* lna_core"]]
+    list [dict get $r rc] [string match "*not an extraction*" [dict get $r err]]
+} -result {1 1}
+
 tcltest::test trim-table-missing-corner {a missing corner fails, and writes no codes} -body {
     set r [collect [run_dir {tt ss_cold ss_hot ff_cold}]]
     list [dict get $r rc] [string match "*corner ff_hot: no *trim.csv*" [dict get $r err]] [file exists [file join [dict get $r dir] codes.spice]]
