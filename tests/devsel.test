@@ -44,6 +44,21 @@ tcltest::test devsel-lost {a flat netlist that lost biasdist's net names fails o
     devsel::checked $lost $schematic
 } -returnCodes error -match glob -result {*has 14 bias devices, the schematic*17*}
 
+# An extraction: each finger its own device, the divider's inner nodes unnamed.
+tcltest::test devsel-fingers {fingers count as devices, and unnamed inner nets of bias devices carry the selection} -body {
+    set sch [file join $::cases fingers_schematic.spice]
+    set a [devsel::select $sch]
+    set b [devsel::checked [file join $::cases fingers_flat.spice] $sch]
+    list [llength $a] [devsel::count $a] [llength $b] [devsel::count $b] [paths $b]
+} -result {9 11 11 11 {x0 x1 x10 x2 x3 x4 x5 x6 x7 x8 x9}}
+
+tcltest::test devsel-fingers-lost {an extraction that drops one finger fails on the count} -body {
+    set sch [file join $::cases fingers_schematic.spice]
+    set dir [t::tmpdir]
+    set flat [t::write [file join $dir f.spice] [string map {"X2 ib xbg_ng vdd vdd sg13_lv_pmos w=1u l=1u ng=1\n" ""} [t::slurp [file join $::cases fingers_flat.spice]]]]
+    devsel::checked $flat $sch
+} -returnCodes error -match glob -result {*has 10 bias devices, the schematic*11*}
+
 tcltest::test devsel-pins {supplies and control pins are not bias nets, even named inside xbd} -body {
     set named {vg1 vg2 ib}
     lmap n {xbd.nd xbd_nd xbg.xsub.n1 vg1 ib xbd_vdd xbd.en vss en cin2 cmid0 listen g1 rfout} { devsel::bias_net $n $named }

@@ -10,7 +10,8 @@
 # net. Devices are resistors, MOS, diodes and the kit's cells (sg13_lv_nmos, rppd, rsil, ...);
 # capacitors and wire loads (C, L, cap_cmim, cap_rfcmim, cparasitic, rparasitic) are not: they make no
 # noise, and an extraction adds or drops them, which would spoil the count against the schematic.
-# A device's count is its m (times the m of the instances above it).
+# A device's count is its m (times the m of the instances above it), and for the kit's MOS cells times its
+# fingers (ng): an extraction gives each finger of a multi-finger MOS as its own one-finger device.
 #
 # ngspice 45 names a device's noise total (seen on the kit's PSP MOS and r3_cmc resistors inside two
 # subcircuit levels): a plain element r9 at xdut.xcore gives onoise_r.xdut.xcore.r9; a kit cell xr1 (rppd)
@@ -226,6 +227,11 @@ proc devsel::walk {netlist sub prefix map mult outvar depth} {
             continue
         }
         if {$cell in $silent} continue
+        if {[string match sg13_*mos $cell] && [dict exists $params ng]} {
+            set ng [number [string trim [dict get $params ng] "{}'\""]]
+            if {$ng < 1 || $ng != int($ng)} { error "devsel: $path has ng=[dict get $params ng], not a whole count" }
+            set m [expr {$m * int($ng)}]
+        }
         # kind cell: a kit cell (X line), its noise under an inner device; element: a plain device or OSDI N line
         set kind [expr {$letter eq "x" ? "cell" : "element"}]
         lappend out [dict create path $path kind $kind cell $cell nodes $nets m $m]
@@ -267,16 +273,46 @@ proc devsel::bias_net {net named} {
     return 0
 }
 
+# A net that the extraction left without a name (net_<numbers>).
+proc devsel::unnamed_net {net} {
+    regexp {^net_[0-9_]+$} [string tolower $net]
+}
+
 # The bias devices of a netlist file under top: a list of device dicts (see devices); error when empty.
 # named: the top's own bias nets; by default those found in this netlist (see named_nets).
 proc devsel::select {path {top lna_core} {named {}}} {
     set netlist [parse $path]
     if {$named eq ""} { set named [named_nets $netlist $top] }
+    set all [devices $netlist $top]
     set chosen {}
-    foreach dev [devices $netlist $top] {
+    set rest {}
+    foreach dev $all {
+        set hit 0
         foreach net [dict get $dev nodes] {
-            if {[bias_net $net $named]} { lappend chosen $dev; break }
+            if {[bias_net $net $named]} { set hit 1; break }
         }
+        if {$hit} { lappend chosen $dev } else { lappend rest $dev }
+    }
+    # An extraction leaves some inner nets of the bias blocks unnamed (net_...: the divider's chain nodes,
+    # which LVS cannot tell apart): such a net on a bias device is a bias net too, until nothing is added.
+    set grown 1
+    while {$grown} {
+        set grown 0
+        set inner {}
+        foreach dev $chosen {
+            foreach net [dict get $dev nodes] {
+                if {[unnamed_net $net]} { dict set inner $net 1 }
+            }
+        }
+        set left {}
+        foreach dev $rest {
+            set hit 0
+            foreach net [dict get $dev nodes] {
+                if {[dict exists $inner $net]} { set hit 1; break }
+            }
+            if {$hit} { lappend chosen $dev; set grown 1 } else { lappend left $dev }
+        }
+        set rest $left
     }
     if {[llength $chosen] == 0} {
         error "devsel: no bias device in $path under $top (no device touches xbg.*, xbd.* or [join $named {, }]): a netlist that lost its nets"
