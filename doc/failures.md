@@ -189,3 +189,31 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   commit 40f1371), then the sweep decks of build/lead/exp_corner.py on that run's netlists.
 - Left open: which gate resistance is true for the drawn M1 (fingers strapped at both ends) is a modelling
   question the kit leaves open; the rows are judged on the extraction, as the specification asks.
+
+## Extraction: K under 1 at the extreme code pairs
+
+- What failed: stability_k on the extraction (Ls 0.85 nH, Lg 3.75 nH, no gate resistor): least K 0.548 at
+  ff_cold (cin 7, cmid 0, at 5.3 GHz), under 1 at all five corners, where the schematic read 3.1 at least.
+- Cause: the same split of M1 into one-finger devices that lost the match: the kit's per-device gate
+  resistance (42.5 ohm for the 24-finger M1, 4.6 ohm for 24 fingers in parallel) had damped the input
+  loop; with the low-loss gate and a larger Ls, M1's feedback through Cgd and the degeneration shows a
+  negative input resistance near 5.3 GHz when the d1 tank is tuned high (cmid 0). Removing the extracted
+  couplings d1-s1, g1-d1, d2-g2, d2-sh or d1-g2 one at a time moved K by under 0.1 (scratch runs), and a
+  stronger de-Q of d1 (Rdq1 0.8 kOhm) only lifted it to 0.81.
+- Fix: Rg, a 30 ohm silicided poly resistor (rsil 2 x 7.5 um) in series with M1's gate, and Ls 0.4 nH with
+  Lg 4.0 nH: least K 1.18 at ff_cold in the scratch sweep of the nine pairs of cin and cmid in {0, 3, 7},
+  1.10 in the stab bench at ff_cold (all its pairs, both ranges) and 1.32 at tt.
+- Run: signoff run signoff/lna.toml (stability_k) at commit 6ec4c5c, before Rg; the
+  scratch sweeps of build/lead/stab/run2.py and run3.py on that run's stab decks, then signoff sim
+  signoff/lna.toml stab --corner ff_cold,tt with Rg drawn.
+
+## Benches: the NF bench's bias-device count failed on the extraction
+
+- What failed: nf_full and bias_noise gave no value on the extraction: "cells.spice has 81 bias devices,
+  the schematic 47" (post_nf.tcl, tools/devsel.tcl).
+- Cause: the extraction gives every finger of a multi-finger MOS as its own device, and leaves the inner
+  chain nodes of the vg2 divider unnamed (net_...), so eight divider units touched no named bias net.
+- Fix: devsel counts the kit's MOS by fingers (m x ng) and carries the selection through unnamed nets of
+  bias devices; 89 on both views. Tests: devsel-fingers and devsel-fingers-lost (tests/devsel.test).
+- Run: signoff run signoff/lna.toml on the extraction (nf bench post.log at tt), then tclsh on devsel with
+  both netlists.
