@@ -1,7 +1,8 @@
 # Crossings of the corners
 
-Issue 6, part 3. Every figure here is from the **schematic** of lna_core (no extraction), one run at each
-crossing, outside CI, with no mismatch samples.
+Issue 6, part 3. Every figure up to "On the extracted core" is from the **schematic** of lna_core (no
+extraction); that section holds the runs on the extraction. One run at each crossing, outside CI, with no
+mismatch samples.
 
 ## What a crossing is, and why these eight
 
@@ -162,6 +163,220 @@ Nothing was mended here: each miss goes to the lead, to be mended, kept as a row
 
 ## On the extracted core
 
-The crossings run once more, with the same eight corners and benches, on the extracted core, once
-signoff/lna.toml's lna_core carries its layout key and `make trim` has re-trimmed on that netlist; their
-lines are added here then.
+The same eight crossings, benches and rows, with lna_core simulated from the extraction of its drawn
+layout: `build/crossings/x.toml` is the configuration above with `layout = "build/gds/lna_core.gds"` in
+its cell, as in `signoff/lna.toml` (the schematic's copy is kept as `build/crossings/x_sch.toml`). Each
+crossing uses the codes of the corner named by its trim_row, now chosen by `make trim` on the extraction.
+
+### Run C: commit 6ec4c5c (Lg 3.75 nH, Ls 0.85 nH, no gate resistor)
+
+| Run | Command | Started (UTC) | Commit | Netlist of lna_core | Wall time |
+|---|---|---|---|---|---|
+| C | `signoff run build/crossings/x.toml -j 2 --out build/crossings/run_ext` | 2026-12-24 01:28:30 | 6ec4c5c | extraction of build/gds/lna_core.gds (made by `make layout` at 00:55 from layout/lna_core.py of 40f1371, unchanged at 6ec4c5c); ip/lna.spice with Lg 3.75 nH, Ls 0.85 nH | 32 min 52 s (spec check 1971 s; kick 2-6.5 min a crossing, every other bench under 4 min for all eight) |
+
+Codes (trim/codes.spice at 6ec4c5c): full range cin 0 at every row, cmid 4 (rows 2, 3), 5 (row 4), 6
+(row 5); listen range cin 0, cmid 5 (rows 2, 3), 7 (rows 4, 5).
+
+The repository moved while run C ran (643afa2 and 4d1daa9 were committed at 01:50-01:51: Rg, Lg 4.0 nH,
+Ls 0.4 nH, a new GDS and a new tools/devsel.tcl). Run C simulated 6ec4c5c's inputs throughout: every one
+of its 56 run.sp holds Lg 3.75 nH and Ls 0.85 nH, no cells.spice holds the rsil of Rg, and each bench's
+eight cells.spice are one file; the nf posts ran before devsel.tcl changed (their message is the old
+count). signoff's own report.json of run C lists the hashes of ip/lna.spice, ip/lna_core.spice and the GDS
+as they stood at 4d1daa9 when the run ended, not as simulated.
+
+Verdict: SIGNOFF FAIL, 9 of 14 rows met. nf_full and bias_noise have **no value**: the post
+`tools/post_nf.tcl` stopped at every crossing with "cells.spice has 81 bias devices, the schematic
+ip/lna_core.spice 47: nets lost or renamed" (the device-count check of tools/devsel.tcl at 6ec4c5c, which
+failed on the extraction; doc/failures.md, "the NF bench's bias-device count"). A check that gave no value
+is a failure. The figures marked * are side figures, not signoff's: `tools/post_nf.tcl` of 4d1daa9 (devsel
+counting 89 bias devices on both views) run by hand on run C's own noise.txt and cells.spice
+(`SIGNOFF_DIR=<run folder> SIGNOFF_NETLIST=<run folder>/cells.spice tclsh tools/post_nf.tcl`).
+
+Figures as in the schematic's table (same names and limits); the last column repeats the schematic's run B
+for comparison. "near" marks a met figure within 10 % of its limit (the kick rows read their best values, 0
+and 1, and are not counted near).
+
+| Crossing | Bench | Figures, extracted core, run C (limit) | Run C | Schematic, run B |
+|---|---|---|---|---|
+| ff_1v08_hot | op | Vds1 0.309 (>= 0.2 V); Vds2 0.621 (>= 0.4 V); Ioff 0.256 (<= 1 uA) | met | Vds1 0.312; Vds2 0.624; Ioff 0.259 |
+| ff_1v08_hot | sp_full | S21 20.57 (>= 10 dB); S11 -12.51 (<= -8 dB); mid drop 0.041 (>= 0.2 dB) | **miss: mid_bank_centres** | S21 19.09; S11 -11.46; mid drop 0.298 |
+| ff_1v08_hot | sp_listen | S21 listen 17.46 (>= 6 dB) | met | S21 listen 16.32 |
+| ff_1v08_hot | nf | NF 2.32* (<= 5 dB); bias NF 0.012* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 4.09; bias NF 0.0093 |
+| ff_1v08_hot | startup | err % 0.023 (<= 5 %) | met | err % 0.019 |
+| ff_1v08_hot | stab | K min 0.845 (>= 1); Delta max 0.9974 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 3.32; Delta max 0.9974 |
+| ff_1v08_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ff_1v08_cold | op | Vds1 0.320 (>= 0.2 V); Vds2 0.643 (>= 0.4 V); Ioff 0.039 (<= 1 uA) | met | Vds1 0.321; Vds2 0.646; Ioff 0.04 |
+| ff_1v08_cold | sp_full | S21 21.30 (>= 10 dB); S11 -11.49 (<= -8 dB); mid drop 0.121 (>= 0.2 dB) | **miss: mid_bank_centres** | S21 20.07; S11 -12.06; mid drop 0.391 |
+| ff_1v08_cold | sp_listen | S21 listen 16.17 (>= 6 dB) | met | S21 listen 14.67 |
+| ff_1v08_cold | nf | NF 1.67* (<= 5 dB); bias NF 0.0097* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 3.07; bias NF 0.0087 |
+| ff_1v08_cold | startup | err % 0.027 (<= 5 %) | met | err % 0.022 |
+| ff_1v08_cold | stab | K min 0.663 (>= 1); Delta max 0.9967 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 3.19; Delta max 0.9964 |
+| ff_1v08_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ss_1v32_cold | op | Vds1 0.444 (>= 0.2 V); Vds2 0.767 (>= 0.4 V); Ioff 0.0083 (<= 1 uA) | met | Vds1 0.445; Vds2 0.769; Ioff 0.0084 |
+| ss_1v32_cold | sp_full | S21 22.44 (>= 10 dB); S11 -14.13 (<= -8 dB); mid drop 1.55 (>= 0.2 dB) | met | S21 21.15; S11 -11.78; mid drop 0.713 |
+| ss_1v32_cold | sp_listen | S21 listen 16.26 (>= 6 dB) | met | S21 listen 14.70 |
+| ss_1v32_cold | nf | NF 1.65* (<= 5 dB); bias NF 0.0091* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 2.87; bias NF 0.0084 |
+| ss_1v32_cold | startup | err % 0.628 (<= 5 %) | met | err % 0.573 |
+| ss_1v32_cold | stab | K min 0.368 (>= 1); Delta max 0.9958 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 2.78; Delta max 0.9949 |
+| ss_1v32_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ss_1v32_hot | op | Vds1 0.430 (>= 0.2 V); Vds2 0.744 (>= 0.4 V); Ioff 0.025 (<= 1 uA) | met | Vds1 0.431; Vds2 0.748; Ioff 0.025 |
+| ss_1v32_hot | sp_full | S21 22.59 (>= 10 dB); S11 -13.68 (<= -8 dB); mid drop 1.36 (>= 0.2 dB) | met | S21 21.27; S11 -12.44; mid drop 0.541 |
+| ss_1v32_hot | sp_listen | S21 listen 17.47 (>= 6 dB) | met | S21 listen 16.28 |
+| ss_1v32_hot | nf | NF 2.22* (<= 5 dB); bias NF 0.011* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 3.73; bias NF 0.0093 |
+| ss_1v32_hot | startup | err % 0.544 (<= 5 %) | met | err % 0.494 |
+| ss_1v32_hot | stab | K min 0.514 (>= 1); Delta max 0.9960 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 2.76; Delta max 0.9956 |
+| ss_1v32_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ss_rcbcs_cold | op | Vds1 0.242 (>= 0.2 V); Vds2 0.730 (>= 0.4 V); Ioff 0.0022 (<= 1 uA) | met | Vds1 0.243; Vds2 0.732; Ioff 0.0023 |
+| ss_rcbcs_cold | sp_full | S21 19.54 (>= 10 dB); S11 -7.83 (<= -8 dB); mid drop 0.024 (>= 0.2 dB) | **miss: s11_full, mid_bank_centres** | S21 18.75; S11 -9.21; mid drop 0.269 |
+| ss_rcbcs_cold | sp_listen | S21 listen 14.41 (>= 6 dB) | met | S21 listen 13.56 |
+| ss_rcbcs_cold | nf | NF 1.83* (<= 5 dB); bias NF 0.0094* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 3.20; bias NF 0.0085 |
+| ss_rcbcs_cold | startup | err % 0.035 (<= 5 %) | met | err % 0.028 |
+| ss_rcbcs_cold | stab | K min 0.729 (>= 1); Delta max 0.9968 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 3.05; Delta max 0.9966 |
+| ss_rcbcs_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ss_rcbcs_hot | op | Vds1 0.231 (>= 0.2 V); Vds2 0.710 (>= 0.4 V); Ioff 0.012 (<= 1 uA) | met | Vds1 0.234; Vds2 0.714; Ioff 0.013 |
+| ss_rcbcs_hot | sp_full | S21 17.85 (>= 10 dB); S11 -6.83 (<= -8 dB); mid drop 0 (>= 0.2 dB) | **miss: s11_full, mid_bank_centres** | S21 16.75; S11 -8.43; mid drop 0.100 |
+| ss_rcbcs_hot | sp_listen | S21 listen 15.78 (>= 6 dB) | met | S21 listen 15.33 |
+| ss_rcbcs_hot | nf | NF 2.71* (<= 5 dB); bias NF 0.011* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 4.47; bias NF 0.0086 |
+| ss_rcbcs_hot | startup | err % 0.027 (<= 5 %) | met | err % 0.022 |
+| ss_rcbcs_hot | stab | K min 0.948 (>= 1); Delta max 0.9976 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 3.19; Delta max 0.9976 |
+| ss_rcbcs_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ff_rcwcs_cold | op | Vds1 0.527 (>= 0.2 V); Vds2 0.679 (>= 0.4 V); Ioff 0.129 (<= 1 uA) | met | Vds1 0.527; Vds2 0.682; Ioff 0.131 |
+| ff_rcwcs_cold | sp_full | S21 22.58 (>= 10 dB); S11 -29.69 (<= -8 dB); mid drop 1.81 (>= 0.2 dB) | met | S21 21.27; S11 -14.16; mid drop 0.374 |
+| ff_rcwcs_cold | sp_listen | S21 listen 15.70 (>= 6 dB) | met | S21 listen 14.74 |
+| ff_rcwcs_cold | nf | NF 1.58* (<= 5 dB); bias NF 0.0092* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 2.85; bias NF 0.0084 |
+| ff_rcwcs_cold | startup | err % 0.528 (<= 5 %) | met | err % 0.494 |
+| ff_rcwcs_cold | stab | K min 0.410 (>= 1); Delta max 0.9956 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 2.92; Delta max 0.9947 |
+| ff_rcwcs_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+| ff_rcwcs_hot | op | Vds1 0.517 (>= 0.2 V); Vds2 0.654 (>= 0.4 V); Ioff 0.442 (<= 1 uA) | met | Vds1 0.518; Vds2 0.657; Ioff 0.449 |
+| ff_rcwcs_hot | sp_full | S21 22.34 (>= 10 dB); S11 -19.14 (<= -8 dB); mid drop 1.63 (>= 0.2 dB) | met | S21 21.69; S11 -15.50; mid drop 0.256 |
+| ff_rcwcs_hot | sp_listen | S21 listen 17.05 (>= 6 dB) | met | S21 listen 16.69 |
+| ff_rcwcs_hot | nf | NF 2.10* (<= 5 dB); bias NF 0.011* (<= 0.1 dB) | **no value** (post failed); side figures met | NF 3.66; bias NF 0.0093 |
+| ff_rcwcs_hot | startup | err % 0.461 (<= 5 %) | met | err % 0.433 |
+| ff_rcwcs_hot | stab | K min 0.539 (>= 1); Delta max 0.9960 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 2.91; Delta max 0.9955 |
+| ff_rcwcs_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | rising 0; decay 1 |
+
+Worst figure of each row over the eight crossings, run C (schematic run B in brackets): S21 17.85 dB at
+ss_rcbcs_hot (16.75); S11 -6.83 dB at ss_rcbcs_hot (-8.43); mid drop 0 dB at ss_rcbcs_hot (0.100); S21
+listen 14.41 dB at ss_rcbcs_cold (13.56); NF 2.71* dB at ss_rcbcs_hot (4.47); bias NF 0.012* dB at
+ff_1v08_hot (0.0093); start-up error 0.63 % at ss_1v32_cold (0.57); K 0.368 at ss_1v32_cold (2.76);
+Delta 0.9976 at ss_rcbcs_hot (0.9976); kick 0 rising steps and decay 1 at every crossing; Vds1 0.231 V at
+ss_rcbcs_hot (0.234); Vds2 0.621 V at ff_1v08_hot (0.624); off current 0.442 uA at ff_rcwcs_hot (0.449).
+
+Misses of run C (not mended here):
+
+1. **stability_k at all eight crossings**: least K 0.845 (ff_1v08_hot), 0.663 (ff_1v08_cold), 0.368
+   (ss_1v32_cold), 0.514 (ss_1v32_hot), 0.729 (ss_rcbcs_cold), 0.948 (ss_rcbcs_hot), 0.410 (ff_rcwcs_cold),
+   0.539 (ff_rcwcs_hot), against at least 1. Every worst K is at the extreme pair cin 7, cmid 0 of the full
+   range, between 5.19 and 5.56 GHz; the pair 0/0 is under 1 too (0.53-0.98); at the chosen codes K is
+   1.62-2.29 (full) and 2.39-3.25 (listen). The same failure as at the five corners (doc/failures.md, "K
+   under 1 at the extreme code pairs"), worst here at ss_1v32_cold (slow MOS at 1.32 V with wcs capacitors).
+2. **nf_full and bias_noise: no value at any crossing** (the post's device count, above). The side
+   figures meet both rows: NF 1.58-2.71 dB, bias NF 0.0091-0.0115 dB.
+3. **s11_full at ss_rcbcs_cold, -7.83 dB, and ss_rcbcs_hot, -6.83 dB** (at most -8): slow MOS with bcs
+   passives, with the codes of ss_cold and ss_hot (cin 0, cmid 4), which were chosen with wcs capacitors.
+4. **mid_bank_centres at four crossings** (at least 0.2 dB): ff_1v08_hot 0.041 dB (best cmid 6),
+   ff_1v08_cold 0.121 dB (best 6), ss_rcbcs_cold 0.024 dB (best 6), ss_rcbcs_hot 0 dB (best cmid 7, the
+   bank's end): every crossing with bcs capacitors, whose d1 tank tunes high and wants the bank's top codes.
+   The four wcs crossings meet it by 1.36-1.81 dB.
+
+Near misses of run C (met, within 10 %): |Delta| 0.9956-0.9976 at every crossing against at most 1, at
+0.1 GHz (as on the schematic, 0.9947-0.9976). M1 headroom 0.231 V at ss_rcbcs_hot is 15 % inside 0.2 V.
+
+### Runs D and E: after Rg (643afa2) and the re-trim (dcc1ceb)
+
+While run C ran, the lead added Rg (30 ohm rsil in series with M1's gate, drawn), Lg 4.0 nH and Ls 0.4 nH
+(643afa2, for the K failure of item 1 above) and re-trimmed on that extraction (dcc1ceb). Two shorter
+checks followed, with `signoff sim` (each bench once at each crossing; not a sign-off, but it holds each
+figure to the same rows of x.toml):
+
+| Run | Command | Started (UTC) | Commit | What it simulated | Wall time |
+|---|---|---|---|---|---|
+| D | `signoff sim build/crossings/x.toml stab sp_full nf --corner <the eight> -j 2 --out build/crossings/sim_D` | 2026-12-24 02:02 | 4d1daa9 | extraction with Rg, Lg 4.0 nH, Ls 0.4 nH; codes still those of 6ec4c5c | 2 min 0 s |
+| E | `signoff sim build/crossings/x.toml op sp_full sp_listen nf startup stab --corner <the eight> -j 2 --out build/crossings/sim_E` | 2026-12-24 02:05 | dcc1ceb | extraction with Rg (GDS of `make layout` at 01:50 from layout/lna_core.py of 643afa2, unchanged at dcc1ceb); Lg 4.0 nH, Ls 0.4 nH; codes of dcc1ceb | 4 min 44 s |
+
+Run E's inputs were checked in its run folder: all 48 run.sp hold Lg 4.0 nH, Ls 0.4 nH and dcc1ceb's
+codes, and every cells.spice holds Rg's rsil. Codes at dcc1ceb: full range cin 0 at every row, cmid 4
+(rows 2, 4, 5) and 3 (row 3); listen range cin 0, cmid 5 (rows 2, 3) and 6 (rows 4, 5). **The kick bench was
+not run at D or E** (it takes 25 min of the 33 of a whole run); its rows kick_rising and kick_decay on the
+extraction stand from run C only (met at all eight), which had no Rg.
+
+Run D gave the same stab figures as run E (the worst K sits at an extreme code pair, which the codes do not
+move): least K 0.958 at ss_1v32_cold; sp_full at the old codes: S21 18.41 dB, S11 -9.64 dB at worst, mid
+drop 0.070 dB at ss_rcbcs_hot (miss); NF 2.11-3.46 dB, bias NF at most 0.0098 dB (the nf post ran, with
+devsel at 4d1daa9).
+
+Run E, one line per crossing and bench (the last column repeats run C, before Rg; its NF figures are the side figures *):
+
+| Crossing | Bench | Figures, extracted core with Rg, run E (limit) | Run E | Run C (6ec4c5c) |
+|---|---|---|---|---|
+| ff_1v08_hot | op | Vds1 0.311 (>= 0.2 V); Vds2 0.624 (>= 0.4 V); Ioff 0.261 (<= 1 uA) | met | Vds1 0.309; Vds2 0.621; Ioff 0.256 |
+| ff_1v08_hot | sp_full | S21 21.07 (>= 10 dB); S11 -12.10 (<= -8 dB); mid drop 0.231 (>= 0.2 dB) | met | S21 20.57; S11 -12.51; mid drop 0.041 |
+| ff_1v08_hot | sp_listen | S21 listen 18.48 (>= 6 dB) | met | S21 listen 17.46 |
+| ff_1v08_hot | nf | NF 3.14 (<= 5 dB); bias NF 0.0097 (<= 0.1 dB) | met | NF 2.32*; bias NF 0.012* |
+| ff_1v08_hot | startup | err % 0.025 (<= 5 %) | met | err % 0.023 |
+| ff_1v08_hot | stab | K min 1.57 (>= 1); Delta max 0.9976 (<= 1) | met (near: stability_delta) | K min 0.845; Delta max 0.9974 |
+| ff_1v08_cold | op | Vds1 0.321 (>= 0.2 V); Vds2 0.645 (>= 0.4 V); Ioff 0.039 (<= 1 uA) | met | Vds1 0.320; Vds2 0.643; Ioff 0.039 |
+| ff_1v08_cold | sp_full | S21 22.71 (>= 10 dB); S11 -11.35 (<= -8 dB); mid drop 0.493 (>= 0.2 dB) | met | S21 21.30; S11 -11.49; mid drop 0.121 |
+| ff_1v08_cold | sp_listen | S21 listen 17.37 (>= 6 dB) | met | S21 listen 16.17 |
+| ff_1v08_cold | nf | NF 2.11 (<= 5 dB); bias NF 0.009 (<= 0.1 dB) | met | NF 1.67*; bias NF 0.0097* |
+| ff_1v08_cold | startup | err % 0.029 (<= 5 %) | met | err % 0.027 |
+| ff_1v08_cold | stab | K min 1.23 (>= 1); Delta max 0.9968 (<= 1) | met (near: stability_delta) | K min 0.663; Delta max 0.9967 |
+| ss_1v32_cold | op | Vds1 0.444 (>= 0.2 V); Vds2 0.768 (>= 0.4 V); Ioff 0.0083 (<= 1 uA) | met | Vds1 0.444; Vds2 0.767; Ioff 0.0083 |
+| ss_1v32_cold | sp_full | S21 23.61 (>= 10 dB); S11 -14.96 (<= -8 dB); mid drop 1.51 (>= 0.2 dB) | met | S21 22.44; S11 -14.13; mid drop 1.55 |
+| ss_1v32_cold | sp_listen | S21 listen 17.12 (>= 6 dB) | met | S21 listen 16.26 |
+| ss_1v32_cold | nf | NF 2.18 (<= 5 dB); bias NF 0.0083 (<= 0.1 dB) | met | NF 1.65*; bias NF 0.0091* |
+| ss_1v32_cold | startup | err % 0.662 (<= 5 %) | met | err % 0.628 |
+| ss_1v32_cold | stab | K min 0.958 (>= 1); Delta max 0.9958 (<= 1) | **miss: stability_k** (near: stability_delta) | K min 0.368; Delta max 0.9958 |
+| ss_1v32_hot | op | Vds1 0.431 (>= 0.2 V); Vds2 0.747 (>= 0.4 V); Ioff 0.024 (<= 1 uA) | met | Vds1 0.430; Vds2 0.744; Ioff 0.025 |
+| ss_1v32_hot | sp_full | S21 23.39 (>= 10 dB); S11 -13.49 (<= -8 dB); mid drop 1.15 (>= 0.2 dB) | met | S21 22.59; S11 -13.68; mid drop 1.36 |
+| ss_1v32_hot | sp_listen | S21 listen 18.08 (>= 6 dB) | met | S21 listen 17.47 |
+| ss_1v32_hot | nf | NF 3.17 (<= 5 dB); bias NF 0.0088 (<= 0.1 dB) | met | NF 2.22*; bias NF 0.011* |
+| ss_1v32_hot | startup | err % 0.572 (<= 5 %) | met | err % 0.544 |
+| ss_1v32_hot | stab | K min 1.40 (>= 1); Delta max 0.9962 (<= 1) | met (near: stability_delta) | K min 0.514; Delta max 0.9960 |
+| ss_rcbcs_cold | op | Vds1 0.242 (>= 0.2 V); Vds2 0.732 (>= 0.4 V); Ioff 0.0022 (<= 1 uA) | met | Vds1 0.242; Vds2 0.730; Ioff 0.0022 |
+| ss_rcbcs_cold | sp_full | S21 21.07 (>= 10 dB); S11 -9.64 (<= -8 dB); mid drop 0.281 (>= 0.2 dB) | met | S21 19.54; S11 -7.83; mid drop 0.024 |
+| ss_rcbcs_cold | sp_listen | S21 listen 16.15 (>= 6 dB) | met | S21 listen 14.41 |
+| ss_rcbcs_cold | nf | NF 2.24 (<= 5 dB); bias NF 0.0089 (<= 0.1 dB) | met | NF 1.83*; bias NF 0.0094* |
+| ss_rcbcs_cold | startup | err % 0.036 (<= 5 %) | met | err % 0.035 |
+| ss_rcbcs_cold | stab | K min 1.21 (>= 1); Delta max 0.9970 (<= 1) | met (near: stability_delta) | K min 0.729; Delta max 0.9968 |
+| ss_rcbcs_hot | op | Vds1 0.233 (>= 0.2 V); Vds2 0.713 (>= 0.4 V); Ioff 0.012 (<= 1 uA) | met | Vds1 0.231; Vds2 0.710; Ioff 0.012 |
+| ss_rcbcs_hot | sp_full | S21 18.27 (>= 10 dB); S11 -8.66 (<= -8 dB); mid drop 0.07 (>= 0.2 dB) | **miss: mid_bank_centres** (near: s11_full) | S21 17.85; S11 -6.83; mid drop 0 |
+| ss_rcbcs_hot | sp_listen | S21 listen 17.32 (>= 6 dB) | met | S21 listen 15.78 |
+| ss_rcbcs_hot | nf | NF 3.47 (<= 5 dB); bias NF 0.0091 (<= 0.1 dB) | met | NF 2.71*; bias NF 0.011* |
+| ss_rcbcs_hot | startup | err % 0.029 (<= 5 %) | met | err % 0.027 |
+| ss_rcbcs_hot | stab | K min 1.55 (>= 1); Delta max 0.9977 (<= 1) | met (near: stability_delta) | K min 0.948; Delta max 0.9976 |
+| ff_rcwcs_cold | op | Vds1 0.527 (>= 0.2 V); Vds2 0.681 (>= 0.4 V); Ioff 0.129 (<= 1 uA) | met | Vds1 0.527; Vds2 0.679; Ioff 0.129 |
+| ff_rcwcs_cold | sp_full | S21 23.92 (>= 10 dB); S11 -15.79 (<= -8 dB); mid drop 1.17 (>= 0.2 dB) | met | S21 22.58; S11 -29.69; mid drop 1.81 |
+| ff_rcwcs_cold | sp_listen | S21 listen 16.97 (>= 6 dB) | met | S21 listen 15.70 |
+| ff_rcwcs_cold | nf | NF 2.13 (<= 5 dB); bias NF 0.0083 (<= 0.1 dB) | met | NF 1.58*; bias NF 0.0092* |
+| ff_rcwcs_cold | startup | err % 0.561 (<= 5 %) | met | err % 0.528 |
+| ff_rcwcs_cold | stab | K min 1.01 (>= 1); Delta max 0.9957 (<= 1) | met (near: stability_k, stability_delta) | K min 0.410; Delta max 0.9956 |
+| ff_rcwcs_hot | op | Vds1 0.518 (>= 0.2 V); Vds2 0.656 (>= 0.4 V); Ioff 0.448 (<= 1 uA) | met | Vds1 0.517; Vds2 0.654; Ioff 0.442 |
+| ff_rcwcs_hot | sp_full | S21 23.81 (>= 10 dB); S11 -20.39 (<= -8 dB); mid drop 0.867 (>= 0.2 dB) | met | S21 22.34; S11 -19.14; mid drop 1.63 |
+| ff_rcwcs_hot | sp_listen | S21 listen 18.05 (>= 6 dB) | met | S21 listen 17.05 |
+| ff_rcwcs_hot | nf | NF 3.07 (<= 5 dB); bias NF 0.009 (<= 0.1 dB) | met | NF 2.10*; bias NF 0.011* |
+| ff_rcwcs_hot | startup | err % 0.490 (<= 5 %) | met | err % 0.461 |
+| ff_rcwcs_hot | stab | K min 1.42 (>= 1); Delta max 0.9961 (<= 1) | met (near: stability_delta) | K min 0.539; Delta max 0.9960 |
+
+Worst figure of each row over the eight crossings, run E: S21 18.27 dB at ss_rcbcs_hot; S11 -8.66 dB at
+ss_rcbcs_hot; mid drop 0.070 dB at ss_rcbcs_hot; S21 listen 16.15 dB at ss_rcbcs_cold; NF 3.47 dB at
+ss_rcbcs_hot; bias NF 0.0097 dB at ff_1v08_hot; start-up error 0.66 % at ss_1v32_cold; K 0.958 at
+ss_1v32_cold; Delta 0.9977 at ss_rcbcs_hot; Vds1 0.233 V at ss_rcbcs_hot; Vds2 0.624 V at ff_1v08_hot;
+off current 0.448 uA at ff_rcwcs_hot. Kick: not run.
+
+Misses of run E (not mended here):
+
+1. **stability_k at ss_1v32_cold: 0.958** (at least 1), at the extreme pair cin 7, cmid 0 of the full
+   range, 5.07 GHz (slow MOS at 1.32 V with wcs capacitors, cold); at its chosen codes K is 2.09 (full)
+   and 2.63 (listen). Rg lifted the least K at this crossing from 0.368 (run C) but not to 1; the other
+   seven crossings read 1.01-1.57.
+2. **mid_bank_centres at ss_rcbcs_hot: 0.070 dB** (at least 0.2): best cmid 5, barely above the better
+   bank end; the bcs capacitors tune the d1 tank high. The other seven read 0.23-1.51 dB.
+
+Near misses of run E (met, within 10 % of the limit): **stability_k at ff_rcwcs_cold, 1.007** (cin 7, cmid
+0, 5.01 GHz); **s11_full at ss_rcbcs_hot, -8.66 dB** (codes of ss_hot); |Delta| 0.9957-0.9977 at every
+crossing (at 0.1 GHz, as on the schematic). Nearest of the rest: ss_rcbcs_cold S11 -9.64 dB and mid drop
+0.281 dB, ff_1v08_hot mid drop 0.231 dB, M1 headroom 0.233 V at ss_rcbcs_hot.
+
+Still to run on the extracted core with Rg: the kick bench at the eight crossings, and the whole
+configuration once more in one `signoff run` (run E is `signoff sim`, not a sign-off).
