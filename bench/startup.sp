@@ -43,23 +43,43 @@ xpinsr vddr listenr cin0r cin1r cin2r cmid0r cmid1r cmid2r lna_pins listen_on=0 
 * settling in the bias is ~0.3 us, so 20 ns resolves every edge's tail that the 2 us figure sees.
 .save i(vdd) i(vddr)
 .control
+* Stop at 9 us, before en falls: if the current 2 us after the first enable is under half the
+* operating-point current, the reference is stuck and err_pct is 100 (the figure that the final-mean rule
+* below prints for a stuck reference); the run ends there. On the extraction, a reference stuck at zero
+* left ngspice taking ever smaller steps at the re-enable edge (12.0019 us) until the 30-minute time-out,
+* with trap and gear alike. Otherwise the run resumes to 20 us and both enables are judged.
+stop when time > 9u
 tran 2n 20u 0 20n
 * supply currents as positive vectors, in mA
 let iddr_ma = -1e3 * i(vddr)
 let idd_run = -1e3 * i(vdd)
 meas tran idd_op_ma  find iddr_ma at=0
 meas tran idd_3u_ma  find idd_run at=3u
-meas tran idd_14u_ma find idd_run at=14u
-meas tran idd_ma     avg  idd_run from=19u to=20u
-let err_3u_pct  = 100 * abs(idd_3u_ma - idd_ma) / idd_ma
-let err_14u_pct = 100 * abs(idd_14u_ma - idd_ma) / idd_ma
-let err_pct = err_3u_pct
-if err_14u_pct > err_3u_pct
-  let err_pct = err_14u_pct
+let stuck = 0
+if idd_3u_ma < 0.5 * idd_op_ma
+  let stuck = 1
+else
+  delete all
+  resume
 end
-if idd_ma < 0.5 * idd_op_ma
+if stuck > 0
   let err_pct = 100
+  print idd_3u_ma idd_op_ma err_pct
+else
+  let iddr_ma = -1e3 * i(vddr)
+  let idd_run = -1e3 * i(vdd)
+  meas tran idd_14u_ma find idd_run at=14u
+  meas tran idd_ma     avg  idd_run from=19u to=20u
+  let err_3u_pct  = 100 * abs(idd_3u_ma - idd_ma) / idd_ma
+  let err_14u_pct = 100 * abs(idd_14u_ma - idd_ma) / idd_ma
+  let err_pct = err_3u_pct
+  if err_14u_pct > err_3u_pct
+    let err_pct = err_14u_pct
+  end
+  if idd_ma < 0.5 * idd_op_ma
+    let err_pct = 100
+  end
+  print err_3u_pct err_14u_pct err_pct
 end
-print err_3u_pct err_14u_pct err_pct
 .endc
 .end

@@ -115,16 +115,18 @@ def draw_signal(c, pins):
     m1, g1, s1_bus, d1_bus = rf_mos(c, X_M1, Y0, 24, 4.0, source_up=False)
     kit.via(c, g1[0], g1[1], "GatPoly", "Metal2", cols=3, rows=8)              # M1's gate g1m
     box(c, "Metal5", 40.5, Y0 + 1.0, g1[0] + 0.6, Y0 + 11.0)                   # g1: Cblk's plate, Cex, bank_gs, Rb1
-    # Rg (rsil 2 x 7.5 um, about 30 ohm) west of M1's ring: south end on g1 (up to the Metal5 above),
+    # Rg (rsil 2 x 10.2 um, about 40 ohm) west of M1's ring: south end on g1 (up to the Metal5 above),
     # north end on Metal2 east to M1's gate stack
     xr, yr = 41.5, Y0 - 0.5
-    pcell(c, "rsil", xr, yr, w="2u", l="7.5u", b="0")
+    pcell(c, "rsil", xr, yr, w="2u", l="10.2u", b="0")
     box(c, "Metal1", xr + 0.02, yr - 1.5, xr + 1.98, yr - 0.07)
     farm(c, xr, yr - 2.0, xr + 2.0, yr - 1.2, "Metal1", "Metal5")
     box(c, "Metal5", xr, yr - 2.0, xr + 2.0, Y0 + 1.5)
-    farm(c, xr + 0.02, yr + 7.57, xr + 1.98, yr + 7.83, "Metal1", "Metal2")
-    box(c, "Metal2", xr + 0.02, yr + 7.5, g1[0] + 0.35, yr + 7.9)
-    box(c, "Metal2", g1[0] - 0.35, g1[1], g1[0] + 0.35, yr + 7.9)
+    farm(c, xr + 0.02, yr + 10.27, xr + 1.98, yr + 10.53, "Metal1", "Metal2")
+    box(c, "Metal2", xr + 0.02, yr + 10.2, xr + 1.98, yr + 10.6)
+    box(c, "Metal2", xr + 1.5, yr + 9.0, xr + 1.98, yr + 10.6)
+    box(c, "Metal2", xr + 1.5, yr + 9.0, g1[0] + 0.35, yr + 9.4)
+    box(c, "Metal2", g1[0] - 0.35, g1[1], g1[0] + 0.35, yr + 9.4)
     # md: one finger of M1 beside its last finger; gate and drain joined north of the active (iin)
     xm = m1.x2 + 1.2
     md = Mos(c, "nmos", xm, Y0, 4.0, 0.13, 1)
