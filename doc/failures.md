@@ -217,3 +217,31 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   bias devices; 89 on both views. Tests: devsel-fingers and devsel-fingers-lost (tests/devsel.test).
 - Run: signoff run signoff/lna.toml on the extraction (nf bench post.log at tt), then tclsh on devsel with
   both netlists.
+
+## Crossings: K 0.96 at ss, 1.32 V, -20 C with Rg at 30 ohm
+
+- What failed: with Rg 30 ohm, the stab bench at the crossing ss transistors, 1.32 V, -20 C, res/cap wcs
+  read K 0.958 (cin 7, cmid 0, 5.07 GHz); ff at 1.32 V, -20 C with res/cap wcs read 1.007 (doc/crossings.md,
+  run E).
+- Cause: the high supply with cold slow transistors raises gm, and the damping of the input loop is Rg's.
+- Fix: Rg 40 ohm (rsil 2 x 10.2 um): K 1.10 and 1.15 at those two crossings in the scratch sweep of the
+  crossings' own stab decks (build/lead/stab/run4.py; both ranges, cin 0/7, cmid 0/3/7); NF at ss_hot
+  3.74 dB in the trim table (limit 5 dB). The supply crossings stay as a row: stability_k_supply, the stab
+  bench at 1.08 and 1.32 V at every corner.
+- Run: crossings run E (doc/crossings.md), the scratch sweep, then make trim on the extraction with Rg 40 ohm.
+
+## Benches: the faulted start-up hung ngspice on the extraction
+
+- What failed: the planted fault no_startup was not caught on the extraction: at tt, ss_cold and ff_cold
+  the startup bench had not finished after signoff's 30-minute time-out, so the row gave no value there
+  ("no item of spec:startup went from pass to fail").
+- Cause: with the reference stuck at zero, ngspice took ever smaller steps right after the re-enable edge
+  (12.0019 us) and never advanced; trap, gear, gmin, rshunt, abstol/vntol and 10 ns edges all stalled
+  there in scratch runs (build/lead/fs).
+- Fix: bench/startup.sp stops at 9 us; when the current 2 us after the first enable is under half the
+  operating-point current (a stuck reference, which the bench's own final-mean rule scores 100) it prints
+  err_pct = 100 and ends; otherwise it resumes to 20 us and judges both enables as before (tt: 0.1619 %
+  against 0.1623 % uninterrupted). The faulted copy then printed err_pct = 100 at tt and ss_cold and over
+  their 16 samples in 6 min 45 s on two threads.
+- Run: signoff run signoff/lna.toml at commit dcc1ceb (faults: no_startup), then signoff sim ... startup
+  --corner tt,ss_cold on a patched copy of 1be8a96's tree.
