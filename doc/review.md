@@ -1,9 +1,11 @@
 # Review table
 
-Each finding of the design review of the plan (R1 to R11) and of the second review (cases 1 and 2, in
-`doc/design_review.rst`), the test or run that covers it, and its status. Figures are from the schematic
-(no layout is drawn yet), from the run named in the last column's source: `signoff run signoff/lna.toml`
-of commit a46f758 (before the bench clean-up, which left every figure at tt unchanged), and `signoff sim signoff/lna.toml op` where named.
+Each finding of the design review of the plan (R1 to R11), of the second review (cases 1 and 2, in
+`doc/design_review.rst`), of the review of the first circuit (L1 to L6) and of the review of the plan for
+the drawn core and the model (N1 to N5), the test or run that covers it, and its status. Rows R1 to R11 and
+cases 1 and 2 were first closed on the schematic (`signoff run signoff/lna.toml` at commit a46f758); their
+status figures below are now from the **extracted layout**, in the CI run on a clean clone named in the
+README's results table (the same run gives every figure of that table), unless the row says otherwise.
 
 | # | Finding | Covered by | Status |
 |---|---|---|---|
@@ -15,8 +17,19 @@ of commit a46f758 (before the bench clean-up, which left every figure at tt unch
 | R6 | start-up judged against its own final value; re-enable never run | bench/startup.sp: both enables judged, 100 % when the final current is under half the operating-point current; rows startup and startup_mismatch (16 samples) | met: err_pct at most 0.67 % (ss_cold), at most 0.149 % over 16 samples at tt; the planted fault no_startup fails the row |
 | R7 | cascaded poles and slewing at start-up | one dominant pole Rb1 (Cblk + Ct) = 0.24 us; other RCs under 0.05 us (sizes in ip/biasdist.spice, ip/lna_core.spice); row startup at ss_cold | met, as R6 |
 | R8 | K and Delta cannot see an internal loop | de-Q resistors across the d1 and d2 tanks; bench/kick.sp (input and supply step, both ranges, four extreme code pairs) judged by tools/kick.tcl; rows kick_rising and kick_decay; function prints idle_pp_mv | met: rising_steps 0 and decay 1 (settled under the floor) at every corner; the finding's own signal reads decay 2.72 with 25 rising steps in tests/kick.test |
-| R9 | the trim rule ignored stability and treated listen like full | the trim search is not built yet (signoff/pending: trim_search); its choice rule and its tests come with it | not yet built |
-| R10 | trim codes chosen on the schematic, judged on the extraction | trim through signoff on whatever netlist is simulated, and [[rebuilt]]: come with the trim search and the layout | not yet built |
+| R9 | the trim rule ignored stability and treated listen like full | the trim bench (tools/trim.tcl) and its rule (tools/trimchoice.tcl): a pair counts only with K >= 1.2 and Delta < 1 over 0.1-22.4 GHz; full range by S11 <= -10 dB, else -8 dB, else a recorded miss; listen by the highest S21; tests/trim.test (each branch, both orders, a pair failing on Delta alone, a truncated and a garbled sweep) | met: every corner and range chose a stable pair, full range by the -10 dB branch (trim/table.csv) |
+| R10 | trim codes chosen on the schematic, judged on the extraction | the trim bench simulates $SIGNOFF_NETLIST, the extraction of the drawn core; `make trim` at every corner before signoff in CI, `[[rebuilt]]` on trim/codes.spice | met: trim/table.csv says "netlist: lna_core extracted"; rebuilt passes in CI |
 | R11 | the listen gain had no margin | sp_full and sp_listen at every corner | met: listen S21 at least 10.8 dB (ss_cold); full S21 at least 17.4 dB (ss_hot) |
 | case 1 | bank_mid beside the bypass cannot re-centre the interstage gain | bank_mid moved to d1 and widened to +-20 %; row mid_bank_centres at every corner | met: mid_edge_drop_db at least 0.221 dB (ff_hot) |
 | case 2 | the kick bench can report decay while an internal mode grows | tools/kick.tcl windows after the ringing, must fall to the floor; tests/kick.test from the finding's numbers; rows kick_rising, kick_decay | met: rising_steps 0 and decay 1 (settled under the floor) at every corner; the finding's own signal reads decay 2.72 with 25 rising steps in tests/kick.test |
+| L1 | the plan's filter Delta <= 0.9 refuses every pair (Delta 0.995-0.997 at 0.1 GHz) | filter K >= 1.2 and Delta < 1 (tools/trimchoice.tcl); test trim-delta-only in tests/trim.test; the table's stable_pairs column | met: 64 of 64 pairs stable at every corner, both ranges (trim/table.csv, Rg 40 ohm) |
+| L2 | every corner used the codes picked at tt | `make trim` at every corner on the netlist under test; trim/ committed by `make trim-save`; `[[rebuilt]]` | met: five corners, both ranges, on the extraction; a stale trim/codes.spice fails rebuilt |
+| L3 | what the trim buys is not shown | trim/table.csv lists the fixed pair (3,3) beside the chosen one, corner by corner and range by range | met in the table; the datasheet's view of it comes with issue 7 (signoff/pending: datasheet) |
+| L4 | the stack current spans 4.5 to 11.7 mA; only typical power is bounded | op and power benches at every corner (op.istack_ma); idd in trim/table.csv per corner and range | reported per corner in the trim run; the datasheet table comes with issue 7 |
+| L5 | two document folders | one folder, doc/ | met |
+| L6 | CI time on two cores never taken | `.ci/run` under `taskset -c 0,1` on a clean clone with an empty HOME | taken: see the README (Commands) |
+| N1 | circuit faults stop reaching the simulation once the core is drawn | no_startup patches ip/biasgen.spice and layout/biasgen.py (drawn by layout/lna_core.py) with build = "make layout"; the startup bench ends at 9 us on a stuck first enable (the faulted extraction hung at the re-enable edge, doc/failures.md) | see the CI run's faults check (README) |
+| N2 | `[[rebuilt]]` would compare the trim files with themselves | `make trim` writes build/trim/, `make trim-save` copies to trim/, rebuilt compares codes.spice only (codes, no figures) | met: rebuilt passes in CI |
+| N3 | the model fault could not be caught | a bank_gs span row and a fault halving its units in both views | not built: issue 7 (signoff/pending: model, faults) |
+| N4 | device probes do not exist on the extracted core | model parameters from Y-parameters between named nets | not built: issue 7; the extraction does split M1 finger by finger (24 devices) as the finding says |
+| N5 | the trim search could dominate CI | 4.4 GHz points for all 64 pairs, 20 points a decade for stability, NF at two pairs; each pair's plots freed; timed at one corner on the extraction (2 min 25 s, tt, one thread) and run once in CI (make trim, then signoff, which skips the trim bench) | met; the whole CI time is in the README |
