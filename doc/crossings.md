@@ -168,7 +168,141 @@ layout: `build/crossings/x.toml` is the configuration above with `layout = "buil
 its cell, as in `signoff/lna.toml` (the schematic's copy is kept as `build/crossings/x_sch.toml`). Each
 crossing uses the codes of the corner named by its trim_row, now chosen by `make trim` on the extraction.
 
-### Run C: commit 6ec4c5c (Lg 3.75 nH, Ls 0.85 nH, no gate resistor)
+**Standing misses on the extracted core (run F, the final design at 1be8a96, all seven benches, one
+`signoff run`):** one. **mid_bank_centres at ss_rcbcs_hot, 0.065 dB** (at least 0.2 dB; ss transistors,
+1.08 V, 85 C, res/cap bcs), the only row of fifteen that fails; it stands in `signoff/pending` as
+crossing_mid_bank. Near misses (met, within 10 % of the limit): stability_k and stability_k_supply 1.099
+at ss_1v32_cold; mid_bank_centres 0.215 dB at ff_1v08_hot; |Delta| 0.9956-0.9977 at every crossing. The
+misses of the earlier runs C, D and E (K under 1, S11 above -8 dB, NF with no value) do not stand in run F;
+runs C, D and E are superseded by run F and kept below as the record.
+
+### Run F: commit 1be8a96, the final extracted design (Rg 40 ohm, re-trimmed on the extraction)
+
+| Run | Command | Started (UTC) | Commit | Netlist of lna_core | Wall time |
+|---|---|---|---|---|---|
+| F | `taskset -c 2-7 signoff run build/crossings/x.toml -j 3 --out build/crossings/run_F` | 2026-12-24 03:41:49 | 1be8a96 (HEAD was 762381f, and 458aa67 came during the run: both change doc/ only) | extraction of build/gds/lna_core.gds, made by `taskset -c 2-7 make layout` at 03:41:45 from layout/lna_core.py of 1be8a96 (Rg rsil 2 x 10.2 um); ip/lna.spice with Lg 4.0 nH, Ls 0.4 nH; bench/startup.sp with its 9 us stop | 26 min 8 s (spec check 1567 s) |
+
+The configuration is x.toml as for runs C-E with one row added, copied from `signoff/lna.toml` of 1be8a96:
+stability_k_supply (stab.k_min at least 1, `at = {vdd = [1.08, 1.32]}`). signoff ran the stab bench for
+that row at both supply ends at every crossing (16 runs beside the eight at the crossings' own supply),
+so the row also covers six further combinations (ff transistors at 1.32 V with bcs passives, ss at 1.32 V
+with bcs, ff at 1.08 V with wcs, each cold and hot; the other two, ss at 1.08 V with wcs, are the corners
+ss_cold and ss_hot). At each crossing's own supply both runs gave the same K.
+
+Inputs checked in the run folder: all 72 run.sp hold Lg 4.0 nH and Ls 0.4 nH; every cells.spice holds
+Rg as `rsil l=10.2u w=2u` and none the old l=7.5u. Codes (trim/codes.spice at 1be8a96): full range cin 0
+at every row, cmid 3 (rows 2, 3: ss_cold, ss_hot) and 4 (rows 4, 5: ff_cold, ff_hot); listen range cin 0,
+cmid 5 (rows 2, 3) and 6 (rows 4, 5). Against dcc1ceb (run E), only row 2's full-range cmid moved (4 to 3).
+
+Verdict: **SIGNOFF FAIL, 14 of 15 rows met**: "fail mid_bank_centres: 0.0652003 dB (at least 0.2) at
+ss_rcbcs_hot". The configuration has no pending list. Bench times, from the run files (three at a time
+on cores 2-7, beside other jobs): kick 416-455 s a crossing (58 min of CPU in all), startup 52-65 s, stab
+14-22 s a run, sp_full 8-13 s, op, nf and sp_listen 1-6 s.
+
+One line per crossing and bench; the last column repeats run E (dcc1ceb, Rg 30 ohm, `signoff sim`,
+without kick). "near" marks a met figure within 10 % of its limit (the kick rows read their best values, 0
+and 1, and are not counted near). "K at 1.08 / 1.32 V" gives the figures of stability_k_supply.
+
+| Crossing | Bench | Figures, run F (limit) | Run F | Run E (dcc1ceb, Rg 30 ohm) |
+|---|---|---|---|---|
+| ff_1v08_hot | op | Vds1 0.311 (>= 0.2 V); Vds2 0.624 (>= 0.4 V); Ioff 0.261 (<= 1 uA) | met | Vds1 0.311; Vds2 0.624; Ioff 0.261 |
+| ff_1v08_hot | sp_full | S21 20.67 (>= 10 dB); S11 -13.65 (<= -8 dB); mid drop 0.215 (>= 0.2 dB) | met (near: mid_bank_centres) | S21 21.07; S11 -12.10; mid drop 0.231 |
+| ff_1v08_hot | sp_listen | S21 listen 18.09 (>= 6 dB) | met | S21 listen 18.48 |
+| ff_1v08_hot | nf | NF 3.40 (<= 5 dB); bias NF 0.0091 (<= 0.1 dB) | met | NF 3.14; bias NF 0.0097 |
+| ff_1v08_hot | startup | err % 0.024 (<= 5 %) | met | err % 0.025 |
+| ff_1v08_hot | stab | K min 1.78 (>= 1); Delta max 0.9976 (<= 1); K at 1.08 / 1.32 V 1.78 / 1.65 (>= 1) | met (near: stability_delta) | K min 1.57; Delta max 0.9976 |
+| ff_1v08_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ff_1v08_cold | op | Vds1 0.321 (>= 0.2 V); Vds2 0.645 (>= 0.4 V); Ioff 0.039 (<= 1 uA) | met | Vds1 0.321; Vds2 0.645; Ioff 0.039 |
+| ff_1v08_cold | sp_full | S21 22.40 (>= 10 dB); S11 -12.70 (<= -8 dB); mid drop 0.471 (>= 0.2 dB) | met | S21 22.71; S11 -11.35; mid drop 0.493 |
+| ff_1v08_cold | sp_listen | S21 listen 17.07 (>= 6 dB) | met | S21 listen 17.37 |
+| ff_1v08_cold | nf | NF 2.28 (<= 5 dB); bias NF 0.0087 (<= 0.1 dB) | met | NF 2.11; bias NF 0.009 |
+| ff_1v08_cold | startup | err % 0.029 (<= 5 %) | met | err % 0.029 |
+| ff_1v08_cold | stab | K min 1.38 (>= 1); Delta max 0.9968 (<= 1); K at 1.08 / 1.32 V 1.38 / 1.21 (>= 1) | met (near: stability_delta) | K min 1.23; Delta max 0.9968 |
+| ff_1v08_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ss_1v32_cold | op | Vds1 0.444 (>= 0.2 V); Vds2 0.768 (>= 0.4 V); Ioff 0.0083 (<= 1 uA) | met | Vds1 0.444; Vds2 0.768; Ioff 0.0083 |
+| ss_1v32_cold | sp_full | S21 23.43 (>= 10 dB); S11 -12.73 (<= -8 dB); mid drop 1.45 (>= 0.2 dB) | met | S21 23.61; S11 -14.96; mid drop 1.51 |
+| ss_1v32_cold | sp_listen | S21 listen 16.77 (>= 6 dB) | met | S21 listen 17.12 |
+| ss_1v32_cold | nf | NF 2.38 (<= 5 dB); bias NF 0.0079 (<= 0.1 dB) | met | NF 2.18; bias NF 0.0083 |
+| ss_1v32_cold | startup | err % 0.664 (<= 5 %) | met | err % 0.662 |
+| ss_1v32_cold | stab | K min 1.10 (>= 1); Delta max 0.9958 (<= 1); K at 1.08 / 1.32 V 1.41 / 1.10 (>= 1) | met (near: stability_k, stability_k_supply, stability_delta) | K min 0.958; Delta max 0.9958 |
+| ss_1v32_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ss_1v32_hot | op | Vds1 0.431 (>= 0.2 V); Vds2 0.747 (>= 0.4 V); Ioff 0.024 (<= 1 uA) | met | Vds1 0.431; Vds2 0.747; Ioff 0.024 |
+| ss_1v32_hot | sp_full | S21 22.90 (>= 10 dB); S11 -15.98 (<= -8 dB); mid drop 1.10 (>= 0.2 dB) | met | S21 23.39; S11 -13.49; mid drop 1.15 |
+| ss_1v32_hot | sp_listen | S21 listen 17.63 (>= 6 dB) | met | S21 listen 18.08 |
+| ss_1v32_hot | nf | NF 3.48 (<= 5 dB); bias NF 0.0083 (<= 0.1 dB) | met | NF 3.17; bias NF 0.0088 |
+| ss_1v32_hot | startup | err % 0.572 (<= 5 %) | met | err % 0.572 |
+| ss_1v32_hot | stab | K min 1.62 (>= 1); Delta max 0.9961 (<= 1); K at 1.08 / 1.32 V 1.81 / 1.62 (>= 1) | met (near: stability_delta) | K min 1.40; Delta max 0.9962 |
+| ss_1v32_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ss_rcbcs_cold | op | Vds1 0.242 (>= 0.2 V); Vds2 0.732 (>= 0.4 V); Ioff 0.0022 (<= 1 uA) | met | Vds1 0.242; Vds2 0.732; Ioff 0.0022 |
+| ss_rcbcs_cold | sp_full | S21 20.61 (>= 10 dB); S11 -9.06 (<= -8 dB); mid drop 0.271 (>= 0.2 dB) | met | S21 21.07; S11 -9.64; mid drop 0.281 |
+| ss_rcbcs_cold | sp_listen | S21 listen 15.89 (>= 6 dB) | met | S21 listen 16.15 |
+| ss_rcbcs_cold | nf | NF 2.42 (<= 5 dB); bias NF 0.0085 (<= 0.1 dB) | met | NF 2.24; bias NF 0.0089 |
+| ss_rcbcs_cold | startup | err % 0.033 (<= 5 %) | met | err % 0.036 |
+| ss_rcbcs_cold | stab | K min 1.35 (>= 1); Delta max 0.9969 (<= 1); K at 1.08 / 1.32 V 1.35 / 1.19 (>= 1) | met (near: stability_delta) | K min 1.21; Delta max 0.9970 |
+| ss_rcbcs_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ss_rcbcs_hot | op | Vds1 0.233 (>= 0.2 V); Vds2 0.713 (>= 0.4 V); Ioff 0.012 (<= 1 uA) | met | Vds1 0.233; Vds2 0.713; Ioff 0.012 |
+| ss_rcbcs_hot | sp_full | S21 17.90 (>= 10 dB); S11 -9.67 (<= -8 dB); mid drop 0.065 (>= 0.2 dB) | **miss: mid_bank_centres** | S21 18.27; S11 -8.66; mid drop 0.07 |
+| ss_rcbcs_hot | sp_listen | S21 listen 16.96 (>= 6 dB) | met | S21 listen 17.32 |
+| ss_rcbcs_hot | nf | NF 3.73 (<= 5 dB); bias NF 0.0086 (<= 0.1 dB) | met | NF 3.47; bias NF 0.0091 |
+| ss_rcbcs_hot | startup | err % 0.029 (<= 5 %) | met | err % 0.029 |
+| ss_rcbcs_hot | stab | K min 1.76 (>= 1); Delta max 0.9977 (<= 1); K at 1.08 / 1.32 V 1.76 / 1.58 (>= 1) | met (near: stability_delta) | K min 1.55; Delta max 0.9977 |
+| ss_rcbcs_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ff_rcwcs_cold | op | Vds1 0.527 (>= 0.2 V); Vds2 0.681 (>= 0.4 V); Ioff 0.129 (<= 1 uA) | met | Vds1 0.527; Vds2 0.681; Ioff 0.129 |
+| ff_rcwcs_cold | sp_full | S21 23.54 (>= 10 dB); S11 -18.37 (<= -8 dB); mid drop 1.12 (>= 0.2 dB) | met | S21 23.92; S11 -15.79; mid drop 1.17 |
+| ff_rcwcs_cold | sp_listen | S21 listen 16.63 (>= 6 dB) | met | S21 listen 16.97 |
+| ff_rcwcs_cold | nf | NF 2.33 (<= 5 dB); bias NF 0.0079 (<= 0.1 dB) | met | NF 2.13; bias NF 0.0083 |
+| ff_rcwcs_cold | startup | err % 0.563 (<= 5 %) | met | err % 0.561 |
+| ff_rcwcs_cold | stab | K min 1.15 (>= 1); Delta max 0.9956 (<= 1); K at 1.08 / 1.32 V 1.36 / 1.15 (>= 1) | met (near: stability_delta) | K min 1.01; Delta max 0.9957 |
+| ff_rcwcs_cold | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+| ff_rcwcs_hot | op | Vds1 0.518 (>= 0.2 V); Vds2 0.656 (>= 0.4 V); Ioff 0.448 (<= 1 uA) | met | Vds1 0.518; Vds2 0.656; Ioff 0.448 |
+| ff_rcwcs_hot | sp_full | S21 23.33 (>= 10 dB); S11 -27.04 (<= -8 dB); mid drop 0.828 (>= 0.2 dB) | met | S21 23.81; S11 -20.39; mid drop 0.867 |
+| ff_rcwcs_hot | sp_listen | S21 listen 17.61 (>= 6 dB) | met | S21 listen 18.05 |
+| ff_rcwcs_hot | nf | NF 3.38 (<= 5 dB); bias NF 0.0084 (<= 0.1 dB) | met | NF 3.07; bias NF 0.009 |
+| ff_rcwcs_hot | startup | err % 0.492 (<= 5 %) | met | err % 0.490 |
+| ff_rcwcs_hot | stab | K min 1.64 (>= 1); Delta max 0.9961 (<= 1); K at 1.08 / 1.32 V 1.84 / 1.64 (>= 1) | met (near: stability_delta) | K min 1.42; Delta max 0.9961 |
+| ff_rcwcs_hot | kick | rising 0 (<= 0); decay 1 (<= 1) | met | not run |
+
+Worst figure of each row over the eight crossings, run F (run E in brackets): S21 17.90 dB at
+ss_rcbcs_hot (18.27); S11 -9.06 dB at ss_rcbcs_cold (-8.66 at ss_rcbcs_hot); mid drop 0.065 dB at
+ss_rcbcs_hot (0.070); S21 listen 15.89 dB at ss_rcbcs_cold (16.15); NF 3.73 dB at ss_rcbcs_hot (3.47);
+bias NF 0.0091 dB at ff_1v08_hot (0.0097); start-up error 0.66 % at ss_1v32_cold (0.66); K 1.099 at
+ss_1v32_cold (0.958); K at both supply ends 1.099 at ss_1v32_cold, 1.32 V (not run in E); Delta 0.9977
+at ss_rcbcs_hot (0.9977); kick 0 rising steps and decay 1 at every crossing (not run in E); Vds1 0.233 V
+at ss_rcbcs_hot (0.233); Vds2 0.624 V at ff_1v08_hot (0.624); off current 0.448 uA at ff_rcwcs_hot
+(0.448).
+
+Against run E, Rg at 40 ohm raised the least K by 0.14-0.22 at every crossing, and cost 0.18-0.49 dB of
+S21 and 0.17-0.31 dB of NF; S11 moved with Rg and with row 2's new cmid (ss_1v32_cold -14.96 to -12.73
+dB, ss_rcbcs_cold -9.64 to -9.06 dB, ss_rcbcs_hot -8.66 to -9.67 dB). No crossing's start-up was stuck
+(err at most 0.66 %), so the startup bench ran to 20 us at each.
+
+Misses of run F (not mended here):
+
+1. **mid_bank_centres at ss_rcbcs_hot: 0.065 dB** (at least 0.2). S21 at 4.4 GHz over cmid 0..7 at cin
+   0: 17.23, 17.49, 17.74, 17.90, 18.03, 18.09, 18.08, 18.02 dB: the peak at code 5, 0.065 dB above code 7,
+   the bank's end (slow MOS with bcs capacitors tune the d1 tank high). The chosen code 3 (row 3, ss_hot)
+   gives 17.90 dB, 0.19 dB under the best; S21 itself meets its row by 7.9 dB. The other seven crossings
+   read 0.215-1.45 dB. Run E read 0.070 dB here (the figure in `signoff/pending`, crossing_mid_bank).
+
+Near misses of run F (met, within 10 % of the limit):
+
+- **stability_k (and stability_k_supply) at ss_1v32_cold: 1.099** (at least 1), at the extreme pair cin
+  7, cmid 0 of the full range, 5.07 GHz; the next are ff_rcwcs_cold 1.153 (cin 7, cmid 0, 5.01 GHz) and,
+  at the other supply end, ss_rcbcs_cold at 1.32 V 1.188. At the chosen codes K is 1.91-3.59 (full range)
+  and 2.65-3.92 (listen) over the eight crossings.
+- **mid_bank_centres at ff_1v08_hot: 0.215 dB** (at least 0.2): S21 over cmid 0..7 19.93, 20.21, 20.45,
+  20.59, 20.67, 20.67, 20.58, 20.45 dB, best code 4.
+- |Delta| 0.9956-0.9977 at every crossing (at 0.1 GHz), against at most 1, as on the schematic.
+
+Nearest of the rest: S11 -9.06 dB at ss_rcbcs_cold (13 % inside -8 dB), M1 headroom 0.233 V at
+ss_rcbcs_hot (17 % inside 0.2 V).
+
+### Earlier runs, superseded by run F
+
+Runs C, D and E below were made on earlier states of the design (no Rg; Rg 30 ohm) and are superseded by
+run F; their misses are kept as the record of what the changes since then answered.
+
+### Run C: commit 6ec4c5c (Lg 3.75 nH, Ls 0.85 nH, no gate resistor), superseded by run F
 
 | Run | Command | Started (UTC) | Commit | Netlist of lna_core | Wall time |
 |---|---|---|---|---|---|
@@ -282,7 +416,7 @@ Misses of run C (not mended here):
 Near misses of run C (met, within 10 %): |Delta| 0.9956-0.9976 at every crossing against at most 1, at
 0.1 GHz (as on the schematic, 0.9947-0.9976). M1 headroom 0.231 V at ss_rcbcs_hot is 15 % inside 0.2 V.
 
-### Runs D and E: after Rg (643afa2) and the re-trim (dcc1ceb)
+### Runs D and E: after Rg (643afa2) and the re-trim (dcc1ceb), superseded by run F
 
 While run C ran, the lead added Rg (30 ohm rsil in series with M1's gate, drawn), Lg 4.0 nH and Ls 0.4 nH
 (643afa2, for the K failure of item 1 above) and re-trimmed on that extraction (dcc1ceb). Two shorter
@@ -379,4 +513,5 @@ crossing (at 0.1 GHz, as on the schematic). Nearest of the rest: ss_rcbcs_cold S
 0.281 dB, ff_1v08_hot mid drop 0.231 dB, M1 headroom 0.233 V at ss_rcbcs_hot.
 
 Still to run on the extracted core with Rg: the kick bench at the eight crossings, and the whole
-configuration once more in one `signoff run` (run E is `signoff sim`, not a sign-off).
+configuration once more in one `signoff run` (run E is `signoff sim`, not a sign-off). Both were done in run F
+(above), at 1be8a96 with Rg 40 ohm.
