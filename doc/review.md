@@ -28,7 +28,7 @@ README's results table (the same run gives every figure of that table), unless t
 | L4 | the stack current spans 4.5 to 11.7 mA; only typical power is bounded | op and power benches at every corner (op.istack_ma); idd in trim/table.csv per corner and range | reported per corner in the trim run; the datasheet table comes with issue 7 |
 | L5 | two document folders | one folder, doc/ | met |
 | L6 | CI time on two cores never taken | `.ci/run` under `taskset -c 0,1` on a clean clone with an empty HOME | taken: see the README (Commands) |
-| N1 | circuit faults stop reaching the simulation once the core is drawn | no_startup patches ip/biasgen.spice and layout/biasgen.py (drawn by layout/lna_core.py) with build = "make layout"; the startup bench ends at 9 us on a stuck first enable (the faulted extraction hung at the re-enable edge, doc/failures.md) | see the CI run's faults check (README) |
+| N1 | circuit faults stop reaching the simulation once the core is drawn | no_startup patches ip/biasgen.spice and layout/biasgen.py (drawn by layout/lna_core.py) with build = "make layout"; the startup bench ends at 9 us on a stuck first enable (the faulted extraction hung at the re-enable edge, doc/failures.md) | met: the faults check of the CI run at 1be8a96 passed (no_startup fails the startup row on the extraction, 88 s) |
 | N2 | `[[rebuilt]]` would compare the trim files with themselves | `make trim` writes build/trim/, `make trim-save` copies to trim/, rebuilt compares codes.spice only (codes, no figures) | met: rebuilt passes in CI |
 | N3 | the model fault could not be caught | a bank_gs span row and a fault halving its units in both views | not built: issue 7 (signoff/pending: model, faults) |
 | N4 | device probes do not exist on the extracted core | model parameters from Y-parameters between named nets | not built: issue 7; the extraction does split M1 finger by finger (24 devices) as the finding says |
