@@ -142,6 +142,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   -14 dB at tt), so Lg stays at 3.75 nH and the rail choice stands as the rule's, not as a lost range: a
   corner or crossing whose match falls moves cin up. Run: 64-pair sweeps at 4.4 GHz on the extraction,
   Lg 2.75, 3.25 and 3.75 nH, at the five corners (build/lead/exp2.py).
+- With the final input network (Rg 40 ohm, Lg 4.0 nH, Ls 0.4 nH) the rule again settles at cin 0 at every
+  corner, S11 -11.4 to -16.9 dB (trim/table.csv, make trim on the extraction at 1be8a96).
 
 ## Layout: a gate pad under another net's Metal1 hung the extraction
 
