@@ -66,7 +66,6 @@ if stuck > 0
   let err_pct = 100
   print idd_3u_ma idd_op_ma err_pct
 else
-  let iddr_ma = -1e3 * i(vddr)
   let idd_run = -1e3 * i(vdd)
   meas tran idd_14u_ma find idd_run at=14u
   meas tran idd_ma     avg  idd_run from=19u to=20u

@@ -171,10 +171,10 @@ proc devsel::element {w path} {
     list $name [lrange $plain 0 $count-1] "" $params
 }
 
-proc devsel::multiplier {params where} {
-    if {![dict exists $params m]} { return 1 }
-    set m [number [string trim [dict get $params m] "{}'\""]]
-    if {$m < 1 || $m != int($m)} { error "devsel: $where has m=[dict get $params m], not a whole count" }
+proc devsel::multiplier {params where {key m}} {
+    if {![dict exists $params $key]} { return 1 }
+    set m [number [string trim [dict get $params $key] "{}'\""]]
+    if {$m < 1 || $m != int($m)} { error "devsel: $where has $key=[dict get $params $key], not a whole count" }
     return [expr {int($m)}]
 }
 
@@ -227,11 +227,7 @@ proc devsel::walk {netlist sub prefix map mult outvar depth} {
             continue
         }
         if {$cell in $silent} continue
-        if {[string match sg13_*mos $cell] && [dict exists $params ng]} {
-            set ng [number [string trim [dict get $params ng] "{}'\""]]
-            if {$ng < 1 || $ng != int($ng)} { error "devsel: $path has ng=[dict get $params ng], not a whole count" }
-            set m [expr {$m * int($ng)}]
-        }
+        if {[string match sg13_*mos $cell]} { set m [expr {$m * [multiplier $params $path ng]}] }
         # kind cell: a kit cell (X line), its noise under an inner device; element: a plain device or OSDI N line
         set kind [expr {$letter eq "x" ? "cell" : "element"}]
         lappend out [dict create path $path kind $kind cell $cell nodes $nets m $m]
@@ -283,34 +279,27 @@ proc devsel::unnamed_net {net} {
 proc devsel::select {path {top lna_core} {named {}}} {
     set netlist [parse $path]
     if {$named eq ""} { set named [named_nets $netlist $top] }
-    set all [devices $netlist $top]
+    # A device is chosen when a net of it is a bias net. An extraction leaves some inner nets of the bias
+    # blocks unnamed (net_...: the divider's chain nodes, which LVS cannot tell apart): such a net on a
+    # chosen device is a bias net too, so the selection grows until nothing is added.
     set chosen {}
-    set rest {}
-    foreach dev $all {
-        set hit 0
-        foreach net [dict get $dev nodes] {
-            if {[bias_net $net $named]} { set hit 1; break }
-        }
-        if {$hit} { lappend chosen $dev } else { lappend rest $dev }
-    }
-    # An extraction leaves some inner nets of the bias blocks unnamed (net_...: the divider's chain nodes,
-    # which LVS cannot tell apart): such a net on a bias device is a bias net too, until nothing is added.
+    set rest [devices $netlist $top]
+    set inner [dict create]
     set grown 1
     while {$grown} {
         set grown 0
-        set inner {}
-        foreach dev $chosen {
-            foreach net [dict get $dev nodes] {
-                if {[unnamed_net $net]} { dict set inner $net 1 }
-            }
-        }
         set left {}
         foreach dev $rest {
             set hit 0
             foreach net [dict get $dev nodes] {
-                if {[dict exists $inner $net]} { set hit 1; break }
+                if {[dict exists $inner $net] || [bias_net $net $named]} { set hit 1; break }
             }
-            if {$hit} { lappend chosen $dev; set grown 1 } else { lappend left $dev }
+            if {!$hit} { lappend left $dev; continue }
+            lappend chosen $dev
+            set grown 1
+            foreach net [dict get $dev nodes] {
+                if {[unnamed_net $net]} { dict set inner $net 1 }
+            }
         }
         set rest $left
     }
