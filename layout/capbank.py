@@ -44,10 +44,13 @@ from biasgen import Mos, stack, ring, hline, vline, fmt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The two banks: unit capacitor side, switch finger width, fingers per bit (1x, 2x, 4x the unit switch).
+# The two banks: unit capacitor side (u, the MIM drawn, as ip/capbank_*.spice), the array's cell side that the
+# floor is drawn for (cell: pitch, dummy ring, drop vias; u may not exceed it, a smaller unit is centred east-west
+# on its cell with its bottom edge kept, so that its drop via stays on its plate), switch finger width, fingers
+# per bit (1x, 2x, 4x the unit switch).
 BANKS = {
-    "capbank_gs": {"u": 3.4, "fw": 7.0, "ng": (2, 4, 8), "bot": True},
-    "capbank_mid": {"u": 8.0, "fw": 5.0, "ng": (16, 32, 64), "bot": False},
+    "capbank_gs": {"u": 3.4, "cell": 3.4, "fw": 7.0, "ng": (2, 4, 8), "bot": True},
+    "capbank_mid": {"u": 8.0, "cell": 8.0, "fw": 5.0, "ng": (16, 32, 64), "bot": False},
 }
 GAP = 1.0               # between unit bottom plates (Metal5)
 RX0, RY0 = 2.0, 2.0     # pull-up column: lower-left corner
@@ -68,7 +71,9 @@ def ry(yc):
 
 def draw(ly, name="capbank_gs"):
     p = BANKS[name]
-    u, fw, ngs = p["u"], p["fw"], p["ng"]
+    u, cell, fw, ngs = p["u"], p["cell"], p["fw"], p["ng"]
+    if not 1.14 <= u <= cell:
+        raise ValueError(f"{name}: unit side {u} um outside 1.14 um (the kit's least MIM width) .. its cell {cell} um")
     c = ly.create_cell(name)
     pins = {}
     inv, invp = ctl.draw(ly, "ctl_inv")
@@ -176,7 +181,7 @@ def draw(ly, name="capbank_gs"):
     y_top_sw = Y_SW + fw
     y_tr = [y_top_sw + 0.7 + 0.7 * k for k in range(3)]
     # ---- the unit-capacitor array ---------------------------------------------------------------------
-    P = u + 1.2 + GAP                               # unit pitch: plate (MIM + 2 x 0.6) and gap
+    P = cell + 1.2 + GAP                            # unit pitch: plate (MIM + 2 x 0.6) and gap
     xa0 = XL0                                       # array: lower-left of the first bottom plate
     ya0 = y_tr[-1] + 0.8
     live = {(1, 3): 2, (2, 3): 1, (3, 3): 2, (2, 2): 0, (1, 1): 2, (2, 1): 1, (3, 1): 2}
@@ -184,25 +189,25 @@ def draw(ly, name="capbank_gs"):
     for i in range(5):
         for j in range(5):
             mx, my = xa0 + 0.6 + i * P, ya0 + 0.6 + j * P
-            pcell(c, "cmim", mx, my, w=fmt(u), l=fmt(u))
+            pcell(c, "cmim", mx + (cell - u) / 2, my, w=fmt(u), l=fmt(u))
             mim[(i, j)] = (mx, my)
     span = 5 * P - GAP                              # array extent (bottom plates)
     # dummies: Metal5 joined round the ring and to the two inner dummies; TopVia1 in the ring's gaps
-    box(c, "Metal5", xa0, ya0, xa0 + span, ya0 + u + 1.2)
-    box(c, "Metal5", xa0, ya0 + span - u - 1.2, xa0 + span, ya0 + span)
-    box(c, "Metal5", xa0, ya0, xa0 + u + 1.2, ya0 + span)
-    box(c, "Metal5", xa0 + span - u - 1.2, ya0, xa0 + span, ya0 + span)
+    box(c, "Metal5", xa0, ya0, xa0 + span, ya0 + cell + 1.2)
+    box(c, "Metal5", xa0, ya0 + span - cell - 1.2, xa0 + span, ya0 + span)
+    box(c, "Metal5", xa0, ya0, xa0 + cell + 1.2, ya0 + span)
+    box(c, "Metal5", xa0 + span - cell - 1.2, ya0, xa0 + span, ya0 + span)
     yc2 = ya0 + 2 * P
-    box(c, "Metal5", xa0, yc2, xa0 + 2 * P - GAP, yc2 + u + 1.2)
-    box(c, "Metal5", xa0 + 3 * P, yc2, xa0 + span, yc2 + u + 1.2)
+    box(c, "Metal5", xa0, yc2, xa0 + 2 * P - GAP, yc2 + cell + 1.2)
+    box(c, "Metal5", xa0 + 3 * P, yc2, xa0 + span, yc2 + cell + 1.2)
     for i in range(4):
         gxm = xa0 + (i + 1) * P - GAP / 2            # centre of a gap along the ring
-        cc = 0.6 + u / 2                              # centre of a ring unit from the array edge
+        cc = 0.6 + cell / 2                             # centre of a ring unit from the array edge
         for (vx, vy) in ((gxm, ya0 + cc), (gxm, ya0 + span - cc), (xa0 + cc, gxm - xa0 + ya0),
                          (xa0 + span - cc, gxm - xa0 + ya0)):
             kit.via(c, vx, vy, "Metal5", "TopMetal1")
     for vx in (xa0 + P - GAP / 2, xa0 + 4 * P - GAP / 2):   # inner dummies' joins
-        kit.via(c, vx, yc2 + 0.6 + u / 2, "Metal5", "TopMetal1")
+        kit.via(c, vx, yc2 + 0.6 + cell / 2, "Metal5", "TopMetal1")
     # 'top': one TopMetal1 sheet over every unit, up to the north edge
     box(c, "TopMetal1", xa0 + 0.6, ya0 + 0.6, xa0 + span - 0.6, ya0 + span - 0.6)
 
@@ -210,7 +215,7 @@ def draw(ly, name="capbank_gs"):
     lines = {0: [], 1: [], 2: []}
     for (i, j), k in live.items():
         mx, my = mim[(i, j)]
-        xc = mx + u / 2 + {2: 0.0, 1: -1.0, 0: 1.0}[k]
+        xc = mx + cell / 2 + {2: 0.0, 1: -1.0, 0: 1.0}[k]
         lines[k].append((xc, my - 0.3))
         kit.via(c, xc, my - 0.3, "Metal3", "Metal5")
         box(c, "Metal4", xc - 0.2, my - 0.5, xc + 0.2, my - 0.1)
