@@ -8,6 +8,8 @@
 #   make trim-save            copies those two files to trim/ (committed; [[rebuilt]] compares the codes)
 #   make signoff              signoff run on every configuration in signoff/, then the pending list
 #   make test                 setup, tests, trim and signoff: what CI runs
+#   make datasheet            doc/datasheet.md and doc/ds_*.png from a signoff output folder (DS_RUN, default
+#                             the sign-off run build/signoff/lna), and build/datasheet/s2p/*.s2p
 CONFIG ?= signoff/lna.toml
 BENCH ?= function
 CORNER ?= tt
@@ -15,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup main sim tests layout trim trim-save signoff test pending
+.PHONY: setup main sim tests layout trim trim-save signoff test pending datasheet
 
 setup:
 	bash scripts/setup.sh
@@ -54,3 +56,9 @@ signoff:
 	@$(MAKE) --no-print-directory pending
 
 test: setup tests layout trim signoff
+
+# The datasheet (tools/datasheet.tcl): signoff's tables and the benches' tables of DS_RUN, the drawn core's
+# report build/signoff/lna_core/report.json, trim/table.csv and build/sweep/ when it exists.
+DS_RUN ?= build/signoff/lna
+datasheet:
+	tclsh tools/datasheet.tcl $(DS_RUN)

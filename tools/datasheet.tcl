@@ -1,0 +1,813 @@
+# datasheet: doc/datasheet.md, its PNG plots and the Touchstone files, from one signoff output folder.
+# (architecture.md, Datasheet; issue 7 part 5). `make datasheet` runs it.
+#
+# Run, from the project's root:
+#   tclsh tools/datasheet.tcl ?RUN? ?-core REPORT? ?-trim TABLE? ?-sweep DIR? ?-doc DIR? ?-s2p DIR? ?-work DIR?
+#     RUN     a signoff output folder (signoff run, or signoff sim with --out): default build/signoff/lna
+#     -core   the drawn core's report (area, DRC, LVS): default build/signoff/lna_core/report.json
+#     -trim   the trim table: default trim/table.csv
+#     -sweep  the model sweep of `make sweep`: default build/sweep (its absence is stated in the datasheet)
+#     -doc    where datasheet.md and ds_*.png go: default doc
+#     -s2p    where lna_<corner>_<range>.s2p go: default build/datasheet/s2p
+#     -work   gnuplot's data files: default build/datasheet/plot
+#
+# Reads from RUN: spec/table.md and spec/values.csv (signoff's own), report.json when the run wrote one
+# (signoff run; signoff sim writes none), netlists/ (which view of lna_core was simulated), and each bench's
+# run folders spec/<bench>/<corner>/: sp_full and sp_listen (sp.txt), nf, op, stab (at every corner of the
+# trim table), power and iip3 (where they ran). A figure of a bench is a "name = number" line that the bench
+# or its post script printed (run.log, post.log). S-parameters, flatness, K and Delta are taken from the
+# wrdata tables with the measurement library (tools/pick.tcl, tools/sparam.tcl) and must agree with what
+# the run's post scripts printed.
+# Every missing input that the datasheet needs is an error naming it: exit 1, nothing half-written.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+package require csv
+package require json
+package require sha256
+
+namespace eval ds {
+    variable tools [file dirname [file normalize [info script]]]
+    # S-parameter plots and Touchstone files span 2 to 7 GHz; the spot figures are at 4.4 GHz and the
+    # flatness is over 4 to 5 GHz (specification, Trim table and datasheet).
+    variable f_lo 2e9
+    variable f_hi 7e9
+    variable f0 4.4e9
+    variable band {4e9 5e9}
+    variable ranges {full sp_full listen sp_listen}
+}
+
+# ---------------------------------------------------------------------------------------------------
+# Small readers
+
+proc ds::slurp {path what} {
+    if {![file isfile $path]} { error "no $what: $path is missing" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {[string trim $text] eq ""} { error "$what $path is empty" }
+    return $text
+}
+
+# A CSV file with a header row, lines starting with # skipped: a list of dicts, one a row. Each name of
+# need must be a column; a row with another number of fields than the header is an error.
+proc ds::csv_rows {path what need} {
+    set text [ds::slurp $path $what]
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*(#.*)?$}]
+    if {[llength $lines] < 2} { error "$what $path has no rows under its header" }
+    set names [csv::split [lindex $lines 0]]
+    foreach n $need {
+        if {$n ni $names} { error "$what $path has no column $n (it has: [join $names {, }])" }
+    }
+    set rows {}
+    set k 1
+    foreach line [lrange $lines 1 end] {
+        incr k
+        set fields [csv::split $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$what $path: row $k has [llength $fields] fields, the header [llength $names]"
+        }
+        set r [dict create]
+        foreach n $names v $fields { dict set r $n $v }
+        lappend rows $r
+    }
+    return $rows
+}
+
+# The figures a run printed: "name = number" lines of run.log and post.log (a deck and its post script)
+# and command.log (a command bench); a measure's line, which carries from= and to=, is not one. A dict name -> value; a name printed twice with two values is an error.
+proc ds::printed {dir} {
+    set figures [dict create]
+    foreach log {run.log post.log command.log} {
+        set path [file join $dir $log]
+        if {![file isfile $path]} continue
+        set f [open $path]
+        foreach line [split [read $f] \n] {
+            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                    && [string is double -strict $value]} {
+                if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+                    error "$dir prints $name twice: [dict get $figures $name] and $value"
+                }
+                dict set figures $name $value
+            }
+        }
+        close $f
+    }
+    return $figures
+}
+
+proc ds::figure {figures name dir} {
+    if {![dict exists $figures $name]} { error "$dir: the run printed no $name" }
+    dict get $figures $name
+}
+
+# The folder of one bench at one corner; an error naming it when the run does not hold it.
+proc ds::rundir {run bench corner} {
+    set dir [file join $run spec $bench $corner]
+    if {![file isdirectory $dir]} { error "no run of bench $bench at corner $corner: $dir is missing" }
+    return $dir
+}
+
+# Process, supply and temperature of a run folder, from the first line signoff writes into its deck:
+# "* run at ss, 1.08 V, -20 C, ...". A dict process vdd temp.
+proc ds::conditions {dir} {
+    set path [file join $dir run.sp]
+    set text [ds::slurp $path "deck"]
+    set first [lindex [split $text \n] 0]
+    if {![regexp {^\*\s*run at\s+(\w+),\s*([-0-9.eE+]+)\s*V,\s*([-0-9.eE+]+)\s*C} $first -> p v t]} {
+        error "$path: its first line does not say the corner's conditions: $first"
+    }
+    dict create process $p vdd $v temp $t
+}
+
+# ---------------------------------------------------------------------------------------------------
+# The run: which view of lna_core, which commit, when.
+
+# The view of lna_core that the run simulated, from RUN/netlists (signoff writes the schematic as
+# lna_core.schematic.spice and the extraction as lna_core.spice, first line "* lna_core, extracted by
+# ..."), checked against each run folder's cells.spice given in dirs: "extracted layout" or "schematic".
+proc ds::view {run dirs} {
+    set files [glob -nocomplain -directory [file join $run netlists] lna_core.spice lna_core.*.spice]
+    if {[llength $files] != 1} {
+        error "$run/netlists holds [llength $files] netlists of lna_core, not one: the run's view is unknown"
+    }
+    set name [file tail [lindex $files 0]]
+    if {$name eq "lna_core.spice"} {
+        set first [lindex [split [ds::slurp [lindex $files 0] netlist] \n] 0]
+        if {![string match -nocase "*extracted*" $first]} { error "$name is not an extraction (first line: $first)" }
+        set view "extracted layout"
+    } elseif {$name eq "lna_core.schematic.spice"} {
+        set view schematic
+    } else {
+        error "$run/netlists/$name: a view of lna_core that the datasheet does not know"
+    }
+    foreach dir $dirs {
+        set cells [ds::slurp [file join $dir cells.spice] "cells of the run"]
+        set extracted [regexp -line -nocase {^\*\s*lna_core, extracted} $cells]
+        if {$extracted != ($view eq "extracted layout")} {
+            error "$dir/cells.spice simulated another view of lna_core than $run/netlists ($view)"
+        }
+    }
+    return $view
+}
+
+# sha256 of one file of a commit (binary), or "" when the commit does not hold it.
+proc ds::blob_sha {commit path} {
+    if {[catch {open |[list git cat-file blob $commit:$path 2>@1] rb} pipe]} { return "" }
+    set data [read $pipe]
+    if {[catch {close $pipe}]} { return "" }
+    sha2::sha256 -hex -- $data
+}
+
+# The commit whose tracked files equal the run's inputs (report.json "inputs": path -> sha256): HEAD when
+# it does, else the newest of the last 40 commits that changed one of them and holds them all. A dict commit
+# (short id, or "" when none does), date, head (1 when it is HEAD), checked (how many tracked inputs),
+# untracked (inputs that git does not hold, such as build/), differ (the inputs that differ from HEAD's).
+proc ds::inputs_commit {inputs} {
+    set tracked [dict create]
+    set untracked {}
+    dict for {path sha} $inputs {
+        set norm [ds::normpath $path]
+        if {[catch {exec git ls-files --error-unmatch -- $norm 2>@1}]} {
+            lappend untracked $norm
+        } else {
+            dict set tracked $norm $sha
+        }
+    }
+    set untracked [lsort -unique $untracked]
+    set candidates [list HEAD]
+    if {[dict size $tracked]} {
+        catch { lappend candidates {*}[split [exec git log --format=%H -n 40 -- {*}[dict keys $tracked]] \n] }
+    }
+    set differ {}
+    foreach commit $candidates {
+        set bad {}
+        dict for {path sha} $tracked {
+            if {[ds::blob_sha $commit $path] ne $sha} { lappend bad $path }
+        }
+        if {$commit eq "HEAD"} { set differ $bad }
+        if {[llength $bad] == 0} {
+            set bad $differ
+            set short [exec git rev-parse --short $commit]
+            set date [exec git show -s --format=%cd --date=format:%Y-%m-%d $commit]
+            return [dict create commit $short date $date head [expr {$commit eq "HEAD"}] checked [dict size $tracked] untracked $untracked differ [lsort -unique $bad]]
+        }
+    }
+    dict create commit "" date "" head 0 checked [dict size $tracked] untracked $untracked differ [lsort -unique $differ]
+}
+
+# "bench/../ip/x.spice" -> "ip/x.spice"
+proc ds::normpath {path} {
+    set out {}
+    foreach part [file split $path] {
+        if {$part eq ".."} { set out [lrange $out 0 end-1] } elseif {$part ne "."} { lappend out $part }
+    }
+    file join {*}$out
+}
+
+proc ds::read_json {path what} {
+    set text [ds::slurp $path $what]
+    if {[catch {json::json2dict $text} d]} { error "$what $path is not JSON: $d" }
+    return $d
+}
+
+# The identity of the run, as lines of text (never assumed: each from the run's own files).
+proc ds::identity {run view} {
+    set values [file join $run spec values.csv]
+    set when [clock format [file mtime $values] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set lines {}
+    set report [file join $run report.json]
+    if {[file isfile $report]} {
+        set r [ds::read_json $report "run report"]
+        set verdict [expr {[dict exists $r verdict] ? [dict get $r verdict] : "not recorded"}]
+        set name [expr {[dict exists $r name] ? [dict get $r name] : "not recorded"}]
+        lappend lines "- run: `signoff run` of configuration `$name` into `$run`; its verdict in report.json: **$verdict**"
+        if {[dict exists $r inputs]} {
+            set c [ds::inputs_commit [dict get $r inputs]]
+            if {[dict get $c commit] ne ""} {
+                set u [dict get $c untracked]
+                if {[dict get $c head]} {
+                    set which "HEAD, [dict get $c commit] ([dict get $c date]), holds all [dict get $c checked] tracked inputs of the run as it read them"
+                } else {
+                    set which "[dict get $c commit] ([dict get $c date]), the last commit that changed one of the run's [dict get $c checked] tracked inputs, holds them all as the run read them (HEAD differs in: [join [lmap p [dict get $c differ] {string cat `$p`}] {, }])"
+                }
+                lappend lines "- commit: $which (sha256 in report.json)[expr {[llength $u] ? "; built inputs, not in git: [join [lmap p $u {string cat `$p`}] {, }]" : ""}]"
+            } else {
+                lappend lines "- commit: none of the last commits holds the run's inputs (a modified tree); differing from HEAD: [join [lmap p [dict get $c differ] {string cat `$p`}] {, }]"
+            }
+        } else {
+            lappend lines "- commit: not recorded (report.json lists no inputs)"
+        }
+    } else {
+        lappend lines "- run: `signoff sim` into `$run` (no report.json: not a sign-off run, and no record of its commit or inputs)"
+    }
+    lappend lines "- date: $when (the time of spec/values.csv)"
+    lappend lines "- netlist: lna_core **$view** (from `$run/netlists` and each bench folder's cells.spice), with the four lumped inductors outside"
+    return $lines
+}
+
+# ---------------------------------------------------------------------------------------------------
+# S-parameters
+
+# An sp.txt table: a dict f s11 s21 s12 s22 (complex {re im}), which must span f_lo to f_hi.
+proc ds::sp_table {path} {
+    variable f_lo
+    variable f_hi
+    if {![file isfile $path]} { error "no S-parameter table: $path is missing" }
+    set t [wrdata::read $path]
+    set f [wrdata::real $t frequency]
+    pick::rising $f
+    if {[lindex $f 0] > $f_lo * (1 + 1e-9) || [lindex $f end] < $f_hi * (1 - 1e-9)} {
+        error "$path spans [lindex $f 0] to [lindex $f end] Hz, not $f_lo to $f_hi"
+    }
+    dict create f $f s11 [wrdata::complex $t s_1_1] s21 [wrdata::complex $t s_2_1] \
+        s12 [wrdata::complex $t s_1_2] s22 [wrdata::complex $t s_2_2] path $path
+}
+
+# The Touchstone text of one table, points from f_lo to f_hi: comment lines (each given without its "!"),
+# the option line '# Hz S RI R 50', then f S11 S21 S12 S22 as re im pairs (Touchstone 1.1 order).
+proc ds::touchstone {sp comments} {
+    variable f_lo
+    variable f_hi
+    set text ""
+    foreach c $comments { append text "! $c\n" }
+    append text "# Hz S RI R 50\n"
+    foreach f [dict get $sp f] a [dict get $sp s11] b [dict get $sp s21] c [dict get $sp s12] d [dict get $sp s22] {
+        if {$f < $f_lo * (1 - 1e-9) || $f > $f_hi * (1 + 1e-9)} continue
+        append text [format "%.6e" $f]
+        foreach z [list $a $b $c $d] { append text [format " % .9e % .9e" {*}$z] }
+        append text \n
+    }
+    return $text
+}
+
+# S21, S11, S22 at f0 (interpolated in dB, as tools/post_sp.tcl) and the flatness of S21 over the band.
+proc ds::sp_spot {sp} {
+    variable f0
+    variable band
+    set f [dict get $sp f]
+    set s21 [sparam::dbs [dict get $sp s21]]
+    dict create s21_db [pick::at $f $s21 $f0] \
+        s11_db [pick::at $f [sparam::dbs [dict get $sp s11]] $f0] \
+        s22_db [pick::at $f [sparam::dbs [dict get $sp s22]] $f0] \
+        flatness_db [pick::flatness $f $s21 {*}$band]
+}
+
+# A computed figure against the one the run's post script printed (same library, so they agree to its
+# printed digits); a disagreement means that the datasheet reads another table than the run judged.
+proc ds::agree {what mine printed} {
+    if {abs($mine - $printed) > 1e-3 * max(1.0, abs($printed))} {
+        error "$what: the datasheet reads $mine, the run printed $printed"
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------
+# Trim table, values, sweep
+
+proc ds::trim_rows {path} {
+    set need {corner range cin cmid s21_db s11_db nf_db k_min status fixed_cin fixed_cmid fixed_s21_db fixed_s11_db fixed_nf_db fixed_k_min}
+    set rows [ds::csv_rows $path "trim table" $need]
+    foreach r $rows {
+        foreach n {s21_db s11_db nf_db k_min fixed_s21_db fixed_s11_db fixed_nf_db fixed_k_min} {
+            if {![string is double -strict [dict get $r $n]]} { error "trim table $path: $n '[dict get $r $n]' is not a number" }
+        }
+        foreach n {cin cmid fixed_cin fixed_cmid} {
+            set v [dict get $r $n]
+            if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "trim table $path: $n '$v' is not a code 0 to 7" }
+        }
+        if {[dict get $r range] ni {full listen}} { error "trim table $path: range '[dict get $r range]'" }
+    }
+    return $rows
+}
+
+# The trim table's own statement of the netlist it was made on (its first comment line), or "".
+proc ds::trim_source {path} {
+    set first [lindex [split [ds::slurp $path "trim table"] \n] 0]
+    if {[regexp {netlist:\s*([^;)]+)} $first -> n]} { return [string trim $n] }
+    return ""
+}
+
+# The corners of the trim table, in its order, each with both ranges.
+proc ds::corners {trim path} {
+    set corners {}
+    foreach r $trim {
+        set c [dict get $r corner]
+        if {$c ni $corners} { lappend corners $c }
+    }
+    foreach c $corners {
+        foreach range {full listen} {
+            if {[llength [lsearch -all [lmap r $trim {list [dict get $r corner] [dict get $r range]}] [list $c $range]]] != 1} {
+                error "trim table $path: corner $c has not one row of the $range range"
+            }
+        }
+    }
+    return $corners
+}
+
+proc ds::trim_row {trim corner range} {
+    foreach r $trim {
+        if {[dict get $r corner] eq $corner && [dict get $r range] eq $range} { return $r }
+    }
+    error "the trim table has no row of $corner, $range range"
+}
+
+# One trim-table row as a Markdown table line: corner, range, chosen pair and its figures, fixed pair and
+# its figures, and what the trim buys in S21 and S11 (chosen less fixed).
+proc ds::trim_line {r} {
+    set d21 [expr {[dict get $r s21_db] - [dict get $r fixed_s21_db]}]
+    set d11 [expr {[dict get $r s11_db] - [dict get $r fixed_s11_db]}]
+    format "| %s | %s | %d,%d | %.2f | %.2f | %.2f | %.2f | %d,%d | %.2f | %.2f | %.2f | %.2f | %+.2f | %+.2f | %s |" \
+        [dict get $r corner] [dict get $r range] [dict get $r cin] [dict get $r cmid] \
+        [dict get $r s21_db] [dict get $r s11_db] [dict get $r nf_db] [dict get $r k_min] \
+        [dict get $r fixed_cin] [dict get $r fixed_cmid] \
+        [dict get $r fixed_s21_db] [dict get $r fixed_s11_db] [dict get $r fixed_nf_db] [dict get $r fixed_k_min] \
+        $d21 $d11 [dict get $r status]
+}
+
+# spec/values.csv: rows row, where, value, unit, netlist.
+proc ds::values {path} {
+    ds::csv_rows $path "signoff's values table" {row where value unit netlist}
+}
+
+# One values.csv row as a Markdown table line (the model's agreement section).
+proc ds::value_line {r} {
+    set v [dict get $r value]
+    if {[string is double -strict $v]} { set v [format %.4g $v] }
+    format "| %s | %s | %s | %s | %s |" [dict get $r row] [dict get $r where] $v [dict get $r unit] [dict get $r netlist]
+}
+
+# The model sweep of `make sweep`: DIR/<corner>.csv (range,cin,cmid,vdd,temp,s21_db,s11_db,s22_db,nf_db,idd_ma)
+# and DIR/check.csv (corner,range,cin,cmid,model_s21_db,tr_s21_db,model_s11_db,tr_s11_db). A dict
+# corners -> corner -> rows, check -> rows.
+proc ds::sweep {dir corners} {
+    set out [dict create corners [dict create]]
+    foreach c $corners {
+        set rows [ds::csv_rows [file join $dir $c.csv] "sweep of corner $c" {range cin cmid vdd temp s21_db s11_db s22_db nf_db idd_ma}]
+        foreach r $rows {
+            foreach n {cin cmid vdd temp s21_db s11_db} {
+                if {![string is double -strict [dict get $r $n]]} { error "sweep of corner $c: $n '[dict get $r $n]' is not a number" }
+            }
+        }
+        dict set out corners $c $rows
+    }
+    dict set out check [ds::csv_rows [file join $dir check.csv] "sweep check" {corner range cin cmid model_s21_db tr_s21_db model_s11_db tr_s11_db}]
+    return $out
+}
+
+# The sweep's worst point of the full range: the corner and (vdd, temp) where the best S21 over the code
+# pairs is least. A dict corner vdd temp best (that best S21). Ties keep the first.
+proc ds::sweep_worst {sweep} {
+    set pairs {}
+    dict for {c rows} [dict get $sweep corners] {
+        set best [dict create]
+        foreach r $rows {
+            if {[dict get $r range] ne "full"} continue
+            set key [list $c [dict get $r vdd] [dict get $r temp]]
+            set s [dict get $r s21_db]
+            if {![dict exists $best $key] || $s > [dict get $best $key]} { dict set best $key $s }
+        }
+        dict for {key s} $best { lappend pairs [list $key $s] }
+    }
+    if {[llength $pairs] == 0} { error "the sweep holds no row of the full range" }
+    lassign [pick::worst $pairs min] key s
+    lassign $key c v t
+    dict create corner $c vdd $v temp $t best $s
+}
+
+# The 64 code pairs at one sweep point: rows of cin cmid s21 s11, each pair once.
+proc ds::sweep_map {sweep corner vdd temp} {
+    set seen [dict create]
+    foreach r [dict get $sweep corners $corner] {
+        if {[dict get $r range] ne "full" || [dict get $r vdd] != $vdd || [dict get $r temp] != $temp} continue
+        set key [list [expr {int([dict get $r cin])}] [expr {int([dict get $r cmid])}]]
+        if {[dict exists $seen $key]} { error "the sweep of $corner holds code pair $key twice at $vdd V, $temp C" }
+        dict set seen $key [list [dict get $r s21_db] [dict get $r s11_db]]
+    }
+    if {[dict size $seen] != 64} { error "the sweep of $corner holds [dict size $seen] of the 64 code pairs at $vdd V, $temp C" }
+    return $seen
+}
+
+# ---------------------------------------------------------------------------------------------------
+# Output helpers
+
+proc ds::write {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+proc ds::gnuplot {script args} {
+    variable tools
+    if {[catch {exec gnuplot -c [file join $tools $script] {*}$args 2>@1} out]} {
+        error "gnuplot $script failed: $out"
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------
+
+proc ds::main {argv} {
+    variable ranges
+    set run build/signoff/lna
+    set opt [dict create -core build/signoff/lna_core/report.json -trim trim/table.csv -sweep build/sweep \
+        -doc doc -s2p build/datasheet/s2p -work build/datasheet/plot]
+    set positional {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        if {[dict exists $opt $a]} {
+            if {$i + 1 >= [llength $argv]} { error "$a needs a value" }
+            dict set opt $a [lindex $argv [incr i]]
+        } elseif {[string index $a 0] eq "-"} {
+            error "unknown option $a (known: [join [dict keys $opt] {, }])"
+        } else {
+            lappend positional $a
+        }
+    }
+    if {[llength $positional] > 1} { error "usage: datasheet.tcl ?RUN? ?-core REPORT? ?-trim TABLE? ?-sweep DIR? ?-doc DIR? ?-s2p DIR? ?-work DIR?" }
+    if {[llength $positional]} { set run [lindex $positional 0] }
+    if {![file isdirectory $run]} { error "no run folder: $run is missing" }
+    dict with opt {}
+    set doc ${-doc}
+    set work ${-work}
+
+    # -- inputs, each checked before anything is written
+    set table_md [string trimright [ds::slurp [file join $run spec table.md] "spec table"]]
+    set values [ds::values [file join $run spec values.csv]]
+    set trimpath ${-trim}
+    set trim [ds::trim_rows $trimpath]
+    set trimsrc [ds::trim_source $trimpath]
+    set corners [ds::corners $trim $trimpath]
+    set core [ds::read_json ${-core} "drawn core's report"]
+    if {![dict exists $core figures lna_core.area_um2]} { error "${-core} holds no figure lna_core.area_um2" }
+    set area [dict get $core figures lna_core.area_um2]
+    if {![file isfile [file join $doc layout.png]]} { error "no layout plot: [file join $doc layout.png] is missing (make layout)" }
+
+    set dirs {}
+    set data [dict create]
+    foreach c $corners {
+        foreach {range bench} $ranges {
+            set dir [ds::rundir $run $bench $c]
+            lappend dirs $dir
+            set sp [ds::sp_table [file join $dir sp.txt]]
+            set spot [ds::sp_spot $sp]
+            set pr [ds::printed $dir]
+            foreach n {s21_db s11_db s22_db flatness_db} {
+                ds::agree "$bench at $c, $n" [dict get $spot $n] [ds::figure $pr $n $dir]
+            }
+            dict set data $c $range sp $sp
+            dict set data $c $range spot $spot
+            dict set data $c $range cond [ds::conditions $dir]
+        }
+        set dir [ds::rundir $run nf $c]
+        lappend dirs $dir
+        dict set data $c nf [ds::figure [ds::printed $dir] nf_db $dir]
+        set dir [ds::rundir $run op $c]
+        lappend dirs $dir
+        set pr [ds::printed $dir]
+        foreach n {idd_ma idd_listen_ma idd_off_ua} { dict set data $c op $n [ds::figure $pr $n $dir] }
+        dict set data $c op cond [ds::conditions $dir]
+        set dir [ds::rundir $run stab $c]
+        lappend dirs $dir
+        set pr [ds::printed $dir]
+        set all [dict create k_min [ds::figure $pr k_min $dir] delta_max [ds::figure $pr delta_max $dir]]
+        foreach range {full listen} {
+            set path [file join $dir stab_${range}_chosen.txt]
+            if {![file isfile $path]} { error "no stability table of the $range range at $c: $path is missing" }
+            dict set data $c stab $range [sparam::stability [wrdata::read $path]]
+        }
+        dict set data $c stab all $all
+        foreach bench {power iip3} {
+            set dir [file join $run spec $bench $c]
+            if {[file isdirectory $dir]} {
+                lappend dirs $dir
+                dict set data $c $bench [ds::printed $dir]
+            }
+        }
+    }
+    # the model bench (a command bench), where the run holds it
+    set modelc {}
+    foreach c $corners {
+        set dir [file join $run spec model $c]
+        if {[file isdirectory $dir]} {
+            lappend dirs $dir
+            set pr [ds::printed $dir]
+            if {[dict size $pr] == 0} { error "$dir: the model bench printed no figure" }
+            dict set data $c model $pr
+            lappend modelc $c
+        }
+    }
+    # IIP3 at the typical corner is a (stretch) row of the specification: it must be there
+    set typ [expr {"tt" in $corners ? "tt" : [lindex $corners 0]}]
+    if {![dict exists $data $typ iip3]} { error "no run of bench iip3 at corner $typ: [file join $run spec iip3 $typ] is missing" }
+    set view [ds::view $run $dirs]
+    set ident [ds::identity $run $view]
+    set label "$view, run $run"
+
+    set sweep {}
+    if {[file isdirectory ${-sweep}]} {
+        set sweep [ds::sweep ${-sweep} $corners]
+        set w [ds::sweep_worst $sweep]
+        set map [ds::sweep_map $sweep [dict get $w corner] [dict get $w vdd] [dict get $w temp]]
+        if {[llength [dict get $sweep check]] == 0} { error "the sweep check ${-sweep}/check.csv holds no pair" }
+    }
+
+    # -- Touchstone files (those of an earlier run go first, so that no stale corner stays)
+    file mkdir ${-s2p}
+    file delete {*}[glob -nocomplain -directory ${-s2p} lna_*.s2p]
+    set s2p {}
+    foreach c $corners {
+        foreach {range bench} $ranges {
+            set sp [dict get $data $c $range sp]
+            set cond [dict get $data $c $range cond]
+            set path [file join ${-s2p} lna_${c}_${range}.s2p]
+            ds::write $path [ds::touchstone $sp [list \
+                "Provant LNA, 4.4 GHz, $range range, corner $c ([dict get $cond process], [dict get $cond vdd] V, [dict get $cond temp] C), the corner's trim codes" \
+                "$view of lna_core with the lumped inductors; ports rfin (1) and rfout (2), 50 ohm, 100 fF pads inside" \
+                "from [dict get $sp path], written by tools/datasheet.tcl"]]
+            lappend s2p $path
+        }
+    }
+
+    # -- plots, drawn into the work folder and copied to doc with the datasheet at the end
+    file mkdir $work $doc
+    file delete {*}[glob -nocomplain -directory $work ds_*.png *.dat]
+    foreach {range bench} $ranges {
+        set files {}
+        foreach c $corners {
+            set sp [dict get $data $c $range sp]
+            set rows ""
+            foreach f [dict get $sp f] a [dict get $sp s11] b [dict get $sp s21] d [dict get $sp s22] {
+                append rows [format "%.6f %.4f %.4f %.4f\n" [expr {$f / 1e9}] [sparam::db $b] [sparam::db $a] [sparam::db $d]]
+            }
+            lappend files [ds::write [file join $work sp_${range}_$c.dat] "# f_GHz s21_db s11_db s22_db\n$rows"]
+        }
+        ds::gnuplot plot_sp.gp [file join $work ds_sp_$range.png] "S21, S11, S22: $range range, each corner's trim codes" \
+            $label [join $files] [join $corners]
+    }
+    set rows ""
+    set k 0
+    foreach c $corners {
+        append rows [format "%d %s %.4f %.4f\n" $k $c [dict get $data $c nf] [dict get $data $c full spot s21_db]]
+        incr k
+    }
+    ds::write [file join $work nf.dat] "# index corner nf_db s21_db (full range, 4.4 GHz)\n$rows"
+    ds::gnuplot plot_nf.gp [file join $work ds_nf.png] [file join $work nf.dat] "NF and S21 at 4.4 GHz: full range, each corner's trim codes" $label
+    if {$sweep ne ""} {
+        set rows ""
+        foreach cin {0 1 2 3 4 5 6 7} {
+            foreach cmid {0 1 2 3 4 5 6 7} {
+                lassign [dict get $map [list $cin $cmid]] s21 s11
+                append rows "$cin $cmid $s21 $s11\n"
+            }
+            append rows \n
+        }
+        ds::write [file join $work map.dat] "# cin cmid s21_db s11_db\n$rows"
+        ds::gnuplot plot_map.gp [file join $work ds_sweep_map.png] [file join $work map.dat] \
+            "model sweep, full range: [dict get $w corner] at [dict get $w vdd] V, [dict get $w temp] C" "the model, ${-sweep}"
+    }
+
+    # -- the document
+    set md {}
+    lappend md "# Provant LNA: datasheet" ""
+    lappend md "Generated by \`make datasheet\` (tools/datasheet.tcl) from the signoff output folder \`$run\`: do not edit;"
+    lappend md "regenerate it. Every figure below is of that run unless its section names another source."
+    lappend md "" {*}$ident ""
+    lappend md "Provant is a 4.4 GHz current-reused LNA on IHP SG13G2 (sg13_lv, 1.2 V), with two 3-bit trim banks"
+    lappend md "(input match, interstage) whose codes are pins, and a range pin: full, or the low-power listen range."
+    lappend md "The corners are tt (1.2 V, 27 C), ss and ff at 1.08 V and 1.32 V, -20 C and 85 C; each corner runs at"
+    lappend md "its own trim codes (trim/codes.spice). Inductors are lumped models (Q 10 at 4.4 GHz) outside the core;"
+    lappend md "the benches drive rfin from 50 ohm through a 100 fF pad and load rfout with 100 fF and 50 ohm."
+    lappend md ""
+
+    lappend md "## Specification" ""
+    lappend md "signoff's own specification table of the run (\`$run/spec/table.md\`), as it printed it; figures of the"
+    lappend md "$view."
+    if {![file isfile [file join $run report.json]]} {
+        lappend md "This run is a \`signoff sim\`, not a sign-off: with --corner it holds each row at the corners asked, so"
+        lappend md "a row that the specification sets at the typical corner alone may be judged at more."
+    }
+    lappend md "" $table_md ""
+
+    lappend md "## Supply" ""
+    lappend md "Supply current from the op bench (DC operating point at the corner's supply, both ranges, en = 0 for the"
+    lappend md "off current) and power as that current times the supply; the power bench's figure (mean supply current"
+    lappend md "from 3 to 4 us after a 1 us supply ramp, times the supply) where that bench ran. Source: $label."
+    lappend md ""
+    lappend md "| Corner | Process | Supply (V) | Temp (C) | Full: I (mA) | Full: P (mW) | Listen: I (mA) | Listen: P (mW) | Listen / full | Off: I (uA) | Power bench, full (mW) | Power bench, listen (mW) |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach c $corners {
+        set op [dict get $data $c op]
+        set cond [dict get $op cond]
+        set v [dict get $cond vdd]
+        set i [dict get $op idd_ma]
+        set il [dict get $op idd_listen_ma]
+        if {[dict exists $data $c power]} {
+            set pr [dict get $data $c power]
+            set dir [file join $run spec power $c]
+            set pf [format %.2f [ds::figure $pr p_mw $dir]]
+            set pl [format %.2f [ds::figure $pr p_listen_mw $dir]]
+        } else {
+            set pf "not run"
+            set pl "not run"
+        }
+        lappend md [format "| %s | %s | %.2f | %s | %.3f | %.2f | %.3f | %.2f | %.3f | %.3g | %s | %s |" $c [dict get $cond process] $v \
+            [dict get $cond temp] $i [expr {$i * $v}] $il [expr {$il * $v}] [expr {$il / $i}] [dict get $op idd_off_ua] $pf $pl]
+    }
+    lappend md ""
+
+    lappend md "## Trim" ""
+    lappend md "The trim table \`$trimpath\`[expr {$trimsrc ne "" ? " (made by `make trim` on: $trimsrc)" : " (it does not name its netlist)"}]: at each corner and range the"
+    lappend md "chosen code pair (cin, cmid) and its figures at 4.4 GHz beside the fixed pair, and what the trim buys"
+    lappend md "(chosen less fixed). K is the least Rollett K of the trim bench's sweep. This table is the trim bench's,"
+    lappend md "which may be of another view than the run above."
+    lappend md ""
+    lappend md "| Corner | Range | Chosen | S21 (dB) | S11 (dB) | NF (dB) | K | Fixed | S21 (dB) | S11 (dB) | NF (dB) | K | S21 gained (dB) | S11 change (dB) | Status |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach r $trim { lappend md [ds::trim_line $r] }
+    lappend md ""
+
+    lappend md "## RF at 4.4 GHz" ""
+    lappend md "At each corner's chosen codes, from the sp_full, sp_listen and nf benches ($label). S-parameters are"
+    lappend md "read from the benches' sp.txt at 4.4 GHz (linear between the two nearest points); flatness is the"
+    lappend md "largest less the least S21 from 4 to 5 GHz. The nf bench runs the full range alone: the listen range's"
+    lappend md "NF is the trim bench's, in the trim table."
+    lappend md ""
+    lappend md "| Corner | Range | Codes | S21 (dB) | S11 (dB) | S22 (dB) | Flatness 4-5 GHz (dB) | NF (dB) |"
+    lappend md "|---|---|---|---|---|---|---|---|"
+    foreach c $corners {
+        foreach range {full listen} {
+            set s [dict get $data $c $range spot]
+            set r [ds::trim_row $trim $c $range]
+            if {$range eq "full"} { set nf [format %.2f [dict get $data $c nf]] } else { set nf "not run (full range only)" }
+            lappend md [format "| %s | %s | %d,%d | %.2f | %.2f | %.2f | %.2f | %s |" $c $range [dict get $r cin] [dict get $r cmid] \
+                [dict get $s s21_db] [dict get $s s11_db] [dict get $s s22_db] [dict get $s flatness_db] $nf]
+        }
+    }
+    lappend md ""
+    lappend md {![S-parameters, full range](ds_sp_full.png)} ""
+    lappend md {![S-parameters, listen range](ds_sp_listen.png)} ""
+    lappend md {![NF and S21 per corner](ds_nf.png)} ""
+    lappend md "Touchstone files of each corner and range (2 to 7 GHz, '# Hz S RI R 50') are written to"
+    lappend md "\`${-s2p}/lna_<corner>_<range>.s2p\` by the same command; they are built, not committed."
+    lappend md ""
+
+    lappend md "## Stability" ""
+    lappend md "Rollett K (least) and |Delta| (largest) from 0.1 to 20 GHz, from the stab bench ($label): at the"
+    lappend md "chosen codes of each range, and over both ranges at the chosen and the four extreme code pairs"
+    lappend md "((0,0), (0,7), (7,0), (7,7)). Unconditionally stable where K > 1 and |Delta| < 1."
+    lappend md ""
+    lappend md "| Corner | Full: K | Full: \\|Delta\\| | Listen: K | Listen: \\|Delta\\| | All pairs: K | All pairs: \\|Delta\\| |"
+    lappend md "|---|---|---|---|---|---|---|"
+    foreach c $corners {
+        set st [dict get $data $c stab]
+        lappend md [format "| %s | %.3f | %.4f | %.3f | %.4f | %.3f | %.4f |" $c \
+            [dict get $st full k_min] [dict get $st full delta_max] [dict get $st listen k_min] [dict get $st listen delta_max] \
+            [dict get $st all k_min] [dict get $st all delta_max]]
+    }
+    lappend md ""
+
+    lappend md "## Linearity" ""
+    lappend md "Input third-order intercept, full range, two tones at 4.39 and 4.41 GHz of -30 dBm each, from the iip3"
+    lappend md "bench ($label), at the corners where it ran."
+    lappend md ""
+    lappend md "| Corner | IIP3 (dBm) |" "|---|---|"
+    foreach c $corners {
+        if {[dict exists $data $c iip3]} {
+            lappend md [format "| %s | %.2f |" $c [ds::figure [dict get $data $c iip3] iip3_dbm [file join $run spec iip3 $c]]]
+        }
+    }
+    lappend md ""
+
+    lappend md "## Layout and area" ""
+    set cverdict [expr {[dict exists $core verdict] ? [dict get $core verdict] : "not recorded"}]
+    lappend md "From the drawn core's report \`${-core}\` (verdict **$cverdict**):"
+    lappend md ""
+    lappend md [format "- area of lna_core: **%.0f um2** (figure lna_core.area_um2)" $area]
+    foreach check {drc lvs} {
+        if {[dict exists $core checks $check]} {
+            set ch [dict get $core checks $check]
+            set texts [lmap it [dict get $ch items] {string cat [dict get $it name] ": " [dict get $it text]}]
+            lappend md "- [string toupper $check]: [dict get $ch status] ([join $texts {; }])"
+        } else {
+            lappend md "- [string toupper $check]: not in that report (not run)"
+        }
+    }
+    set gds build/gds/lna_core.gds
+    set rr [file join $run report.json]
+    if {[dict exists $core inputs $gds] && [file isfile $rr]} {
+        set r [ds::read_json $rr "run report"]
+        if {[dict exists $r inputs $gds]} {
+            set same [expr {[dict get $r inputs $gds] eq [dict get $core inputs $gds]}]
+            lappend md "- the GDS of that report [expr {$same ? "is" : "is NOT"}] the one that the run above extracted (sha256 of $gds)"
+        }
+    }
+    lappend md ""
+    lappend md {![lna_core layout](layout.png)} ""
+    lappend md "The layout plot (doc/layout.png) is drawn by \`make layout\` from build/gds/lna_core.gds."
+    lappend md ""
+
+    lappend md "## Model" ""
+    set mrows [lmap r $values {expr {[string match model* [dict get $r row]] ? $r : [continue]}}]
+    if {[llength $mrows]} {
+        lappend md "The real-number model's agreement with the transistors, signoff's figures of the model rows"
+        lappend md "(\`$run/spec/values.csv\`):"
+        lappend md "" "| Row | Where | Value | Unit | Netlist |" "|---|---|---|---|---|"
+        foreach r $mrows { lappend md [ds::value_line $r] }
+    } else {
+        lappend md "The run holds no figure of the model (no model row in \`$run/spec/values.csv\`): the model's"
+        lappend md "agreement with the transistors is not shown here."
+    }
+    lappend md ""
+    if {[llength $modelc]} {
+        set names {}
+        foreach c $modelc { foreach n [dict keys [dict get $data $c model]] { if {$n ni $names} { lappend names $n } } }
+        lappend md "The model bench's own figures (\`$run/spec/model/<corner>/command.log\`: the model beside the"
+        lappend md "transistors of the $view), at the corners where it ran:"
+        lappend md "" "| Figure | [join $modelc { | }] |" "|---|[string repeat ---| [llength $modelc]]"
+        foreach n $names {
+            set cells {}
+            foreach c $modelc {
+                if {[dict exists $data $c model $n]} { lappend cells [format %.4g [dict get $data $c model $n]] } else { lappend cells "not printed" }
+            }
+            lappend md "| $n | [join $cells { | }] |"
+        }
+    } else {
+        lappend md "The run holds no run of the model bench (\`$run/spec/model/\`)."
+    }
+    lappend md ""
+    lappend md "### Model sweep" ""
+    if {$sweep eq ""} {
+        lappend md "The model sweep (\`make sweep\`, ${-sweep}) was not run for this datasheet: no map of S21 and S11"
+        lappend md "against the codes."
+    } else {
+        set np 0
+        foreach c $corners { incr np [llength [dict get $sweep corners $c]] }
+        lappend md "From the model (\`${-sweep}\`, written by \`make sweep\`): $np points over the corners, both ranges, all 64"
+        lappend md [format "code pairs and the supplies and temperatures of the sweep. The worst point of the full range (least best S21 over the codes) is %s at %s V, %s C, best S21 %.2f dB; the map below is of it." \
+            [dict get $w corner] [dict get $w vdd] [dict get $w temp] [dict get $w best]]
+        set check [dict get $sweep check]
+        set e21 {}
+        set e11 {}
+        foreach r $check {
+            lappend e21 [list "[dict get $r corner] [dict get $r range] [dict get $r cin],[dict get $r cmid]" [expr {abs([dict get $r model_s21_db] - [dict get $r tr_s21_db])}]]
+            lappend e11 [list "[dict get $r corner] [dict get $r range] [dict get $r cin],[dict get $r cmid]" [expr {abs([dict get $r model_s11_db] - [dict get $r tr_s11_db])}]]
+        }
+        lassign [pick::worst $e21 max] w21 m21
+        lassign [pick::worst $e11 max] w11 m11
+        lappend md ""
+        lappend md [format "Checked against the transistors at %d code pairs (\`%s\`): largest |S21 model - transistors| %.2f dB (%s), largest |S11 model - transistors| %.2f dB (%s)." \
+            [llength $check] [file join ${-sweep} check.csv] $m21 $w21 $m11 $w11]
+        lappend md "" {![model sweep map](ds_sweep_map.png)}
+    }
+    lappend md ""
+
+    # -- everything was made: the plots and the datasheet go to doc together (no map without a sweep)
+    file delete [file join $doc ds_sweep_map.png]
+    foreach png [glob -directory $work ds_*.png] { file copy -force $png $doc }
+    ds::write [file join $doc datasheet.md] [join $md \n]\n
+    puts "datasheet: [file join $doc datasheet.md], [llength [glob -directory $doc ds_*.png]] plots in $doc, [llength $s2p] Touchstone files in ${-s2p}, from $run ($view)"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    provant::main [info script] { ds::main $argv }
+}
