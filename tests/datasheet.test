@@ -140,15 +140,16 @@ tcltest::test datasheet-printed {printed figures; a measure's line (from=, to=) 
     set dir [t::tmpdir]
     file copy [file join $::cases datasheet_op_run.log] [file join $dir run.log]
     set f [ds::printed $dir]
-    list [dict get $f idd_ma] [dict get $f idd_listen_ma] [dict exists $f ifull] [catch {ds::figure $f p_mw $dir} why] [string match "*printed no p_mw" $why]
+    list [ds::figure $f idd_ma $dir] [ds::figure $f idd_listen_ma $dir] [dict exists $f ifull] [catch {ds::figure $f p_mw $dir} why] [string match "*printed no p_mw" $why]
 } -result {5.0000000000e+00 2.0000000000e+00 0 1 1}
 
-tcltest::test datasheet-printed-twice {a figure printed twice with two values fails} -body {
+tcltest::test datasheet-printed-twice {a figure printed twice with one value is one; with two values it fails} -body {
     set dir [t::tmpdir]
-    t::write [file join $dir run.log] "s21_db = 20\n"
-    t::write [file join $dir post.log] "s21_db = 21\n"
-    list [catch {ds::printed $dir} why] [string match "*prints s21_db twice*" $why]
-} -result {1 1}
+    t::write [file join $dir run.log] "s21_db = 20\nk = 1\n"
+    t::write [file join $dir post.log] "s21_db = 21\nk = 1\n"
+    set f [ds::printed $dir]
+    list [ds::figure $f k $dir] [catch {ds::figure $f s21_db $dir} why] [string match "*prints s21_db 2 times with different values (20, 21)*" $why]
+} -result {1 1 1}
 
 tcltest::test datasheet-conditions {the corner's conditions from the deck's first line; a deck without it fails} -body {
     set dir [t::tmpdir]
@@ -253,9 +254,9 @@ tcltest::test datasheet-run-sweep {with a sweep: its worst point, the agreement 
         [file exists [file join $run doc ds_sweep_map.png]]
 } -result {ok ok 1}
 
-tcltest::test datasheet-run-model {the model bench's figures at each corner where it ran, one not printed} -body {
+tcltest::test datasheet-run-model {the model bench's figures at each corner where it ran: one printed twice, one not printed} -body {
     set run [mkrun]
-    foreach {c text} {tt "s21_err_db = 0.21\nmodel_s21_db = 20.1\n" ss_hot "s21_err_db = 0.345\n"} {
+    foreach {c text} {tt "s21_err_db = 0.21\nmodel_s21_db = 20.1\nmodel_s21_db = 14.2\n" ss_hot "s21_err_db = 0.345\n"} {
         file mkdir [file join $run spec model $c]
         t::write [file join $run spec model $c command.log] "model: 12 block runs\n$text"
         t::write [file join $run spec model $c cells.spice] "* The cells of bench model\n* lna_core\n"
@@ -263,7 +264,7 @@ tcltest::test datasheet-run-model {the model bench's figures at each corner wher
     set r [gen $run]
     if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
     set m [md $run]
-    list [has $m "| Figure | tt | ss_hot |"] [has $m "| s21_err_db | 0.21 | 0.345 |"] [has $m "| model_s21_db | 20.1 | not printed |"]
+    list [has $m "| Figure | tt | ss_hot |"] [has $m "| s21_err_db | 0.21 | 0.345 |"] [has $m "| model_s21_db | 20.1 / 14.2 | not printed |"]
 } -result {ok ok ok}
 
 # Each input taken away: exit 1, its name in the message, no datasheet written.

@@ -74,7 +74,8 @@ proc ds::csv_rows {path what need} {
 }
 
 # The figures a run printed: "name = number" lines of run.log and post.log (a deck and its post script)
-# and command.log (a command bench); a measure's line, which carries from= and to=, is not one. A dict name -> value; a name printed twice with two values is an error.
+# and command.log (a command bench); a measure's line, which carries from= and to=, is not one. A dict
+# name -> list of the distinct values printed under it (signoff judges each value printed under a name).
 proc ds::printed {dir} {
     set figures [dict create]
     foreach log {run.log post.log command.log} {
@@ -84,10 +85,9 @@ proc ds::printed {dir} {
         foreach line [split [read $f] \n] {
             if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
                     && [string is double -strict $value]} {
-                if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
-                    error "$dir prints $name twice: [dict get $figures $name] and $value"
+                if {![dict exists $figures $name] || $value ni [dict get $figures $name]} {
+                    dict lappend figures $name $value
                 }
-                dict set figures $name $value
             }
         }
         close $f
@@ -95,9 +95,12 @@ proc ds::printed {dir} {
     return $figures
 }
 
+# The one value of a figure that the datasheet needs: none, or two different values, is an error.
 proc ds::figure {figures name dir} {
     if {![dict exists $figures $name]} { error "$dir: the run printed no $name" }
-    dict get $figures $name
+    set values [dict get $figures $name]
+    if {[llength $values] != 1} { error "$dir prints $name [llength $values] times with different values ([join $values {, }]): the datasheet needs one" }
+    lindex $values 0
 }
 
 # The folder of one bench at one corner; an error naming it when the run does not hold it.
@@ -767,7 +770,11 @@ proc ds::main {argv} {
         foreach n $names {
             set cells {}
             foreach c $modelc {
-                if {[dict exists $data $c model $n]} { lappend cells [format %.4g [dict get $data $c model $n]] } else { lappend cells "not printed" }
+                if {[dict exists $data $c model $n]} {
+                    lappend cells [join [lmap v [dict get $data $c model $n] {format %.4g $v}] " / "]
+                } else {
+                    lappend cells "not printed"
+                }
             }
             lappend md "| $n | [join $cells { | }] |"
         }
