@@ -17,9 +17,10 @@
 // The LNA is then those elements plus Lg (rfin-rfg), Ls (s1), Lint (d1-sh), Lout (d2), the 100 fF pads and
 // the 50 ohm ports, solved as nodal equations Y V = I at the frequency.
 //
-// Away from 4.4 GHz each measured admittance is taken as G + jwC from its 4.4 GHz value (conductance
-// constant, susceptance proportional to frequency), transconductances included; the inductors are exact
-// (series L and R, R = 2 pi ind_fq L / ind_q, as models/inductor_q10.spice).
+// Away from 4.4 GHz each measured branch admittance is taken as G + jwC from its 4.4 GHz value (conductance
+// constant, susceptance proportional to frequency), each stage's transconductances as one pole from their
+// 4.4 GHz value (function gm_at_f: a flat real part missed S21 by 1.5 dB at 3.5 GHz on the schematic); the
+// inductors are exact (series L and R, R = 2 pi ind_fq L / ind_q, as models/inductor_q10.spice).
 // Supply and temperature: Y moves linearly from the k0 state with (vdd - vdd0) / dvdd times (Y_dv - Y_k0)
 // and (temp - temp0) / dtemp times (Y_dt - Y_k0); the banks' changes are taken as fixed (not scaled with
 // vdd or temp); the supply current moves the same way from idd_*_k0, idd_*_dv and idd_*_dt.
@@ -443,6 +444,16 @@ module lna_model;
   // ---------------------------------------------------------------- the LNA at frequency f
   // A measured admittance at frequency f: G + jwC from its 4.4 GHz value.
   function automatic cx at_f(input cx y, input real f); return cx_of(cre(y), cim(y) * f / f0); endfunction
+  // A stage's transconductance at f: one pole, gm(f) = gm_0 / (1 + j f / f_p), i.e. 1 / gm = R + jX f / f0
+  // from its 4.4 GHz value. The gate resistance in front of Cgs and the channel's delay roll gm off, so its
+  // real part falls with frequency; G + jwC holds it flat (seen on the schematic at tt, full k0: stage 1's
+  // gm at 5.5 GHz 37.46 - j14.02 mS measured, 37.42 - j13.98 one pole, 39.15 - j14.62 G + jwC).
+  function automatic cx gm_at_f(input cx y, input real f);
+    cx z;
+    if (cabs2(y) == 0) return y;
+    z = cinv(y);
+    return cinv(cx_of(cre(z), cim(z) * f / f0));
+  endfunction
   // Nodes of the LNA: 0 rfin, 1 + n for the core's net n.
   localparam int RFIN = 0, NL = NN + 1;
   function automatic int nd(input int net); return net + 1; endfunction
@@ -451,6 +462,7 @@ module lna_model;
   task automatic lna_matrix(input real f);
     int i, j;
     real w;
+    cx g_m, g_mb, g_sx;
     w = 2.0 * PI * f;
     gn = NL;
     for (i = 0; i < NL; i++) for (j = 0; j < NL; j++) ga[i][j] = cx_of(0, 0);
@@ -459,10 +471,11 @@ module lna_model;
       for (j = i + 1; j < NN; j++) stamp(nd(i), nd(j), at_f(yb[i][j], f));
     end
     for (i = 0; i < 2; i++) begin   // the stages' transconductances
-      ga[nd(sd(i))][nd(sg(i))] = cadd(ga[nd(sd(i))][nd(sg(i))], at_f(gm[i], f));
-      ga[nd(sd(i))][nd(ss(i))] = csub(ga[nd(sd(i))][nd(ss(i))], at_f(cadd(gm[i], gmb[i]), f));
-      ga[nd(ss(i))][nd(sg(i))] = csub(ga[nd(ss(i))][nd(sg(i))], at_f(csub(gm[i], gsx[i]), f));
-      ga[nd(ss(i))][nd(ss(i))] = cadd(ga[nd(ss(i))][nd(ss(i))], at_f(cadd(gm[i], gmb[i]), f));
+      g_m = gm_at_f(gm[i], f); g_mb = gm_at_f(gmb[i], f); g_sx = gm_at_f(gsx[i], f);
+      ga[nd(sd(i))][nd(sg(i))] = cadd(ga[nd(sd(i))][nd(sg(i))], g_m);
+      ga[nd(sd(i))][nd(ss(i))] = csub(ga[nd(sd(i))][nd(ss(i))], cadd(g_m, g_mb));
+      ga[nd(ss(i))][nd(sg(i))] = csub(ga[nd(ss(i))][nd(sg(i))], csub(g_m, g_sx));
+      ga[nd(ss(i))][nd(ss(i))] = cadd(ga[nd(ss(i))][nd(ss(i))], cadd(g_m, g_mb));
     end
     stamp(RFIN, nd(RFG), y_ind(lg, w));                 // Lg, rfin to rfg
     stamp(nd(S1), -1, y_ind(ls, w));                    // Ls, s1 to ground
@@ -506,7 +519,7 @@ module lna_model;
     nz_passive += kt4 * cre(y_ind(lout, w)) * pair_gain(out, D2 + off, -1);
     if (lna) nz_passive += kt4 * cre(y_ind(lg, w)) * pair_gain(out, RFIN, RFG + off);
     for (i = 0; i < 2; i++)
-      nz_stage[i] = kt4 * pos(cre(at_f(gm[i], f))) * pair_gain(out, sd(i) + off, ss(i) + off);
+      nz_stage[i] = kt4 * pos(cre(gm_at_f(gm[i], f))) * pair_gain(out, sd(i) + off, ss(i) + off);
   endtask
 
   // gamma1, gamma2 of each range from the block noise data: the same terminated fixture as the bench

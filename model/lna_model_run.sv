@@ -3,7 +3,11 @@
 //                                                           vdd, temp and chosen codes, 4.4 GHz
 //   vvp model.vvp +params=FILE +mode=sweep +vdd=V +temp=C   CSV of both ranges x 64 code pairs on stdout
 //   vvp model.vvp +params=FILE +mode=band [+vdd=V +temp=C]  CSV of S21/S11/S22/NF from 2 to 7 GHz, both
-//                                                           ranges at the chosen codes (datasheet curves)
+//                                                           ranges at the chosen codes (datasheet curves);
+//                                                           away from 4.4 GHz the elements follow G + jwC and
+//                                                           one-pole gm (lna_model.sv): on the schematic at tt,
+//                                                           S21 within 0.2 dB of the transistors at 4.3 and
+//                                                           4.5 GHz, 1.1-1.3 dB off at 3.5 and 5.5 GHz
 // Exit 0 on success; on a bad parameter file, a singular matrix or a non-finite result, a line starting
 // `model: ` and a non-zero exit ($fatal).
 module lna_model_run;
