@@ -2,7 +2,7 @@
 // supply and temperature: S21, S11, S22, NF and supply current, written as the circuit's small-signal
 // equations. Icarus Verilog 13 (iverilog -g2012); no DPI, no C. The driver is model/lna_model_run.sv.
 //
-// Where the numbers come from (doc: /work/briefs/model/interface.md, the contract with tools/model.tcl):
+// Where the numbers come from (params.txt, written by the command bench tools/model.tcl, whose header lists every name):
 // params.txt holds, per range and state, the drawn core's 8-port S-matrix at 4.4 GHz between the named nets
 //     rfg g1 s1 d1 sh g2 d2 rfout
 // measured in a fixture that keeps the real operating point (Ls, Lint, Lout carry the DC; 1 nF couplings

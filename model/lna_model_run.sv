@@ -1,4 +1,4 @@
-// lna_model_run.sv: the driver of model/lna_model.sv (the contract: /work/briefs/model/interface.md).
+// lna_model_run.sv: the driver of model/lna_model.sv (its input, params.txt, is described in tools/model.tcl).
 //   vvp model.vvp +params=FILE                              point mode: `name = number` lines at the corner's
 //                                                           vdd, temp and chosen codes, 4.4 GHz
 //   vvp model.vvp +params=FILE +mode=sweep +vdd=V +temp=C   CSV of both ranges x 64 code pairs on stdout
@@ -21,7 +21,8 @@ module lna_model_run;
   function automatic string fig(input string name, input real v); return $sformatf("%s = %.9g", name, v); endfunction
 
   task automatic point();
-    real w, ct, cd1, cd2, ctap1, ctap2, fin;
+    real w, ct, cd1, cd2, ctap1, ctap2, fin, ceff;
+    cx zin;
     for (r = 0; r < 2; r++) begin
       m.eval(r, m.cin_chosen[r], m.cmid_chosen[r], m.vdd0, m.temp0, m.f0);
       $display(fig({"model_s21_", m.range_name(r), "_db"}, m.s21_db));
@@ -40,7 +41,13 @@ module lna_model_run;
     cd2 = cim(m.yc[m.D2][m.D2]) / w;                     // d2's, rfout held at AC ground
     ctap1 = cim(m.yb[m.D2][m.RFOUT]) / w;
     ctap2 = cim(m.yg[m.RFOUT]) / w;
-    fin = 1.0 / (2.0 * m.PI * $sqrt((m.lg + m.ls) * ct));
+    // The input loop as the network sees it: Z into rfg (the core with Ls, its output loaded as in the bench)
+    // = R + jX, taken from the solved LNA: the impedance at rfin less the source port and pad, less Lg.
+    // As a series circuit, X = w Ls - 1 / (w Ceff): Ceff is the capacitance that Lg + Ls resonate, Ct plus
+    // what the gate sees besides (M1's Cgd multiplied by the stage's gain, g1's wiring, Cblk in series).
+    zin = csub(cinv(csub(cinv(m.gb[m.RFIN][m.RFIN]), cx_of(1.0 / m.z0, w * m.cpad))), cinv(m.y_ind(m.lg, w)));
+    ceff = 1.0 / (w * (w * m.ls - cim(zin)));
+    fin = 1.0 / (2.0 * m.PI * $sqrt((m.lg + m.ls) * ceff));
     $display(fig("gm1_ms", 1e3 * cre(m.gm[0])));
     $display(fig("gm2_ms", 1e3 * cre(m.gm[1])));
     $display(fig("gmb2_ms", 1e3 * cre(m.gmb[1])));
@@ -51,8 +58,10 @@ module lna_model_run;
     $display(fig("cgd2_ff", 1e15 * cim(m.yb[m.G2][m.D2]) / w));
     $display(fig("ct_ff", 1e15 * ct));
     $display(fig("ct_loss_ohm", cre(cinv(m.yb[m.G1][m.S1]))));   // series R of the g1-s1 branch (Rg, switches)
-    $display(fig("f_in_ghz", 1e-9 * fin));                         // 1 / (2 pi sqrt((Lg + Ls) Ct))
-    $display(fig("rezin_ohm", cre(m.gm[0]) * m.ls / ct));          // gm1 Ls / Ct
+    $display(fig("ceff_in_ff", 1e15 * ceff));                      // the input loop's capacitance (above)
+    $display(fig("f_in_ghz", 1e-9 * fin));                         // 1 / (2 pi sqrt((Lg + Ls) Ceff))
+    $display(fig("rezin_ohm", cre(zin)));                          // Re Z into rfg, from the network
+    $display(fig("gm1_ls_ceff_ohm", cre(m.gm[0]) * m.ls / ceff));  // its textbook part, gm1 Ls / Ceff (the rest: Rg, losses)
     $display(fig("cblk_ff", 1e15 * cim(m.yb[m.RFG][m.G1]) / w));
     $display(fig("cd1_ff", 1e15 * cd1));
     $display(fig("f_d1_ghz", 1e-9 / (2.0 * m.PI * $sqrt(m.lint * cd1))));
