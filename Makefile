@@ -10,6 +10,9 @@
 #   make test                 setup, tests, trim and signoff: what CI runs
 #   make datasheet            doc/datasheet.md and doc/ds_*.png from a signoff output folder (DS_RUN, default
 #                             the sign-off run build/signoff/lna), and build/datasheet/s2p/*.s2p
+#   make sweep                the model over all 64 code pairs of both ranges at every corner and at supplies and
+#                             temperatures between them, checked against the transistors (make trim's run and the
+#                             model bench at the between points): build/sweep/ (tools/sweep.tcl), read by make datasheet
 CONFIG ?= signoff/lna.toml
 BENCH ?= function
 CORNER ?= tt
@@ -62,3 +65,16 @@ test: setup tests layout trim signoff
 DS_RUN ?= build/signoff/lna
 datasheet:
 	tclsh tools/datasheet.tcl $(DS_RUN)
+
+# The model sweep (tools/sweep.tcl; records too long for CI): the model bench on the netlist under test at the five
+# corners, then at between points (tt on a grid of 1.14-1.26 V and 0-55 C; ss_cold and ff_cold at 27 C), then the
+# model over all 64 pairs of both ranges at each, checked against make trim's run (which must be there and of
+# the same netlist) and against the transistors at the between points. One signoff job of two cores at a time.
+.PHONY: sweep
+sweep:
+	@test -d build/trim/run/spec/trim || { echo "make sweep: no build/trim/run, the transistors' 64 pairs at each corner: run make trim first" >&2; exit 1; }
+	rm -rf build/sweep
+	signoff sim signoff/lna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweep/run -j 2
+	signoff sim signoff/lna.toml model --corner tt --at vdd=1.14,1.2,1.26 --at temp=0,27,55 --out build/sweep/at_tt -j 2
+	signoff sim signoff/lna.toml model --corner ss_cold,ff_cold --at temp=27 --out build/sweep/at_27c -j 2
+	tclsh tools/sweep.tcl build/sweep build/trim/run build/sweep/at_tt build/sweep/at_27c
