@@ -113,13 +113,29 @@ tcltest::test model-elements {the extraction gives back the synthetic elements a
 } -result {{gm1_ms ok} {gm2_ms ok} {gmb2_ms ok} {gds1_ms ok} {gds2_ms ok} {cgd1_ff ok} {cgs2_ff ok} {cgd2_ff ok} {ct_ff ok} {cd1_ff ok} {rdq1_kohm ok} {cc_ff ok} {cbyp_pf ok} {cd2_ff ok} {rd2_kohm ok} {ctap2_ff ok}}
 
 # Ct(k) = 120 + 15 k fF: span 100 (225 - 120) / (225 + 120); C_d1(k) = 2000 + 50 k + Cgd1 40 + Cc 2000 fF.
-tcltest::test model-spans {bank spans, input resonance and Re(Zin) from their formulas} -body {
+tcltest::test model-spans {bank spans, and the input loop's readouts from the network into rfg} -body {
     set run [synth]
-    set fin [expr {1 / (2 * 3.14159265358979323846 * sqrt(4.4e-9 * 150e-15)) / 1e9}]
+    # The synthetic core's rfg sees 200 ohm to ground and 100 ohm on to rfout, where 300 fF, the 100 fF pad
+    # and the 50 ohm port load it: Z into rfg = R + jX; Ceff = 1 / (w (w Ls - X)); f_in with Lg + Ls.
+    set w [expr {2 * 3.14159265358979323846 * 4.4e9}]
+    set b [expr {$w * 400e-15}]
+    set d [expr {0.02 * 0.02 + $b * $b}]
+    set zr [expr {100 + 0.02 / $d}]
+    set zi [expr {-$b / $d}]
+    set m2 [expr {$zr * $zr + $zi * $zi}]
+    set yr [expr {1 / 200.0 + $zr / $m2}]
+    set yi [expr {-$zi / $m2}]
+    set n2 [expr {$yr * $yr + $yi * $yi}]
+    set rin [expr {$yr / $n2}]
+    set xin [expr {-$yi / $n2}]
+    set ceff [expr {1 / ($w * ($w * 0.4e-9 - $xin))}]
+    set fin [expr {1 / (2 * 3.14159265358979323846 * sqrt(4.4e-9 * $ceff)) / 1e9}]
     list [t::near [fig $run span_gs_pct] [expr {100.0 * 105 / 345}] 1e-4] \
          [t::near [fig $run span_mid_pct] [expr {100.0 * 350 / (4040 + 4390)}] 1e-4] \
-         [t::near [fig $run f_in_ghz] $fin 1e-4] [t::near [fig $run rezin_ohm] [expr {40e-3 * 0.4e-9 / 150e-15}] 1e-3]
-} -result {ok ok ok ok}
+         [t::near [fig $run ct_ff] 150 1e-4] \
+         [t::near [fig $run rezin_ohm] $rin 1e-4] [t::near [fig $run ceff_in_ff] [expr {1e15 * $ceff}] 1e-3] \
+         [t::near [fig $run f_in_ghz] $fin 1e-4] [t::near [fig $run gm1_ls_ceff_ohm] [expr {40e-3 * 0.4e-9 / $ceff}] 1e-3]
+} -result {ok ok ok ok ok ok ok}
 
 tcltest::test model-gamma {the gamma fit gives back 2.0, 1.5 (full) and 2.5, 1.2 (listen); checks near zero} -body {
     set run [synth]
