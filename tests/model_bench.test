@@ -54,12 +54,12 @@ tcltest::test model-codes-missing {a missing code, a code twice, a code out of r
 
 # The top netlist: inductances and the core's pins.
 tcltest::test model-inductances {the inductances of the lna subcircuit, comments and units aside} -body {
-    set ind [model::inductances [model::top_lines [t::slurp [file join $::cases model_bench_top.spice]]]]
+    set ind [model::inductances [provant::top_lines [t::slurp [file join $::cases model_bench_top.spice]]]]
     lmap k {lg ls lint lout} { format %.4g [dict get $ind $k] }
 } -result {3.3e-09 5.5e-10 1.05e-09 1.25e-09}
 
 tcltest::test model-inductances-project {ip/lna.spice reads: four positive inductances} -body {
-    set ind [model::inductances [model::top_lines [t::slurp [file join $::root ip lna.spice]]]]
+    set ind [model::inductances [provant::top_lines [t::slurp [file join $::root ip lna.spice]]]]
     list [lsort [dict keys $ind]] [expr {[dict get $ind lg] > 0 && [dict get $ind ls] > 0 && [dict get $ind lint] > 0 && [dict get $ind lout] > 0}]
 } -result {{lg lint lout ls} 1}
 
@@ -69,19 +69,19 @@ tcltest::test model-inductances-nets {an inductor on other nets, a missing one, 
     set gone [string map {{xls s1 vss ind_q10 l=550p} {}} $text]
     set pins [string map {{xcore rfg s1 d1 sh} {xcore rfg d1 s1 sh}} $text]
     set twice [string map {{xlout vdd d2 ind_q10 l=1.25e-9} "xlout vdd d2 ind_q10 l=1.25e-9\nxlout vdd d2 ind_q10 l=1n"} $text]
-    list [string match {*xlint joins sh d1*} [fails {model::inductances [model::top_lines $swapped]}]] \
-        [string match {*no xls*} [fails {model::inductances [model::top_lines $gone]}]] \
-        [string match {*xcore line*} [fails {model::inductances [model::top_lines $pins]}]] \
-        [string match {*xlout twice*} [fails {model::inductances [model::top_lines $twice]}]]
+    list [string match {*xlint joins sh d1*} [fails {model::inductances [provant::top_lines $swapped]}]] \
+        [string match {*no xls*} [fails {model::inductances [provant::top_lines $gone]}]] \
+        [string match {*xcore line*} [fails {model::inductances [provant::top_lines $pins]}]] \
+        [string match {*xlout twice*} [fails {model::inductances [provant::top_lines $twice]}]]
 } -result {1 1 1 1}
 
 tcltest::test model-top-lines {two lna subcircuits, one cut short, or an include inside fail} -body {
     set text [t::slurp [file join $::cases model_bench_top.spice]]
     set cut [string map {{.ends lna} {}} $text]
     set inc [string map {{xls s1} ".include x.spice\nxls s1"} $text]
-    list [string match *two* [fails {model::top_lines "$text\n$text"}]] \
-        [string match {*no whole*} [fails {model::top_lines $cut}]] \
-        [string match {*includes a file*} [fails {model::top_lines $inc}]]
+    list [string match *two* [fails {provant::top_lines "$text\n$text"}]] \
+        [string match {*no whole*} [fails {provant::top_lines $cut}]] \
+        [string match {*includes a file*} [fails {provant::top_lines $inc}]]
 } -result {1 1 1}
 
 # The inductor model's loss: R = 2 pi FQ l / Q.

@@ -29,3 +29,25 @@ proc ::provant::main {script body} {
     }
     exit 0
 }
+
+# The lines of the lna subcircuit of a top netlist's text, .subckt lna to .ends lna (exactly one, with no
+# .include or .lib inside).
+proc ::provant::top_lines {text} {
+    set block {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase {^\.subckt\s+lna\s} $line]} {
+            if {$found} { error "the top netlist holds two .subckt lna" }
+            set inside 1
+            set found 1
+        }
+        if {$inside} {
+            if {[regexp -nocase {^\s*\.(include|lib)\M} $line]} { error "the lna subcircuit includes a file" }
+            lappend block $line
+            if {[regexp -nocase {^\.ends\s+lna\s*$} $line]} { set inside 0 }
+        }
+    }
+    if {!$found || $inside} { error "no whole .subckt lna ... .ends lna in the top netlist" }
+    join $block \n
+}

@@ -122,28 +122,6 @@ proc model::codes {text row} {
     return $codes
 }
 
-# The lines of the lna subcircuit of a top netlist's text, .subckt lna to .ends lna (exactly one, with no
-# .include or .lib inside).
-proc model::top_lines {text} {
-    set block {}
-    set inside 0
-    set found 0
-    foreach line [split $text \n] {
-        if {!$inside && [regexp -nocase {^\.subckt\s+lna\s} $line]} {
-            if {$found} { error "the top netlist holds two .subckt lna" }
-            set inside 1
-            set found 1
-        }
-        if {$inside} {
-            if {[regexp -nocase {^\s*\.(include|lib)\M} $line]} { error "the lna subcircuit includes a file" }
-            lappend block $line
-            if {[regexp -nocase {^\.ends\s+lna\s*$} $line]} { set inside 0 }
-        }
-    }
-    if {!$found || $inside} { error "no whole .subckt lna ... .ends lna in the top netlist" }
-    join $block \n
-}
-
 # The inductances of the lna subcircuit's text (top_lines): dict lg ls lint lout, henry. Each instance
 # must be an ind_q10 between the nets that the fixtures assume; the core's instance line must carry the
 # pins in core_pins' order.
@@ -536,7 +514,7 @@ provant::main [info script] {
     }
 
     set codes [model::codes [model::slurp [file join $root trim codes.spice]] $row]
-    set lines [model::top_lines [model::slurp [file join $root ip lna.spice]]]
+    set lines [provant::top_lines [model::slurp [file join $root ip lna.spice]]]
     set ind [model::inductances $lines]
     set loss [model::ind_loss [model::slurp [file join $root models inductor_q10.spice]]]
     puts stderr [format "%s: trim_row %d, codes full (%d,%d) listen (%d,%d); Lg %g Ls %g Lint %g Lout %g H" $corner $row \

@@ -27,28 +27,13 @@ namespace eval trim {
     variable fixed {3 3}
 }
 
-# The lines of the lna subcircuit, from .subckt lna to .ends lna, of the top netlist (exactly one).
+# The lines of the lna subcircuit, from .subckt lna to .ends lna, of the top netlist at path (exactly one).
 proc trim::top_lines {path} {
     set f [open $path]
     set text [read $f]
     close $f
-    set block {}
-    set inside 0
-    set found 0
-    foreach line [split $text \n] {
-        if {!$inside && [regexp -nocase {^\.subckt\s+lna\s} $line]} {
-            if {$found} { error "$path holds two .subckt lna" }
-            set inside 1
-            set found 1
-        }
-        if {$inside} {
-            if {[regexp -nocase {^\s*\.(include|lib)\M} $line]} { error "the lna subcircuit of $path includes a file" }
-            lappend block $line
-            if {[regexp -nocase {^\.ends\s+lna\s*$} $line]} { set inside 0 }
-        }
-    }
-    if {!$found || $inside} { error "no whole .subckt lna ... .ends lna in $path" }
-    join $block \n
+    if {[catch {provant::top_lines $text} why]} { error "$path: $why" }
+    return $why
 }
 
 # The deck's common part: title, the corner's header, the netlist under test, the inductors, the pin
