@@ -218,9 +218,9 @@ tcltest::test sweep-main {the whole sweep: the tables, the between point, check.
     list {*}$::main [lindex $tt 0] [llength $tt] [lindex $check 0] [llength $check] \
         [glob -tails -directory [file join $out between] *] [llength [lsearch -all $check {ss_cold@1.26V@26.85C,*}]] \
         [regexp {^made by make sweep \(tools/sweep.tcl\): [^\n]*the extraction} $summary] \
-        [regexp {corner ss_cold \(1.2 V, 16.85 C\)\n  full   +64 pairs: largest S21 error 0.000 dB[^\n]*\n[^c]*listen +64 pairs: largest S21 error 0.300 dB \(listen 5,2\)} $summary] \
-        [regexp {corner tt [^\n]*\n  full   +64 pairs: [^\n]*largest S11 error 0.200 dB \(full 0,7\)} $summary] \
-        [regexp {all corners, 256 pairs: largest S21 error 0.300 dB, largest S11 error 0.200 dB} $summary] \
+        [regexp {corner ss_cold \(1.2 V, 16.85 C\)\n  full   +64 pairs: largest S21 error 0.0000 dB[^\n]*\n[^c]*listen +64 pairs: largest S21 error 0.3000 dB \(listen 5,2\)} $summary] \
+        [regexp {corner tt [^\n]*\n  full   +64 pairs: [^\n]*largest S11 error 0.2000 dB \(full 0,7\)} $summary] \
+        [regexp {all corners, 256 pairs: largest S21 error 0.3000 dB, largest S11 error 0.2000 dB} $summary] \
         [regexp {ss_cold@1.26V@26.85C \(from ss_cold, \+0.06 V, \+10 C\)} $summary] \
         [regexp {worst corner \(least best S21 of the full range over the 64 pairs, model\): tt, } $summary]
 } -result {0 {} range,cin,cmid,vdd,temp,s21_db,s11_db,s22_db,nf_db,idd_ma 129 corner,range,cin,cmid,model_s21_db,tr_s21_db,model_s11_db,tr_s11_db 259 ss_cold_1.26v_26.85c.csv 2 1 1 1 1 1 1}

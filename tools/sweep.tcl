@@ -275,8 +275,8 @@ proc sweep::summary {source corners between} {
     set t [list "made by make sweep (tools/sweep.tcl): $source" ""]
     lappend t "The model (model/lna_model.sv, sweep mode) against the transistors at 4.4 GHz, all 64 code pairs of each range" \
         "at each corner's own supply and temperature (transistors: the trim bench's pairs.csv, the same fixture)." \
-        "Error = |model - transistors| in dB; best and worst pairs by the model's S21 (highest, lowest) and S11" \
-        "(lowest, highest), the transistors' figure beside." ""
+        "Error = |model - transistors| in dB (the model's table gives 4 decimals); best and worst pairs by the" \
+        "model's S21 (highest, lowest) and S11 (lowest, highest), the transistors' figure beside." ""
     set all {}
     set worst {}
     dict for {c d} $corners {
@@ -285,7 +285,7 @@ proc sweep::summary {source corners between} {
             set rows [lsearch -all -inline -index 1 -exact [dict get $d checks] $range]
             lappend all {*}$rows
             set a [agreement $rows]
-            lappend t [format "  %-6s %3d pairs: largest S21 error %.3f dB (%s), largest S11 error %.3f dB (%s)" \
+            lappend t [format "  %-6s %3d pairs: largest S21 error %.4f dB (%s), largest S11 error %.4f dB (%s)" \
                 $range [dict get $a n] [dict get $a e21] [dict get $a at21] [dict get $a e11] [dict get $a at11]]
             set x [extremes [dict get $d rows] [dict get $d pairs] $range]
             foreach {name words} {best21 "best S21 " worst21 "worst S21" best11 "best S11 " worst11 "worst S11"} {
@@ -297,7 +297,7 @@ proc sweep::summary {source corners between} {
         lappend t ""
     }
     set a [agreement $all]
-    lappend t [format "all corners, %d pairs: largest S21 error %.3f dB, largest S11 error %.3f dB" \
+    lappend t [format "all corners, %d pairs: largest S21 error %.4f dB, largest S11 error %.4f dB" \
         [dict get $a n] [dict get $a e21] [dict get $a e11]]
     lassign [pick::worst $worst min] wc wv
     lappend t [format "worst corner (least best S21 of the full range over the 64 pairs, model): %s, %.2f dB" $wc $wv] ""
