@@ -582,13 +582,13 @@ provant::main [info script] {
         error "no model: [join $missing {, }] missing (params.txt and the transistors' figures above were made)"
     }
     set vvp [file join $dir model.vvp]
-    if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>&1} out]} {
+    if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} out]} {
         model::spit [file join $dir model_compile.log] $out
         error "the model does not compile (iverilog -g2012): [string range $out 0 2000]"
     }
     model::spit [file join $dir model_compile.log] $out
     if {[string trim $out] ne ""} { puts stderr "iverilog: $out" }
-    if {[catch {exec vvp -n $vvp +params=[file join $dir params.txt] 2>&1} out]} {
+    if {[catch {exec vvp -n $vvp +params=[file join $dir params.txt] 2>@1} out]} {
         model::spit [file join $dir model_run.log] $out
         error "the model exits non-zero: [string range $out 0 2000]"
     }
