@@ -247,3 +247,32 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   their 16 samples in 6 min 45 s on two threads.
 - Run: signoff run signoff/lna.toml at commit dcc1ceb (faults: no_startup), then signoff sim ... startup
   --corner tt,ss_cold on a patched copy of 1be8a96's tree.
+
+## IIP3 stretch: three attempts at -10 dBm, none adopted
+
+- What failed: the stretch row iip3_tt (at least -10 dBm at tt, gating nothing) is missed on the extraction:
+  -13.6 dBm (CI run at 1be8a96), against -11.0 dBm on the schematic before Rg and -9.3 dBm on the schematic
+  now (the schematic's M1 keeps the kit's 42.5 ohm gate resistance, which lowers the input Q).
+- Cause: two-tone DFTs at inner nets (the iip3 deck at tt on the extraction, saving g1m, d1, d2) put the
+  third-order products at d1 already: input-referred -12.5 dBm at d1 and -7.4 dBm at M1's gate, so M1 and
+  the swing of the d1 tank (74 mV a tone at -30 dBm) set it; the second stage adds about 1 dB.
+- Attempts (each a scratch run of the iip3 deck and an .sp at 4.4 GHz, tt, extracted core, the committed
+  codes cin 0 / cmid 3 unless named; changes made outside the drawn core so no layout was redrawn):
+  1. Input Q: Ct up through the input bank (cin 7, 267 fF against 144 fF): -12.97 dBm, S21 22.0 dB (-0.9);
+     Ls 0.6 nH for 0.4: -13.19 dBm, S21 21.7 dB (-1.2). Less than a dB of IIP3 per dB of gain.
+  2. Interstage gain given away at d1 (a resistor across Lint in parallel with Rdq1's 2.1 kOhm): 1 kOhm
+     -12.82 dBm (S21 -0.75 dB), 500 ohm -12.14 dBm (-1.45 dB), 200 ohm -10.42 dBm (S21 19.6 dB, -3.3 dB).
+     One dB of IIP3 for one dB of gain; -10 dBm needs about 3.7 dB. The same de-Q flattens the interstage
+     bank's gain peak that the project row mid_bank_centres holds (at least 0.2 dB): at tt 0.94 dB falls to
+     0.41 dB with 200 ohm, at ff_hot 0.45 dB (the five corners' worst) to 0.29 dB, and the crossing already
+     at 0.065 dB (doc/crossings.md) falls further.
+  3. Current and headroom: stack current down 24 % and 33 % (M1's mirror node pulled down): -14.5 and
+     -14.8 dBm (worse: the d1 swing stays while the first stage's own linearity falls); M1 Vds up 50 mV
+     (vg2 pulled up): -13.85 dBm (no gain, so the products are not M1 entering triode). The interstage code
+     cmid 7 gave -11.3 dBm at -0.95 dB, a cancellation between the two stages' products that depends on
+     the tank's phase, not a margin, and not the locked trim rule's choice.
+- Fix: none adopted. The only trade that reaches -10 dBm (attempt 2, Rdq1 near 150 ohm) gives up 3.7 dB of
+  S21 at every corner and most of the interstage bank's gain peak, the trim that the product is built
+  around; the stretch row stays printed as missed at its figure on the committed design (signoff/pending).
+- Run: scratch decks build/lead/iip3x (mk.sh, midsweep.sh, im3.tcl: the iip3 and sp_full fixtures around
+  the extraction of commit 54a3e60's layout, tt and ff_hot headers as signoff writes them), 2026-12-24.
