@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Installs what the project uses that a fresh machine of this kind may lack: Debian's tcl, tcllib, make
-# and gnuplot-nox (the datasheet's plots, tools/datasheet.tcl). The sign-off command (signoff), ngspice
-# and the IHP SG13G2 kit under PDK_ROOT come with the machine; their absence is an error here, never a
-# skip.
+# and gnuplot-nox (the datasheet's plots, tools/datasheet.tcl). The sign-off command (signoff), ngspice,
+# Icarus Verilog (iverilog, vvp: the real-number model, model/) and the IHP SG13G2 kit under PDK_ROOT come
+# with the machine; their absence is an error here, never a skip.
 set -euo pipefail
 need=()
 for pkg in tcl tcllib make gnuplot-nox; do
@@ -13,7 +13,7 @@ if [ ${#need[@]} -gt 0 ]; then
   apt-get update -q
   apt-get install -y -q "${need[@]}"
 fi
-for tool in tclsh signoff ngspice gnuplot; do
+for tool in tclsh signoff ngspice iverilog vvp gnuplot; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 : "${PDK_ROOT:=/opt/pdk}"
@@ -25,4 +25,4 @@ gnuplot -e 'set terminal pngcairo; set output "/dev/null"; plot x' >/dev/null 2>
 # The layout scripts run in the machine's KLayout Python ($PYTHON_EXE), which loads the kit's PCells.
 : "${PYTHON_EXE:=/opt/eda/bin/python3}"
 "$PYTHON_EXE" -c 'import klayout.db, klayout.lay' || { echo "setup: $PYTHON_EXE has no klayout module" >&2; exit 1; }
-echo "setup: tcl, tcllib, make, gnuplot, signoff, ngspice, the kit and KLayout Python are present"
+echo "setup: tcl, tcllib, make, gnuplot, signoff, ngspice, Icarus Verilog, the kit and KLayout Python are present"
