@@ -250,9 +250,10 @@ tcltest::test datasheet-run-sweep {with a sweep: its worst point, the agreement 
     if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
     set m [md $run]
     list [has $m "is ss_hot at 1.08 V, 85 C, best S21 17.00 dB"] \
-        [has $m "largest |S21 model - transistors| 0.40 dB (ss_hot full 3,4), largest |S11 model - transistors| 0.40 dB (tt full 3,4)"] \
+        [has $m "largest |S21 model - transistors| 0.4000 dB (ss_hot full 3,4), largest |S11 model - transistors| 0.4000 dB (tt full 3,4)"] \
+        [has $m "at the corners, every pair against the trim search's transistor runs"] \
         [file exists [file join $run doc ds_sweep_map.png]]
-} -result {ok ok 1}
+} -result {ok ok ok 1}
 
 tcltest::test datasheet-run-model {the model bench's figures at each corner where it ran: one printed twice, one not printed} -body {
     set run [mkrun]

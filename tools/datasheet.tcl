@@ -789,21 +789,36 @@ proc ds::main {argv} {
     } else {
         set np 0
         foreach c $corners { incr np [llength [dict get $sweep corners $c]] }
-        lappend md "From the model (\`${-sweep}\`, written by \`make sweep\`): $np points over the corners, both ranges, all 64"
-        lappend md [format "code pairs and the supplies and temperatures of the sweep. The worst point of the full range (least best S21 over the codes) is %s at %s V, %s C, best S21 %.2f dB; the map below is of it." \
-            [dict get $w corner] [dict get $w vdd] [dict get $w temp] [dict get $w best]]
+        lappend md "From the model (\`${-sweep}\`, written by \`make sweep\`): all 64 code pairs of both ranges at each corner,"
+        lappend md "at the corner's own supply and temperature ($np points; the points that make sweep writes between the corners,"
+        lappend md [format "in %s, are not drawn here). The worst corner of the full range (least best S21 over the codes) is %s at %s V, %s C, best S21 %.2f dB; the map below is of it." \
+            [file join ${-sweep} between] [dict get $w corner] [dict get $w vdd] [dict get $w temp] [dict get $w best]]
+        # Two kinds of check rows: at a corner (corner name alone), every pair against the trim search's
+        # transistor runs; between the corners (name with @), the chosen codes against the model bench's
+        # transistors at that supply and temperature, where the model moves on its one-step slopes.
         set check [dict get $sweep check]
-        set e21 {}
-        set e11 {}
+        foreach kind {at between} { set e21($kind) {}; set e11($kind) {} }
         foreach r $check {
-            lappend e21 [list "[dict get $r corner] [dict get $r range] [dict get $r cin],[dict get $r cmid]" [expr {abs([dict get $r model_s21_db] - [dict get $r tr_s21_db])}]]
-            lappend e11 [list "[dict get $r corner] [dict get $r range] [dict get $r cin],[dict get $r cmid]" [expr {abs([dict get $r model_s11_db] - [dict get $r tr_s11_db])}]]
+            set kind [expr {[string first @ [dict get $r corner]] >= 0 ? "between" : "at"}]
+            set where "[dict get $r corner] [dict get $r range] [dict get $r cin],[dict get $r cmid]"
+            lappend e21($kind) [list $where [expr {abs([dict get $r model_s21_db] - [dict get $r tr_s21_db])}]]
+            lappend e11($kind) [list $where [expr {abs([dict get $r model_s11_db] - [dict get $r tr_s11_db])}]]
         }
-        lassign [pick::worst $e21 max] w21 m21
-        lassign [pick::worst $e11 max] w11 m11
         lappend md ""
-        lappend md [format "Checked against the transistors at %d code pairs (\`%s\`): largest |S21 model - transistors| %.2f dB (%s), largest |S11 model - transistors| %.2f dB (%s)." \
-            [llength $check] [file join ${-sweep} check.csv] $m21 $w21 $m11 $w11]
+        set said 0
+        foreach kind {at between} words {
+            {at the corners, every pair against the trim search's transistor runs (the model's parameters come from the same netlist at the same corner, so this checks its equations and its bank separation, not a prediction)}
+            {between the corners, the chosen codes against the model bench's transistors at that supply and temperature (the model moves on its one-step supply and temperature slopes)}
+        } {
+            if {[llength $e21($kind)] == 0} continue
+            lassign [pick::worst $e21($kind) max] w21 m21
+            lassign [pick::worst $e11($kind) max] w11 m11
+            lappend md [format "Checked against the transistors (\`%s\`), %s: %d pairs, largest |S21 model - transistors| %.4f dB (%s), largest |S11 model - transistors| %.4f dB (%s)." \
+                [file join ${-sweep} check.csv] $words [llength $e21($kind)] $m21 $w21 $m11 $w11]
+            lappend md ""
+            incr said
+        }
+        if {!$said} { error "the sweep check [file join ${-sweep} check.csv] holds no pair" }
         lappend md "" {![model sweep map](ds_sweep_map.png)}
     }
     lappend md ""
