@@ -98,10 +98,12 @@ with the four inductors lumped outside, over the corners tt, ss_cold (1.08 V, -2
 ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with 16 fixed-seed mismatch samples at tt where a row
 asks for them, and each corner's own trim codes (trim/codes.spice, chosen by `make trim` on the same
 extraction; trim/table.csv gives them with the fixed pair 3,3 beside them). The table is signoff's own spec
-table (build/signoff/lna/spec/table.md), copied from `.ci/run` on a clean clone at commit 1be8a96 with an
-empty HOME on two cores, whose verdict for signoff/lna.toml was SIGNOFF OPEN (signoff/lna_core.toml: SIGNOFF PASS): every row that is not met
-(model_s21: no model yet) stands in `signoff/pending`. The crossings of the corners (doc/crossings.md) add
-one miss, listed there and in signoff/pending.
+table (build/signoff/lna/spec/table.md), copied from `.ci/run` on a clean clone at commit 8f54a70 with an
+empty HOME on two cores, whose verdicts were SIGNOFF PASS for signoff/lna.toml (the planted faults no_startup
+and bank_gs_small_units caught) and for signoff/lna_core.toml. The stretch row iip3_tt, which gates nothing,
+is missed and stands in `signoff/pending` with its three attempts; the crossings of the corners
+(doc/crossings.md, run at 1be8a96 on the same drawn core: its GDS is unchanged since, by KLayout's LayoutDiff) add one miss, listed there and in signoff/pending.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is made by `make datasheet` from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +120,7 @@ one miss, listed there and in signoff/pending.
 | noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.009406 | dB | ff_hot | 0.0077906 | 0.009406 | met on the extraction |
 | S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 22.635 | dB | tt sample 8 | 22.635 | 23.066 | met on the extraction |
 | bias current error 2 us after enable, over mismatch samples | at most 5 | 0.16952 | % | tt sample 5 | 0.15764 | 0.16952 | met on the extraction |
-| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 |  | dB |  |  |  | not measured |
+| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 | 2.4217e-06 | dB | ff_hot | 6.5162e-07 | 2.4217e-06 | met on the extraction |
 | input third-order intercept, full range, typical | at least -10 | -13.575 | dBm | tt | -13.575 | -13.575 | missed on the extraction (stretch) |
 | noise figure at 4.4 GHz, full range, typical | at most 3.5 | 2.7839 | dB | tt | 2.7839 | 2.7839 | met on the extraction (stretch) |
 | window steps where rfout's envelope rose above the floor after a kick (internal stability) | at most 0 | 0 |  | tt | 0 | 0 | met on the extraction |
@@ -128,9 +130,10 @@ one miss, listed there and in signoff/pending.
 | least M2 drain-source voltage, both ranges | at least 0.4 | 0.67621 | V | ff_hot | 0.67621 | 0.71618 | met on the extraction |
 | supply current with en = 0 | at most 1 | 0.44754 | uA | ff_hot | 0.0022086 | 0.44754 | met on the extraction |
 | best S21 over the cmid codes less the better of codes 0 and 7 (an interior gain peak) | at least 0.2 | 0.45268 | dB | ff_hot | 0.45268 | 1.3943 | met on the extraction |
+| bank_gs's tuning span of Ct about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 28.024 | % | ff_hot | 28.024 | 31.334 | met on the extraction |
 
 signoff/lna_core.toml in the same run (the drawn core alone): zero DRC errors, an LVS match, core_s21 met;
-area **70000 um2** against the 120000 um2 goal.
+area **70000 um2** against the 120000 um2 goal; its layout fault bank_unit_open caught by LVS.
 
 Known limits: the extraction gives each finger of M1 its own device, and the kit's RF model adds its gate
 resistance (rgo) per device, so the extracted M1 sees 4.6 ohm at its gate where the schematic's 24-finger
@@ -164,7 +167,8 @@ On a fresh machine, from the repository's root:
 `make test` or `make trim`) runs the model over every code pair at every corner into build/sweep/;
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run (build/signoff/lna), the
 drawn core's report, trim/table.csv and build/sweep/, and the Touchstone files into build/datasheet/s2p/. `.ci/run` calls `make test`;
-on a clean clone at commit 1be8a96 with an empty HOME, under `taskset -c 0,1` (two cores), it took
-3504 s (58 min), against the 30 minutes that CI aims at there (review L6): missed. signoff's spec check
-on the extraction took 2868 s of it (its own timing, five corners and the mismatch samples); the Tcl tests,
-the layout, the trim search, the faults and signoff/lna_core.toml shared the remaining 636 s.
+on a clean clone at commit 8f54a70 with an empty HOME, under `taskset -c 0,1` (two cores), it took
+4096 s (68 min), against the 30 minutes that CI aims at there (review L6): missed. signoff's spec check
+on the extraction took 3306 s of it (its own timing, five corners and the mismatch samples, the model
+bench among them) and the two faults of signoff/lna.toml 204 s; the Tcl tests, the layout, the trim search
+and signoff/lna_core.toml shared the rest.

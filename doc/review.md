@@ -24,12 +24,12 @@ README's results table (the same run gives every figure of that table), unless t
 | case 2 | the kick bench can report decay while an internal mode grows | tools/kick.tcl windows after the ringing, must fall to the floor; tests/kick.test from the finding's numbers; rows kick_rising, kick_decay | met: rising_steps 0 and decay 1 (settled under the floor) at every corner; the finding's own signal reads decay 2.72 with 25 rising steps in tests/kick.test |
 | L1 | the plan's filter Delta <= 0.9 refuses every pair (Delta 0.995-0.997 at 0.1 GHz) | filter K >= 1.2 and Delta < 1 (tools/trimchoice.tcl); test trim-delta-only in tests/trim.test; the table's stable_pairs column | met: 64 of 64 pairs stable at every corner, both ranges (trim/table.csv, Rg 40 ohm) |
 | L2 | every corner used the codes picked at tt | `make trim` at every corner on the netlist under test; trim/ committed by `make trim-save`; `[[rebuilt]]` | met: five corners, both ranges, on the extraction; a stale trim/codes.spice fails rebuilt |
-| L3 | what the trim buys is not shown | trim/table.csv lists the fixed pair (3,3) beside the chosen one, corner by corner and range by range | met in the table; the datasheet's view of it comes with issue 7 (signoff/pending: datasheet) |
-| L4 | the stack current spans 4.5 to 11.7 mA; only typical power is bounded | op and power benches at every corner (op.istack_ma); idd in trim/table.csv per corner and range | reported per corner in the trim run; the datasheet table comes with issue 7 |
+| L3 | what the trim buys is not shown | trim/table.csv lists the fixed pair (3,3) beside the chosen one, corner by corner and range by range; doc/datasheet.md (make datasheet) shows both and their difference | met: the trim buys 0.29 to 0.47 dB of S21 in the full range and 1.11 to 1.61 dB in listen, with 2.2 to 4.4 dB better listen S11 (trim/table.csv, extraction) |
+| L4 | the stack current spans 4.5 to 11.7 mA; only typical power is bounded | op and power benches at every corner (op.istack_ma); doc/datasheet.md tabulates supply current and power per corner and range | reported: full-range supply current 4.41 mA (ss_cold) to 11.40 mA (ff_hot), listen 0.365 to 0.390 of full, in the datasheet from the CI run at 8f54a70 |
 | L5 | two document folders | one folder, doc/ | met |
 | L6 | CI time on two cores never taken | `.ci/run` under `taskset -c 0,1` on a clean clone with an empty HOME | taken: see the README (Commands) |
 | N1 | circuit faults stop reaching the simulation once the core is drawn | no_startup patches ip/biasgen.spice and layout/biasgen.py (drawn by layout/lna_core.py) with build = "make layout"; the startup bench ends at 9 us on a stuck first enable (the faulted extraction hung at the re-enable edge, doc/failures.md) | met: the faults check of the CI run at 1be8a96 passed (no_startup fails the startup row on the extraction, 88 s) |
 | N2 | `[[rebuilt]]` would compare the trim files with themselves | `make trim` writes build/trim/, `make trim-save` copies to trim/, rebuilt compares codes.spice only (codes, no figures) | met: rebuilt passes in CI |
-| N3 | the model fault could not be caught | a bank_gs span row and a fault halving its units in both views | not built: issue 7 (signoff/pending: model, faults) |
-| N4 | device probes do not exist on the extracted core | model parameters from Y-parameters between named nets | not built: issue 7; the extraction does split M1 finger by finger (24 devices) as the finding says |
+| N3 | the model fault could not be caught | the model prints bank_gs's span of Ct = Cgs1 + Cex + bank_gs (codes 0 to 7); project row bank_gs_span (at least +-12 %); fault bank_gs_small_units (units at half their side, a quarter of their area, in ip/capbank_gs.spice and layout/capbank.py, build = "make layout"): the transistors' S21 and S11 keep their margins under it | met: span 28.0 to 31.3 % on the extraction; the fault gives 10.4 to 11.6 % and is caught in the CI run at 8f54a70 (faults: 2 of 2) |
+| N4 | device probes do not exist on the extracted core | the command bench model (tools/model.tcl): the core's 8-port S-matrix at 4.4 GHz between the named nets rfg g1 s1 d1 sh g2 d2 rfout (g1, g2 reached as xcore.g1, xcore.g2), de-embedded by the model into each stage's Y-parameters and the tanks' admittances | met: model_s21 at most 2.4e-6 dB at the five corners on the extraction (CI run at 8f54a70) |
 | N5 | the trim search could dominate CI | 4.4 GHz points for all 64 pairs, 20 points a decade for stability, NF at two pairs; each pair's plots freed; timed at one corner on the extraction (2 min 25 s, tt, one thread) and run once in CI (make trim, then signoff, which skips the trim bench) | met; the whole CI time is in the README |
