@@ -101,6 +101,28 @@ proc sweep::header {path} {
     return $out
 }
 
+# One data line of a table keyed by code pair (the model's sweep table, the trim bench's pairs.csv): a dict
+# of the header's columns, with the range one of both, cin and cmid codes 0 to 7 and the columns in numbers
+# finite. Anything else fails, naming who and the line.
+proc sweep::pair_row {names line who n numbers} {
+    variable ranges
+    set fields [split $line ,]
+    if {[llength $fields] != [llength $names]} {
+        error "$who line $n: unparsed line '$line' ([llength $fields] fields, the header [llength $names])"
+    }
+    set r [dict create]
+    foreach name $names v $fields { dict set r $name $v }
+    if {[dict get $r range] ni $ranges} { error "$who line $n: range '[dict get $r range]'" }
+    foreach name {cin cmid} {
+        set v [dict get $r $name]
+        if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "$who line $n: $name '$v' is not a code 0 to 7" }
+    }
+    foreach name $numbers {
+        if {![finite [dict get $r $name]]} { error "$who line $n: $name '[dict get $r $name]' is not a finite number" }
+    }
+    return $r
+}
+
 # Two figures equal to the printed precision (%.4g of the model's table, a few digits of the headers).
 proc sweep::same {a b} {
     expr {abs($a - $b) <= 5e-4 * max(1.0, abs($a), abs($b))}
@@ -110,7 +132,6 @@ proc sweep::same {a b} {
 # columns, every pair of both ranges once, at the vdd and temp asked for. Any other line fails.
 proc sweep::table {text vdd temp who} {
     variable header
-    variable ranges
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     if {[lindex $lines 0] ne $header} { error "$who: the first line is '[lindex $lines 0]', not the sweep header" }
     set names [split $header ,]
@@ -118,23 +139,11 @@ proc sweep::table {text vdd temp who} {
     set n 1
     foreach line [lrange $lines 1 end] {
         incr n
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $names]} { error "$who line $n: unparsed line '$line'" }
-        set r [dict create]
-        foreach name $names v $fields { dict set r $name $v }
-        set range [dict get $r range]
-        if {$range ni $ranges} { error "$who line $n: range '$range'" }
-        foreach name {cin cmid} {
-            set v [dict get $r $name]
-            if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "$who line $n: $name '$v' is not a code 0 to 7" }
-        }
-        foreach name [lrange $names 3 end] {
-            if {![finite [dict get $r $name]]} { error "$who line $n: $name '[dict get $r $name]' is not a finite number" }
-        }
+        set r [pair_row $names $line $who $n [lrange $names 3 end]]
         if {![same [dict get $r vdd] $vdd] || ![same [dict get $r temp] $temp]} {
             error "$who line $n: at [dict get $r vdd] V, [dict get $r temp] C, not at $vdd V, $temp C"
         }
-        set key [list $range [dict get $r cin] [dict get $r cmid]]
+        set key [list [dict get $r range] [dict get $r cin] [dict get $r cmid]]
         if {[dict exists $out $key]} { error "$who line $n: pair $key stands twice" }
         dict set out $key $r
     }
@@ -144,7 +153,6 @@ proc sweep::table {text vdd temp who} {
 
 # The trim bench's pairs.csv: a dict "range cin cmid" -> {s21_db s11_db}, every pair of both ranges once.
 proc sweep::pairs {path} {
-    variable ranges
     set text [wrdata::whole $path sweep "cut short"]
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
     set names [split [lindex $lines 0] ,]
@@ -155,18 +163,7 @@ proc sweep::pairs {path} {
     set n 1
     foreach line [lrange $lines 1 end] {
         incr n
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $names]} { error "$path line $n: [llength $fields] fields, the header [llength $names]" }
-        set r [dict create]
-        foreach name $names v $fields { dict set r $name $v }
-        if {[dict get $r range] ni $ranges} { error "$path line $n: range '[dict get $r range]'" }
-        foreach name {cin cmid} {
-            set v [dict get $r $name]
-            if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "$path line $n: $name '$v' is not a code 0 to 7" }
-        }
-        foreach name {s21_db s11_db} {
-            if {![finite [dict get $r $name]]} { error "$path line $n: $name '[dict get $r $name]' is not a finite number" }
-        }
+        set r [pair_row $names $line $path $n {s21_db s11_db}]
         set key [list [dict get $r range] [dict get $r cin] [dict get $r cmid]]
         if {[dict exists $out $key]} { error "$path line $n: pair $key stands twice" }
         dict set out $key [list [dict get $r s21_db] [dict get $r s11_db]]
