@@ -1,14 +1,23 @@
 # kit: the IHP SG13G2 PCells (library SG13_dev) and the few drawing primitives that the block scripts of
 # layout/ share: place a PCell, draw a box, drop a via stack, mark a pin. Coordinates in um, database
 # unit 1 nm. Runs in $PYTHON_EXE (klayout module) with PDK_ROOT set; no GUI.
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 _k = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [_k, os.path.join(_k, "pycell4klayout-api", "source", "python")]
 import klayout.db as db  # noqa: E402
 
 sys.modules["pya"] = db  # the kit's PCell code imports pya
+# The kit's library writes each preprocessed PCell module to the temp folder under a fixed name and removes
+# it after loading, so two layout runs at once (signoff builds its faults' copies in parallel) delete each
+# other's files: "No such file or directory: /tmp/via_stack_code_pre.py" (CI run at f9cd5e5, fault
+# no_startup's build). Each run loads the library in a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="provant-pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 LIB = db.Library.library_by_name("SG13_dev")

@@ -276,3 +276,17 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   around; the stretch row stays printed as missed at its figure on the committed design (signoff/pending).
 - Run: scratch decks build/lead/iip3x (mk.sh, midsweep.sh, im3.tcl: the iip3 and sp_full fixtures around
   the extraction of commit 54a3e60's layout, tt and ff_hot headers as signoff writes them), 2026-12-24.
+
+## Layout: two layout runs at once broke each other's PCell library load
+
+- What failed: .ci/run on a clean clone at f9cd5e5 ended SIGNOFF FAIL: the faults check could not build
+  the copy of fault no_startup ("the fault's build failed"): its `make layout` stopped in the kit's PCell
+  library with "No such file or directory: '/tmp/via_stack_code_pre.py'". The run at 8f54a70, with the same
+  layout code, had passed.
+- Cause: the kit's library (sg13g2_pycell_lib) writes each preprocessed PCell module to the temp folder
+  under a fixed name and removes it after loading; signoff builds its faults' copies in parallel, so one
+  run removed the other's file. Six layout scripts started at once: one of six failed.
+- Fix: layout/kit.py loads the library with Python's temp folder set to a folder of its own
+  (tempfile.mkdtemp, removed at exit). Six at once: six passed; the GDS is unchanged (KLayout's LayoutDiff).
+- Run: .ci/run at f9cd5e5 (build/signoff/lna/faults/no_startup/build.log of that clone), then the six
+  parallel runs of layout/lna_core.py with and without the fix.
