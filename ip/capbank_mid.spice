@@ -7,12 +7,20 @@
 * node is pulled to vdd through rppd from the inverted code (reverse-biased junction, lower off capacitance).
 * The d1 tank has a Q near 2 (M1 has no cascode: its output resistance at Vds 0.3 V and its Cgd feedback
 * through the matched input load d1 to about 60 ohm), so a +-9 % bank moved the interstage gain by 0.05 dB
-* only (run: sp_full at tt, 5 um units). The bank therefore spans about +-20 % of the d1 capacitance, which
-* puts the gain peak inside the code range at every corner (0.23 to 0.69 dB above the better end; run:
-* sp_full at the five corners, Lint 1.2 nH).
-* Unit: 8 um x 8 um cap_cmim, 97 fF. Unit switch 80 um: Ron 11.5 ohm at ss, 85 C, gate 1.08 V (924 ohm um),
-* so Q = 32 at 4.4 GHz; its off capacitance (50 fF) leaves 33 fF in series with an off unit, so one LSB
-* steps d1 by about 64 fF.
+* only (run: sp_full at tt, 5 um units). Its 7 LSBs span 560 fF about a mean of 570 fF (from the unit and
+* switch figures below), against a d1 tank (Lint with M1's drain, Cc in series with M2's gate, the bank) of
+* about 1.2 pF.
+* Review D6: with 8 x 8 um units (step 64 fF; the model's span of d1, span_mid_pct, 8.0-8.7 %) slow
+* transistors with low capacitors at 1.08 V, 85 C (crossing ss_rcbcs_hot) put the gain peak at code 5,
+* 0.065 dB above code 7 (row mid_bank_centres, at least 0.2 dB). Units 1.25 x larger with switches 1.25 x
+* wider (same Q) widen the span to 10.2 % at tt: the peaks of the five corners and eight crossings fall
+* between codes 1.5 and 3.5 (a bank's capacitance at code 0 grows with its step, since a switch of the same
+* Q has the same off to unit capacitance ratio), each 0.41 dB or more above both ends (run: sp_full on the
+* extraction, doc/crossings.md run G).
+* Unit: 10 um x 8 um cap_cmim (w east-west, the array's width grows, not its height), 121 fF. Unit switch
+* 100 um (16 x 6.25 um fingers): Ron 9.2 ohm at ss, 85 C, gate 1.08 V (924 ohm um), so Q = 32 at 4.4 GHz;
+* its off capacitance (0.62 fF/um, 62 fF) leaves 41 fF in series with an off unit, so one LSB steps d1 by
+* about 80 fF.
 * Ports: top vdd vss en c0 c1 c2 (c0 the LSB). Its code gates are ctl_inv and ctl_nor2 (ip/ctl_inv.spice,
 * ip/ctl_nor2.spice, included by lna_core). With en = 0 every switch is on and every pull-up is at 0 V, so
 * no wide switch leaks with vdd across it (1.0 uA at ff_hot before this gating).
@@ -24,28 +32,28 @@ xb2 top vss vdd vss enb c2 capbank_mid_bit4
 .ends capbank_mid
 
 .subckt capbank_mid_bit1 top bot vdd vss enb c
-xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
-xsw n1 g bot vss sg13_lv_nmos w=80u l=0.13u ng=16   $ 1 x the unit switch (5 um fingers), so every bit has the same Q
+xc1 top n1 cap_cmim w=10u l=8u   $ unit capacitor, one instance each
+xsw n1 g bot vss sg13_lv_nmos w=100u l=0.13u ng=16   $ 1 x the unit switch (6.25 um fingers), so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
 xi1 cb c enb vdd vss ctl_nor2   $ cb = not c while en = 1; 0 while en = 0, so no off switch holds vdd across it (leakage)
 xi2 g cb vdd vss ctl_inv   $ g = c while en = 1; every switch on while en = 0
 .ends capbank_mid_bit1
 
 .subckt capbank_mid_bit2 top bot vdd vss enb c
-xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
-xc2 top n1 cap_cmim w=8u l=8u
-xsw n1 g bot vss sg13_lv_nmos w=160u l=0.13u ng=32   $ 2 x the unit switch, so every bit has the same Q
+xc1 top n1 cap_cmim w=10u l=8u   $ unit capacitor, one instance each
+xc2 top n1 cap_cmim w=10u l=8u
+xsw n1 g bot vss sg13_lv_nmos w=200u l=0.13u ng=32   $ 2 x the unit switch, so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
 xi1 cb c enb vdd vss ctl_nor2   $ cb = not c while en = 1; 0 while en = 0, so no off switch holds vdd across it (leakage)
 xi2 g cb vdd vss ctl_inv   $ g = c while en = 1; every switch on while en = 0
 .ends capbank_mid_bit2
 
 .subckt capbank_mid_bit4 top bot vdd vss enb c
-xc1 top n1 cap_cmim w=8u l=8u   $ unit capacitor, one instance each
-xc2 top n1 cap_cmim w=8u l=8u
-xc3 top n1 cap_cmim w=8u l=8u
-xc4 top n1 cap_cmim w=8u l=8u
-xsw n1 g bot vss sg13_lv_nmos w=320u l=0.13u ng=64   $ 4 x the unit switch, so every bit has the same Q
+xc1 top n1 cap_cmim w=10u l=8u   $ unit capacitor, one instance each
+xc2 top n1 cap_cmim w=10u l=8u
+xc3 top n1 cap_cmim w=10u l=8u
+xc4 top n1 cap_cmim w=10u l=8u
+xsw n1 g bot vss sg13_lv_nmos w=400u l=0.13u ng=64   $ 4 x the unit switch, so every bit has the same Q
 xru n1 cb vss rppd w=0.5u l=20u b=19   $ about 210 kOhm (20 x 20 um serpentine): pulls an off switch node to vdd from cb; high enough to keep the off branch Q above 60
 xi1 cb c enb vdd vss ctl_nor2   $ cb = not c while en = 1; 0 while en = 0, so no off switch holds vdd across it (leakage)
 xi2 g cb vdd vss ctl_inv   $ g = c while en = 1; every switch on while en = 0

@@ -28,7 +28,7 @@
 # Pins:     top TopMetal1 and (gs) bot Metal3 on the north edge; en, c0, c1, c2 Metal2 on the south edge;
 #           vdd Metal3 (3 um) on the south edge; vss Metal3 (3 um) on the east edge.
 #
-# Outlines: capbank_gs 60.7 x 52.2 um, capbank_mid 91.9 x 73.2 um (lower-left at 0, 0; ring inset 0.3 um).
+# Outlines: capbank_gs 60.7 x 52.2 um, capbank_mid 91.9 x 74.5 um (lower-left at 0, 0; ring inset 0.3 um).
 # Run: $PYTHON_EXE layout/capbank.py   writes build/gds/capbank_gs.gds and build/gds/capbank_mid.gds.
 # Checked alone with scratch configs build/banks/capbank_{gs,mid}.toml (schematic: ip/ctl_inv.spice,
 # ip/ctl_nor2.spice and the bank file): `signoff run build/banks/capbank_gs.toml --only drc,lvs -j 1`, the
@@ -47,10 +47,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # The two banks: unit capacitor side (u, the MIM drawn, as ip/capbank_*.spice), the array's cell side that the
 # floor is drawn for (cell: pitch, dummy ring, drop vias; u may not exceed it, a smaller unit is centred east-west
 # on its cell with its bottom edge kept, so that its drop via stays on its plate), switch finger width, fingers
-# per bit (1x, 2x, 4x the unit switch).
+# per bit (1x, 2x, 4x the unit switch). A unit that is not square gives its east-west side as ux (cell as cellx;
+# both default to u and cell): capbank_mid's 10 x 8 um unit (cap_cmim w=10u l=8u) widens the array, not its height.
 BANKS = {
     "capbank_gs": {"u": 3.4, "cell": 3.4, "fw": 7.0, "ng": (2, 4, 8), "bot": True},
-    "capbank_mid": {"u": 8.0, "cell": 8.0, "fw": 5.0, "ng": (16, 32, 64), "bot": False},
+    "capbank_mid": {"u": 8.0, "cell": 8.0, "ux": 10.0, "cellx": 10.0, "fw": 6.25, "ng": (16, 32, 64), "bot": False},
 }
 GAP = 1.0               # between unit bottom plates (Metal5)
 RX0, RY0 = 2.0, 2.0     # pull-up column: lower-left corner
@@ -72,8 +73,10 @@ def ry(yc):
 def draw(ly, name="capbank_gs"):
     p = BANKS[name]
     u, cell, fw, ngs = p["u"], p["cell"], p["fw"], p["ng"]
-    if not 1.14 <= u <= cell:
-        raise ValueError(f"{name}: unit side {u} um outside 1.14 um (the kit's least MIM width) .. its cell {cell} um")
+    ux, cellx = p.get("ux", u), p.get("cellx", cell)     # east-west side of the unit and of its cell
+    for a, b in ((u, cell), (ux, cellx)):
+        if not 1.14 <= a <= b:
+            raise ValueError(f"{name}: unit side {a} um outside 1.14 um (the kit's least MIM width) .. its cell {b} um")
     c = ly.create_cell(name)
     pins = {}
     inv, invp = ctl.draw(ly, "ctl_inv")
@@ -181,41 +184,41 @@ def draw(ly, name="capbank_gs"):
     y_top_sw = Y_SW + fw
     y_tr = [y_top_sw + 0.7 + 0.7 * k for k in range(3)]
     # ---- the unit-capacitor array ---------------------------------------------------------------------
-    P = cell + 1.2 + GAP                            # unit pitch: plate (MIM + 2 x 0.6) and gap
+    Px, P = cellx + 1.2 + GAP, cell + 1.2 + GAP     # unit pitch east-west, north-south: plate (MIM + 2 x 0.6), gap
     xa0 = XL0                                       # array: lower-left of the first bottom plate
     ya0 = y_tr[-1] + 0.8
     live = {(1, 3): 2, (2, 3): 1, (3, 3): 2, (2, 2): 0, (1, 1): 2, (2, 1): 1, (3, 1): 2}
     mim = {}
     for i in range(5):
         for j in range(5):
-            mx, my = xa0 + 0.6 + i * P, ya0 + 0.6 + j * P
-            pcell(c, "cmim", mx + (cell - u) / 2, my, w=fmt(u), l=fmt(u))
+            mx, my = xa0 + 0.6 + i * Px, ya0 + 0.6 + j * P
+            pcell(c, "cmim", mx + (cellx - ux) / 2, my, w=fmt(ux), l=fmt(u))
             mim[(i, j)] = (mx, my)
-    span = 5 * P - GAP                              # array extent (bottom plates)
+    spanx, span = 5 * Px - GAP, 5 * P - GAP         # array extent (bottom plates)
     # dummies: Metal5 joined round the ring and to the two inner dummies; TopVia1 in the ring's gaps
-    box(c, "Metal5", xa0, ya0, xa0 + span, ya0 + cell + 1.2)
-    box(c, "Metal5", xa0, ya0 + span - cell - 1.2, xa0 + span, ya0 + span)
-    box(c, "Metal5", xa0, ya0, xa0 + cell + 1.2, ya0 + span)
-    box(c, "Metal5", xa0 + span - cell - 1.2, ya0, xa0 + span, ya0 + span)
+    box(c, "Metal5", xa0, ya0, xa0 + spanx, ya0 + cell + 1.2)
+    box(c, "Metal5", xa0, ya0 + span - cell - 1.2, xa0 + spanx, ya0 + span)
+    box(c, "Metal5", xa0, ya0, xa0 + cellx + 1.2, ya0 + span)
+    box(c, "Metal5", xa0 + spanx - cellx - 1.2, ya0, xa0 + spanx, ya0 + span)
     yc2 = ya0 + 2 * P
-    box(c, "Metal5", xa0, yc2, xa0 + 2 * P - GAP, yc2 + cell + 1.2)
-    box(c, "Metal5", xa0 + 3 * P, yc2, xa0 + span, yc2 + cell + 1.2)
+    box(c, "Metal5", xa0, yc2, xa0 + 2 * Px - GAP, yc2 + cell + 1.2)
+    box(c, "Metal5", xa0 + 3 * Px, yc2, xa0 + spanx, yc2 + cell + 1.2)
+    ccx, cc = 0.6 + cellx / 2, 0.6 + cell / 2       # centre of a ring unit from the array's west and south edges
     for i in range(4):
-        gxm = xa0 + (i + 1) * P - GAP / 2            # centre of a gap along the ring
-        cc = 0.6 + cell / 2                             # centre of a ring unit from the array edge
-        for (vx, vy) in ((gxm, ya0 + cc), (gxm, ya0 + span - cc), (xa0 + cc, gxm - xa0 + ya0),
-                         (xa0 + span - cc, gxm - xa0 + ya0)):
+        gxm = xa0 + (i + 1) * Px - GAP / 2          # centre of a gap along the ring's rows
+        gym = ya0 + (i + 1) * P - GAP / 2           # and along its columns
+        for (vx, vy) in ((gxm, ya0 + cc), (gxm, ya0 + span - cc), (xa0 + ccx, gym), (xa0 + spanx - ccx, gym)):
             kit.via(c, vx, vy, "Metal5", "TopMetal1")
-    for vx in (xa0 + P - GAP / 2, xa0 + 4 * P - GAP / 2):   # inner dummies' joins
+    for vx in (xa0 + Px - GAP / 2, xa0 + 4 * Px - GAP / 2):   # inner dummies' joins
         kit.via(c, vx, yc2 + 0.6 + cell / 2, "Metal5", "TopMetal1")
     # 'top': one TopMetal1 sheet over every unit, up to the north edge
-    box(c, "TopMetal1", xa0 + 0.6, ya0 + 0.6, xa0 + span - 0.6, ya0 + span - 0.6)
+    box(c, "TopMetal1", xa0 + 0.6, ya0 + 0.6, xa0 + spanx - 0.6, ya0 + span - 0.6)
 
     # live units: drop n1 from the south margin onto a Metal3 line, down to the bit's track
     lines = {0: [], 1: [], 2: []}
     for (i, j), k in live.items():
         mx, my = mim[(i, j)]
-        xc = mx + cell / 2 + {2: 0.0, 1: -1.0, 0: 1.0}[k]
+        xc = mx + cellx / 2 + {2: 0.0, 1: -1.0, 0: 1.0}[k]
         lines[k].append((xc, my - 0.3))
         kit.via(c, xc, my - 0.3, "Metal3", "Metal5")
         box(c, "Metal4", xc - 0.2, my - 0.5, xc + 0.2, my - 0.1)
@@ -243,9 +246,9 @@ def draw(ly, name="capbank_gs"):
         vline(c, lane_n1[k], min(yb, y_tr[k]) - 0.2, max(yb, y_tr[k]) + 0.2, 0.4)
 
     # ---- outline, ring, supplies, pins ---------------------------------------------------------------
-    x_east = max(xa0 + span, x_src_end, x_row_end)
+    x_east = max(xa0 + spanx, x_src_end, x_row_end)
     if p["bot"]:
-        xb0 = max(xa0 + span, x_src_end) + 0.8
+        xb0 = max(xa0 + spanx, x_src_end) + 0.8
         x_east = xb0 + 3.0
     W = round(x_east + 1.5, 1)
     H = round(max(ya0 + span, RY0 + 3 * R_H + 2 * R_GAP) + 1.5, 1)
@@ -262,7 +265,7 @@ def draw(ly, name="capbank_gs"):
     kit.pin(c, "vdd", "Metal3", xv, 0.0, xv + 3.0, 1.2)
     pins["vdd"] = ("Metal3", xv, 0.0, xv + 3.0, 1.2)
     # top: TopMetal1 from the sheet to the north edge
-    xt0 = xa0 + span / 2 - 3.0
+    xt0 = xa0 + spanx / 2 - 3.0
     box(c, "TopMetal1", xt0, ya0 + span - 1.0, xt0 + 6.0, H)
     kit.pin(c, "top", "TopMetal1", xt0, H - 1.2, xt0 + 6.0, H)
     pins["top"] = ("TopMetal1", xt0, H - 1.2, xt0 + 6.0, H)

@@ -297,7 +297,7 @@ def draw(ly):
     bd = place_block(c, *biasdist.draw(ly), 4.0, Y_BIAS, rot=90)
     bg = place_block(c, *biasgen.draw(ly), 118.0, Y_BIAS)
     gs = place_block(c, *capbank.draw(ly, "capbank_gs"), 4.0, 96.5)
-    mid = place_block(c, *capbank.draw(ly, "capbank_mid"), 77.7, 75.5, mirror=True)
+    mid = place_block(c, *capbank.draw(ly, "capbank_mid"), 77.7, 74.2, mirror=True)   # south edge 1.3 um lower than at 75.5: the 10 x 8 um units lengthen the switches (fw 6.25 um), north edge kept at 148.7
 
     # ---- g1: bank_gs's top up to g1's Metal5 (Cblk's plate); Rb1 between the banks, its g1 end on TopMetal1
     t = gs["top"]
