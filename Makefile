@@ -19,6 +19,9 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
+# Parallel signoff jobs of make trim and make sweep: the cores this process may use (nproc follows taskset and
+# the CPU affinity, so CI's two-core run gets 2; review D7). JOBS=N overrides it.
+JOBS ?= $(shell nproc)
 
 .PHONY: setup main sim tests layout trim trim-save signoff test pending datasheet
 
@@ -44,7 +47,7 @@ layout:
 TRIM_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 trim:
 	rm -rf build/trim
-	signoff sim signoff/lna.toml trim --corner $(TRIM_CORNERS) --out build/trim/run -j 2
+	signoff sim signoff/lna.toml trim --corner $(TRIM_CORNERS) --out build/trim/run -j $(JOBS)
 	tclsh tools/trim_table.tcl build/trim/run build/trim
 
 trim-save:
@@ -69,12 +72,12 @@ datasheet:
 # The model sweep (tools/sweep.tcl; records too long for CI): the model bench on the netlist under test at the five
 # corners, then at between points (tt on a grid of 1.14-1.26 V and 0-55 C; ss_cold and ff_cold at 27 C), then the
 # model over all 64 pairs of both ranges at each, checked against make trim's run (which must be there and of
-# the same netlist) and against the transistors at the between points. One signoff job of two cores at a time.
+# the same netlist) and against the transistors at the between points. Each signoff call runs $(JOBS) corners at a time.
 .PHONY: sweep
 sweep:
 	@test -d build/trim/run/spec/trim || { echo "make sweep: no build/trim/run, the transistors' 64 pairs at each corner: run make trim first" >&2; exit 1; }
 	rm -rf build/sweep
-	signoff sim signoff/lna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweep/run -j 2
-	signoff sim signoff/lna.toml model --corner tt --at vdd=1.14,1.2,1.26 --at temp=0,27,55 --out build/sweep/at_tt -j 2
-	signoff sim signoff/lna.toml model --corner ss_cold,ff_cold --at temp=27 --out build/sweep/at_27c -j 2
+	signoff sim signoff/lna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweep/run -j $(JOBS)
+	signoff sim signoff/lna.toml model --corner tt --at vdd=1.14,1.2,1.26 --at temp=0,27,55 --out build/sweep/at_tt -j $(JOBS)
+	signoff sim signoff/lna.toml model --corner ss_cold,ff_cold --at temp=27 --out build/sweep/at_27c -j $(JOBS)
 	tclsh tools/sweep.tcl build/sweep build/trim/run build/sweep/at_tt build/sweep/at_27c
