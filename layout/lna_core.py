@@ -2,17 +2,27 @@
 # PCells (layout/kit.py); the blocks come from layout/biasgen.py, layout/biasdist.py, layout/capbank.py
 # (both trim banks with their control gates, layout/ctl.py). Coordinates in um; lower-left at (0, 0).
 #
-# Floor plan (x east, y north):
-#   signal row (y 146 .. 190)  Cblk, M1 with the mirror diode md beside its last finger, Cc, M2; Cex above
-#                              M1's gate feed; Ctap1 and Ctap2 south-east of M2, rfout on the east edge.
+# Floor plan (x east, y north), outline 280 x 280 um:
+#   signal row (y 146 .. 190)  Cblk, M1 as two 12-finger halves with the mirror diode md between them, Cc,
+#                              M2; Cex above M1's gate feed; Ctap1 and Ctap2 south-east of M2.
 #   above M2 (y 165 .. 270)    Cbyp, four 50 um cmim in 2 x 2 (sh on their joined top plates, vss below);
 #                              the d1 and sh pins on the north edge, where Lint meets them, Rdq1 between.
+#   east edge                  the decoupling (review D2): a cmim pair east of Cbyp and a pair under Ctap1,
+#                              vdd on their top plates, joined by a TopMetal2 strap that is the vdd pin,
+#                              between them d2 (Metal3) and rfout (TopMetal1).
 #   below the row              bank_gs under M1's gate, bank_mid under Cc, the bias blocks at the south
 #                              edge with the control pins.
 # RF transistors (rf_mos): 4 um fingers contacted on both poly ends (gate resistance), a poly bar on the
-# west joining the two end straps, the gate taken up a via stack there; every source/drain strip goes up
-# Via1 onto a Metal2 comb, sources to one bus and drains to the other (Metal2 + Metal3 stitched), so no
-# strip crosses another net below Metal2; a ptap1 ring (vss) round each transistor on Metal1 only.
+# west joining the two end straps, the gate taken up a via stack there; every source/drain strip is a
+# riser of 0.30 um on Metal2 + Metal3 (M2) or Metal2 + Metal3 + Metal4 (M1), cut to Metal1 and between its
+# metals all along the finger, sources to one bus and drains to the other (Metal2 + Metal3 with a Via2
+# array), so no strip crosses another net below Metal2; a ptap1 ring (vss) round each transistor on Metal1.
+# md (review D5) is the middle finger of its own three-finger active in the gap between M1's halves, a
+# dummy each side; M1's Metal1 gate straps cross it, md's gate leaves north and its iin on Metal5.
+# Current density (review D3): every shape of the stack path (the fingers' strips, risers and their cuts,
+# the buses, the farms up to the plates and pins, the pins where Ls, Lint and Lout land) is rated with its
+# share of 1.25 x the ff_hot stack current against the LEF's DC limits (rate(), below); the script writes
+# the table beside the GDS and stops with no GDS where a width or a cut count falls short.
 # Ports (top-cell labels, at the edges): rfg and s1 west (Lg from the input pad, Ls to ground), d1 and sh
 # north (Lint), d2, vdd and rfout east (Lout, the output pad), the control pins south.
 #
