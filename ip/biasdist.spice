@@ -16,7 +16,9 @@ xmi1p enb en vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- M1 mirror diode ------------------------------------------------------------------------------
-* One finger of M1 (same w a finger, 4 um, same l, rfmode=1): the ratio N = 24 holds over process.
+* One finger of M1 (same w a finger, 4 um, same l, rfmode=1): the ratio N = 24 holds over process. Drawn in
+* the middle of M1's finger array with a dummy finger each side (layout/lna_core.py), so that a gradient
+* across the array moves md and M1 alike; LVS drops the shorted dummies.
 xmd iin iin vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * mdo holds the diode, and through rf1 vg1, at vss while en = 0 (else the node floats to ~0.1 V on
 * the mirror's leakage); w=0.5u: off while en = 1, its leakage is pA against 25-180 uA.

@@ -1,6 +1,7 @@
 # biasdist layout: the vg1 filter (rf1, cf1), the vg2 divider (ten rppd units, mps, cf2), mdo and the en
 # inverter of ip/biasdist.spice, drawn with the kit's PCells (layout/kit.py). Coordinates in um.
-# xmd, the M1 mirror diode, is not here: it is drawn beside M1's fingers in the core, and iin leaves this
+# xmd, the M1 mirror diode, is not here: it is drawn inside M1's finger array in the core (between its two halves,
+# a dummy finger each side; layout/lna_core.py), and iin leaves this
 # block as a pin to reach it and biasgen's iout.
 #
 # Floor (outline 55.2 x 106.6, a ptap1 guard ring on vss all round): cf2 (south) and cf1 (north), each
