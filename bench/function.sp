@@ -5,6 +5,7 @@ Provant LNA: the whole circuit from a supply ramp and enable amplifies a 4.4 GHz
 * gain_db = 20 log10(2 |Vout| / |Vemf|), the transducer gain into 50 ohm. idle_pp_mv is rfout's
 * peak-to-peak over 3.5 to 3.99 us, before the tone: an idle oscillation would show there.
 .include ../ip/lna.spice
+.include bondwire.spice
 .include ../trim/codes.spice
 .include pins.spice
 .param vdd=1.2 code_in={cin_full} code_mid={cmid_full}
@@ -16,7 +17,8 @@ xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={
 vsrc emf 0 dc 0 sin(0 {vemf} 4.4e9 4u)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50
 .control

@@ -3,6 +3,7 @@ Provant LNA: input third-order intercept, full range, two tones at 4.39 and 4.41
 * of settling, tools/post_tone.tcl takes the DFT of rfout over 20 to 120 ns (two periods of the 20 MHz
 * spacing) at f1, f2, 2f1-f2 and 2f2-f1 and prints iip3_dbm.
 .include ../ip/lna.spice
+.include bondwire.spice
 .include ../trim/codes.spice
 .param vdd=1.2 listen_on=0 code_in={cin_full} code_mid={cmid_full}
 .include fixture.spice
@@ -11,7 +12,8 @@ vsrc emf1 0 dc 0 sin(0 {vtone} 4.39e9)
 vsrc2 emf emf1 dc 0 sin(0 {vtone} 4.41e9)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50
 .control

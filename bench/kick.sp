@@ -5,6 +5,7 @@ Provant LNA: internal stability, the response of rfout to a kick
 * (kick_<range>_<cin>_<cmid>.txt). tools/post_kick.tcl judges the envelope after the ordinary ringing:
 * it must keep falling, window by window, to the numerical floor.
 .include ../ip/lna.spice
+.include bondwire.spice
 .include pins.spice
 .param vdd=1.2 listen_on=0 code_in=0 code_mid=0
 vdd vdd 0 pwl(0 {vdd} 2n {vdd} 2.02n {vdd+0.02})
@@ -13,7 +14,8 @@ xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on}
 vsrc emf 0 pwl(0 0 2n 0 2.02n 10m)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50
 .control

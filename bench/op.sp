@@ -4,6 +4,7 @@
 * alterparam and reset), so the listen ratio is that of one die. The corner's trim codes of each
 * range, 50 ohm ports with 100 fF pads, control pins driven through 1 kOhm.
 .include ../ip/lna.spice
+.include bondwire.spice
 .include ../trim/codes.spice
 
 .include pins.spice
@@ -15,7 +16,8 @@
 .param cmid = {lsn > 0.5 ? cmid_listen : cmid_full}
 
 vdd  vdd 0 {vdd}
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 vs   src 0 0
 rs   src rfin 50
 cpi  rfin 0 100f

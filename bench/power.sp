@@ -3,6 +3,7 @@ Provant LNA: supply power after start-up, full and listen ranges
 * en rises at 1 us; the supply current is averaged over 3 to 4 us, after settling.
 * p_mw (full) and p_listen_mw, in mW; listen_ratio = listen current over full current.
 .include ../ip/lna.spice
+.include bondwire.spice
 .include ../trim/codes.spice
 .include pins.spice
 .param vdd=1.2
@@ -16,12 +17,14 @@ xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={
 xpinsl vddl listenl lcin0 lcin1 lcin2 lcmid0 lcmid1 lcmid2 lna_pins listen_on=1 code_in={cin_listen} code_mid={cmid_listen}
 rsrc rfin 0 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50
 rsrcl rfinl 0 50
 cpad1l rfinl 0 100f
-xdutl rfinl rfoutl vddl 0 enl listenl lcin0 lcin1 lcin2 lcmid0 lcmid1 lcmid2 lna
+xdutl rfinl rfoutl vddl 0 vss_inl enl listenl lcin0 lcin1 lcin2 lcmid0 lcmid1 lcmid2 lna
+xbwinl vss_inl 0 bondwire n=2
 cpad2l rfoutl 0 100f
 rloadl rfoutl 0 50
 .control

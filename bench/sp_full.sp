@@ -3,12 +3,14 @@ Provant LNA: S-parameters, full range, the corner's trim codes
 * Then S21 at 4.4 GHz over every cmid code at the chosen cin (mid_<code>.txt, tools/post_midbank.tcl):
 * the interstage bank must put the gain peak inside its range.
 .include ../ip/lna.spice
+.include bondwire.spice
 .include ../trim/codes.spice
 .param vdd=1.2 listen_on=0 code_in={cin_full} code_mid={cmid_full}
 .include fixture.spice
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control

@@ -6,13 +6,15 @@
 * its current at the operating point is the reference, and err_pct is 100 when xdut's final mean is
 * under half of it (a reference stuck at zero must fail).
 .include ../ip/lna.spice
+.include bondwire.spice
 .include ../trim/codes.spice
 
 .include pins.spice
 
 * ---- the ramped instance ---------------------------------------------------------------------------
 vdd  vdd 0 pwl(0 0 1u {vdd})
-xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 vs   src 0 0
 rs   src rfin 50
 cpi  rfin 0 100f

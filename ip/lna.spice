@@ -1,14 +1,20 @@
 * lna: the Provant 4.4 GHz current-reused LNA, top level. The drawn core (lna_core) plus the four lumped
 * inductors outside it (models/inductor_q10.spice: series L and R, Q = 10 at 4.4 GHz).
-* Ports: rfin rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2.
+* Ports: rfin rfout vdd vss vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2.
+*   vss: the core's ground (bias, decoupling, Cbyp, Ctap2, the output's return), on its own bondwires.
+*   vss_in: the input loop's ground, Ls's return, on two bondwires of its own (review S2): one wire shared with
+*   the output's return would put the 50 ohm load's current in series with the input loop. The two wires
+*   (0.25 nH, 0.025 ohm together; bench/bondwire.spice) are counted into Ls, so the lumped Ls below is the
+*   degeneration less 0.25 nH. The core keeps vss alone: two grounds that both tap the substrate are one net
+*   to the extraction, so vss_in enters no core device (M1's source returns through s1 and Ls).
 *   en = 1 runs the IP, en = 0 draws under 1 uA; listen = 1 selects the low-power listen range.
 *   cin2..0: input bank code (bank_gs), cmid2..0: interstage bank code (bank_mid); binary, bit 0 the LSB,
 *   1.2 V CMOS levels, static while the IP runs.
 .include ../models/inductor_q10.spice
 .include lna_core.spice
-.subckt lna rfin rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
+.subckt lna rfin rfout vdd vss vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
 xlg rfin rfg ind_q10 l=4.0n     $ gate inductor: with Ls, resonates Ct (Cgs1 + Cex + bank_gs + g1 wiring) at 4.4 GHz; 4.0 nH with Ls 0.4 nH and Rg 40 ohm (ip/lna_core.spice) matches at every corner on the extracted core (4.5 nH on the schematic before Rg)
-xls s1 vss ind_q10 l=0.4n      $ source degeneration: Re(Zin) = Rg + gm1 Ls / Ct. 0.4 nH with Rg 40 ohm on the extracted core, where M1's fingers are separate devices and the kit's per-device gate resistance shrinks 24-fold; Ls 0.85 nH alone matched but left K at 0.55 (ff_cold); Rg 20-40 ohm, Ls 0.25-0.85 nH, Lg 3.75-4.5 nH swept on the extraction
+xls s1 vss_in ind_q10 l=0.15n   $ source degeneration: Re(Zin) = Rg + gm1 Ls / Ct, Ls = this 0.15 nH plus vss_in's two bondwires (0.25 nH). 0.4 nH in all with Rg 40 ohm on the extracted core, where M1's fingers are separate devices and the kit's per-device gate resistance shrinks 24-fold; Ls 0.85 nH alone matched but left K at 0.55 (ff_cold); Rg 20-40 ohm, Ls 0.25-0.85 nH, Lg 3.75-4.5 nH swept on the extraction
 xlint d1 sh ind_q10 l=1.2n      $ interstage inductor: with bank_mid at code 3 the gain peaks at every corner (1.1 nH put the peak at code 5); carries the stack current
 xlout vdd d2 ind_q10 l=1.15n    $ output inductor: the d2 tank, tapped to 50 ohm by Ctap1/Ctap2; carries the stack current
 xcore rfg s1 d1 sh d2 rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_core

@@ -65,7 +65,7 @@ module lna_model;
   localparam int NN = 8;
   // States of each range: k0..k7 (both banks at code k), dv (supply step), dt (temperature step).
   localparam int DV = 8, DT = 9, NST = 10;
-  localparam int NSC = 18;                // scalar parameters
+  localparam int NSC = 20;                // scalar parameters
   localparam int NOUT = 3;                // block-noise outputs: d1, d2, rfout
 
   // ---------------------------------------------------------------- parameters (params.txt)
@@ -74,14 +74,15 @@ module lna_model;
   int    sc_seen[0:NSC-1];
   localparam int P_VDD = 0, P_TEMP = 1, P_FREQ = 2, P_Z0 = 3, P_CPAD = 4, P_LG = 5, P_LS = 6, P_LINT = 7,
                  P_LOUT = 8, P_INDQ = 9, P_INDFQ = 10, P_CCOUP = 11, P_DVDD = 12, P_DTEMP = 13,
-                 P_CIN_FULL = 14, P_CMID_FULL = 15, P_CIN_LISTEN = 16, P_CMID_LISTEN = 17;
+                 P_CIN_FULL = 14, P_CMID_FULL = 15, P_CIN_LISTEN = 16, P_CMID_LISTEN = 17,
+                 P_LBW = 18, P_RBW = 19;
   cx   s_meas[0:1][0:NST-1][0:NN-1][0:NN-1];   // the fixture's S, [range][state][to port][from port]
   int  s_seen[0:1][0:NST-1][0:NN-1][0:NN-1];
   real idd_meas[0:1][0:NST-1], istack_meas[0:1][0:NST-1], vn2_meas[0:1][0:NOUT-1];
   int  idd_seen[0:1][0:NST-1], istack_seen[0:1][0:NST-1], vn2_seen[0:1][0:NOUT-1];
 
   // Named values after loading.
-  real vdd0, temp0, f0, w0, z0, cpad, lg, ls, lint, lout, ind_q, ind_fq, ccoup, dvdd, dtemp;
+  real vdd0, temp0, f0, w0, z0, cpad, lg, ls, lint, lout, ind_q, ind_fq, ccoup, dvdd, dtemp, lbw, rbw;
   int  cin_chosen[0:1], cmid_chosen[0:1];
 
   function automatic string range_name(input int r);
@@ -159,7 +160,7 @@ module lna_model;
     string line, name, a, b, extra, key, fr, fs, fi, fj;
     bit known;
     sc_name = '{"vdd", "temp", "freq", "z0", "cpad", "lg", "ls", "lint", "lout", "ind_q", "ind_fq", "ccoup",
-                "dvdd", "dtemp", "cin_full", "cmid_full", "cin_listen", "cmid_listen"};
+                "dvdd", "dtemp", "cin_full", "cmid_full", "cin_listen", "cmid_listen", "lbw", "rbw"};
     for (k = 0; k < NSC; k++) sc_seen[k] = 0;
     for (r = 0; r < 2; r++) begin
       for (st = 0; st < NST; st++) begin
@@ -242,12 +243,13 @@ module lna_model;
     vdd0 = sc[P_VDD]; temp0 = sc[P_TEMP]; f0 = sc[P_FREQ]; w0 = 2.0 * PI * f0; z0 = sc[P_Z0];
     cpad = sc[P_CPAD]; lg = sc[P_LG]; ls = sc[P_LS]; lint = sc[P_LINT]; lout = sc[P_LOUT];
     ind_q = sc[P_INDQ]; ind_fq = sc[P_INDFQ]; ccoup = sc[P_CCOUP]; dvdd = sc[P_DVDD]; dtemp = sc[P_DTEMP];
+    lbw = sc[P_LBW]; rbw = sc[P_RBW];
     for (k = P_CIN_FULL; k <= P_CMID_LISTEN; k++)
       if (sc[k] != $rtoi(sc[k]) || sc[k] < 0 || sc[k] > 7) fail($sformatf("%s: %s = %g is not a code 0..7", path, sc_name[k], sc[k]));
     cin_chosen[0] = $rtoi(sc[P_CIN_FULL]);    cmid_chosen[0] = $rtoi(sc[P_CMID_FULL]);
     cin_chosen[1] = $rtoi(sc[P_CIN_LISTEN]);  cmid_chosen[1] = $rtoi(sc[P_CMID_LISTEN]);
-    if (f0 <= 0 || z0 <= 0 || ind_q <= 0 || dvdd == 0 || dtemp == 0 || ccoup <= 0)
-      fail($sformatf("%s: freq, z0, ind_q, ccoup must be positive and dvdd, dtemp non-zero", path));
+    if (f0 <= 0 || z0 <= 0 || ind_q <= 0 || dvdd == 0 || dtemp == 0 || ccoup <= 0 || lbw < 0 || rbw < 0)
+      fail($sformatf("%s: freq, z0, ind_q, ccoup must be positive, lbw and rbw not negative, and dvdd, dtemp non-zero", path));
   endtask
 
   // ---------------------------------------------------------------- dense complex solver
@@ -318,6 +320,11 @@ module lna_model;
   // The series R-L of models/inductor_q10.spice as an admittance at angular frequency w.
   function automatic cx y_ind(input real l, input real w);
     return cinv(cx_of(2.0 * PI * ind_fq * l / ind_q, w * l));
+  endfunction
+  // The degeneration in the LNA: the lumped Ls (as y_ind) in series with vss_in's bondwires to the board
+  // (lbw, rbw: the block fixture has Ls alone, which the de-embedding takes out).
+  function automatic cx y_deg(input real w);
+    return cinv(cx_of(2.0 * PI * ind_fq * ls / ind_q + rbw, w * (ls + lbw)));
   endfunction
   // Two-terminal admittance y between nets a and b (b < 0: ground) into the matrix ga.
   task automatic stamp(input int a, input int b, input cx y);
@@ -478,7 +485,7 @@ module lna_model;
       ga[nd(ss(i))][nd(ss(i))] = cadd(ga[nd(ss(i))][nd(ss(i))], cadd(g_m, g_mb));
     end
     stamp(RFIN, nd(RFG), y_ind(lg, w));                 // Lg, rfin to rfg
-    stamp(nd(S1), -1, y_ind(ls, w));                    // Ls, s1 to ground
+    stamp(nd(S1), -1, y_deg(w));                        // Ls and vss_in's bondwires, s1 to ground
     stamp(nd(D1), nd(SH), y_ind(lint, w));              // Lint, d1 to sh
     stamp(nd(D2), -1, y_ind(lout, w));                  // Lout, d2 to vdd (AC ground)
     stamp(RFIN, -1, cx_of(1.0 / z0, w * cpad));         // port 1 and its pad
@@ -514,7 +521,7 @@ module lna_model;
       for (j = i + 1; j < NN; j++) if (!internal_pair(i, j))
         nz_passive += kt4 * pos(cre(at_f(yb[i][j], f))) * pair_gain(out, i + off, j + off);
     end
-    nz_passive += kt4 * cre(y_ind(ls, w)) * pair_gain(out, S1 + off, -1);
+    nz_passive += kt4 * cre(y_deg(w)) * pair_gain(out, S1 + off, -1);
     nz_passive += kt4 * cre(y_ind(lint, w)) * pair_gain(out, D1 + off, SH + off);
     nz_passive += kt4 * cre(y_ind(lout, w)) * pair_gain(out, D2 + off, -1);
     if (lna) nz_passive += kt4 * cre(y_ind(lg, w)) * pair_gain(out, RFIN, RFG + off);

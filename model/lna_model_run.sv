@@ -45,9 +45,10 @@ module lna_model_run;
     // = R + jX, taken from the solved LNA: the impedance at rfin less the source port and pad, less Lg.
     // As a series circuit, X = w Ls - 1 / (w Ceff): Ceff is the capacitance that Lg + Ls resonate, Ct plus
     // what the gate sees besides (M1's Cgd multiplied by the stage's gain, g1's wiring, Cblk in series).
+    // Ls here is the whole degeneration: the lumped Ls and vss_in's bondwires (lbw) in series.
     zin = csub(cinv(csub(cinv(m.gb[m.RFIN][m.RFIN]), cx_of(1.0 / m.z0, w * m.cpad))), cinv(m.y_ind(m.lg, w)));
-    ceff = 1.0 / (w * (w * m.ls - cim(zin)));
-    fin = 1.0 / (2.0 * m.PI * $sqrt((m.lg + m.ls) * ceff));
+    ceff = 1.0 / (w * (w * (m.ls + m.lbw) - cim(zin)));
+    fin = 1.0 / (2.0 * m.PI * $sqrt((m.lg + m.ls + m.lbw) * ceff));
     $display(fig("gm1_ms", 1e3 * cre(m.gm[0])));
     $display(fig("gm2_ms", 1e3 * cre(m.gm[1])));
     $display(fig("gmb2_ms", 1e3 * cre(m.gmb[1])));
@@ -61,7 +62,7 @@ module lna_model_run;
     $display(fig("ceff_in_ff", 1e15 * ceff));                      // the input loop's capacitance (above)
     $display(fig("f_in_ghz", 1e-9 * fin));                         // 1 / (2 pi sqrt((Lg + Ls) Ceff))
     $display(fig("rezin_ohm", cre(zin)));                          // Re Z into rfg, from the network
-    $display(fig("gm1_ls_ceff_ohm", cre(m.gm[0]) * m.ls / ceff));  // its textbook part, gm1 Ls / Ceff (the rest: Rg, losses)
+    $display(fig("gm1_ls_ceff_ohm", cre(m.gm[0]) * (m.ls + m.lbw) / ceff));  // its textbook part, gm1 Ls / Ceff (the rest: Rg, losses)
     $display(fig("cblk_ff", 1e15 * cim(m.yb[m.RFG][m.G1]) / w));
     $display(fig("cd1_ff", 1e15 * cd1));
     $display(fig("f_d1_ghz", 1e-9 / (2.0 * m.PI * $sqrt(m.lint * cd1))));

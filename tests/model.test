@@ -203,4 +203,21 @@ tcltest::test model-no-file {a params file that is not there} -body {
     list [dict get $run rc] [regexp {model: cannot open} [dict get $run out]]
 } -result {1 1}
 
+
+# vss_in's bondwires (lbw, rbw) are in series with Ls in the LNA and nowhere in the block fixture. The synthetic
+# stages touch neither rfg nor rfout, so Z into rfg (X) stays as it is and the input loop's readouts must take
+# the wire as more Ls: Ceff = 1 / (w (w (Ls + lbw) - X)), X from the plain file's Ceff.
+tcltest::test model-bondwire-in-ls {lbw counts into the degeneration of the input loop's readouts} -body {
+    set x 0.25e-9
+    set w [expr {2 * acos(-1) * 4.4e9}]
+    set base [synth]
+    set wire [model [variant [list {^lbw .*$} "lbw $x" {^rbw .*$} "rbw 0.69"]]]
+    set c0 [expr {1e-15 * [fig $base ceff_in_ff]}]
+    set xin [expr {$w * 0.4e-9 - 1.0 / ($w * $c0)}]
+    set c1 [expr {1.0 / ($w * ($w * (0.4e-9 + $x) - $xin))}]
+    set f1 [expr {1e-9 / (2 * acos(-1) * sqrt((4.0e-9 + 0.4e-9 + $x) * $c1))}]
+    list [dict get $wire rc] [expr {abs([fig $wire ceff_in_ff] / (1e15 * $c1) - 1) < 1e-6}] \
+        [expr {abs([fig $wire f_in_ghz] / $f1 - 1) < 1e-6}] [expr {abs([fig $wire f_in_ghz] / [fig $base f_in_ghz] - 1) > 1e-3}]
+} -result {0 1 1 1}
+
 t::cleanup

@@ -66,7 +66,7 @@ tcltest::test model-inductances-project {ip/lna.spice reads: four positive induc
 tcltest::test model-inductances-nets {an inductor on other nets, a missing one, or the core's pins moved fail} -body {
     set text [t::slurp [file join $::cases model_bench_top.spice]]
     set swapped [string map {{xlint d1 sh} {xlint sh d1}} $text]
-    set gone [string map {{xls s1 vss ind_q10 l=550p} {}} $text]
+    set gone [string map {{xls s1 vss_in ind_q10 l=550p} {}} $text]
     set pins [string map {{xcore rfg s1 d1 sh} {xcore rfg d1 s1 sh}} $text]
     set twice [string map {{xlout vdd d2 ind_q10 l=1.25e-9} "xlout vdd d2 ind_q10 l=1.25e-9\nxlout vdd d2 ind_q10 l=1n"} $text]
     list [string match {*xlint joins sh d1*} [fails {model::inductances [provant::top_lines $swapped]}]] \

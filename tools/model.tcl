@@ -27,7 +27,7 @@
 # Every log is checked: no error line, and every analysis at the temperature that the deck asks for.
 # Then params.txt, the model's only input (plain text; '#' comments first, then `NAME VALUE` or
 # `NAME RE IM`, each name once): vdd temp freq z0 cpad lg ls lint lout ind_q ind_fq ccoup dvdd dtemp
-# cin_full cmid_full cin_listen cmid_listen; for each range R (full, listen) and state T (k0..k7, dv, dt)
+# cin_full cmid_full cin_listen cmid_listen lbw rbw (vss_in's bondwires in series with Ls); for each range R (full, listen) and state T (k0..k7, dv, dt)
 # s_R_T_I_J (port I from port J), idd_R_T and istack_R_T (A); for each range vn2_R_d1, vn2_R_d2 and
 # vn2_R_rfout (V^2/Hz). Then the model, compiled and run in Icarus (iverilog -g2012; vvp, point mode),
 # and on stdout: s21_err_db = max over both ranges of |model S21 - transistor S21| (dB), the transistors'
@@ -49,7 +49,10 @@ namespace eval model {
     variable states {k0 k1 k2 k3 k4 k5 k6 k7 dv dt}
     variable ranges {full 0 listen 1}
     # The lna subcircuit's inductors: instance, interface name, the two nets it must join.
-    variable inductors {xlg lg {rfin rfg} xls ls {s1 vss} xlint lint {d1 sh} xlout lout {vdd d2}}
+    variable inductors {xlg lg {rfin rfg} xls ls {s1 vss_in} xlint lint {d1 sh} xlout lout {vdd d2}}
+    # vss_in's two bondwires to the board in every bench (bench/bondwire.spice: xbwin vss_in 0 bondwire n=2,
+    # 0.5 nH and 0.05 ohm a wire), in series with Ls in the LNA: the model's lbw (H) and rbw (ohm).
+    variable bw_in {n 2 lw 0.5e-9 rw 0.05}
     # The core's instance line in ip/lna.spice that the fixtures copy (pins in this order).
     variable core_pins {rfg s1 d1 sh d2 rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2}
     # The model's point-mode figures that must all be printed (interface.md).
@@ -382,13 +385,15 @@ proc model::tr_head {title lines} {
         ".include [provant::env SIGNOFF_NETLIST]" \
         ".include [file join $root models inductor_q10.spice]" \
         ".include [file join $root bench pins.spice]" \
+        ".include [file join $root bench bondwire.spice]" \
         $lines \
         ".param listen_on=0 code_in=0 code_mid=0" \
         "vdd vdd 0 {vdd}" \
         "ren vdd en 1k" \
         "xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}" \
         "cpad1 rfin 0 $cpad" \
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna" \
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna" \
+        "xbwin vss_in 0 bondwire n=[dict get $model::bw_in n]" \
         "cpad2 rfout 0 $cpad" \
         ] \n]\n"
 }
@@ -550,7 +555,9 @@ provant::main [info script] {
         lg [dict get $ind lg] ls [dict get $ind ls] lint [dict get $ind lint] lout [dict get $ind lout] \
         ind_q [dict get $loss q] ind_fq [dict get $loss fq] ccoup $model::ccoup dvdd $model::dvdd dtemp $model::dtemp \
         cin_full [dict get $codes cin_full] cmid_full [dict get $codes cmid_full] \
-        cin_listen [dict get $codes cin_listen] cmid_listen [dict get $codes cmid_listen]]
+        cin_listen [dict get $codes cin_listen] cmid_listen [dict get $codes cmid_listen] \
+        lbw [expr {[dict get $model::bw_in lw] / [dict get $model::bw_in n]}] \
+        rbw [expr {[dict get $model::bw_in rw] / [dict get $model::bw_in n]}]]
     set comments [list "written by tools/model.tcl (bench model, signoff/lna.toml); interface.md of the model's brief" \
         "corner $corner: vdd $vdd V, temp $temp C, trim_row $row" \
         "netlist $netlist" \

@@ -37,7 +37,7 @@ proc trim::top_lines {path} {
 }
 
 # The deck's common part: title, the corner's header, the netlist under test, the inductors, the pin
-# drivers, the top subcircuit and the supply, enable and pin fixture.
+# drivers, the top subcircuit, the supply, enable and pin fixture and vss_in's two bondwires (bench/bondwire.spice).
 proc trim::head {title} {
     variable root
     join [list $title \
@@ -46,11 +46,13 @@ proc trim::head {title} {
         ".include [provant::env SIGNOFF_NETLIST]" \
         ".include [file join $root models inductor_q10.spice]" \
         ".include [file join $root bench pins.spice]" \
+        ".include [file join $root bench bondwire.spice]" \
         [top_lines [file join $root ip lna.spice]] \
         ".param listen_on=0 code_in=3 code_mid=3" \
         "vdd vdd 0 {vdd}" \
         "ren vdd en 1k" \
         "xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}" \
+        "xbwin vss_in 0 bondwire n=2" \
         ] \n
 }
 
@@ -76,7 +78,7 @@ proc trim::sweep_deck {dir} {
     append text \n [join {
         "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
         "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
         "cpad2 rfout 0 100f"
         "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"
         ".control"
@@ -112,7 +114,7 @@ proc trim::nf_deck {dir cases} {
         "vsrc src 0 dc 0 ac 1"
         "rsrc src rfin 50 noisy=0"
         "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
         "cpad2 rfout 0 100f"
         "rload rfout 0 50 noisy=0"
         ".control"

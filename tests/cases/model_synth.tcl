@@ -169,7 +169,7 @@ proc block_noise {y gammas gs} {
 puts "# made by tests/cases/model_synth.tcl (tclsh), a synthetic core of plain R, C and controlled sources; not a simulation"
 puts "# corner synthetic, 290 K; hand formulas in tests/model.test"
 foreach {n v} [list vdd 1.2 temp $temp freq $f z0 $z0 cpad 100e-15 lg $lg ls $ls lint $lint lout $lout ind_q $indq \
-                   ind_fq $f ccoup $ccoup dvdd 0.06 dtemp 10 cin_full 2 cmid_full 5 cin_listen 6 cmid_listen 1] {
+                   ind_fq $f ccoup $ccoup dvdd 0.06 dtemp 10 cin_full 2 cmid_full 5 cin_listen 6 cmid_listen 1 lbw 0 rbw 0] {
     puts "$n $v"
 }
 foreach {r gs0 idd gam} {full 1.0 7e-3 {2.0 1.5} listen 0.5 2.5e-3 {2.5 1.2}} {
