@@ -77,10 +77,11 @@ def farm(cell, x1, y1, x2, y2, bottom, top):
 # so the fingers' contact rows are listed with their current and no limit.
 JMAX = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0,
         "TopMetal2": 16.0, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
-# The stack current (vdd, Lout, M2, sh, Lint, M1, Ls) at ff_hot (1.32 V, 85 C), its largest: 10.76 mA from
-# `signoff sim signoff/lna.toml op --corner ff_hot` (istack_ma, extracted core, commit f6ffd7e). Every shape
-# is sized for 1.25 times that (I_STACK): room for the mismatch samples' spread and a die hotter than 85 C.
-I_OP_FF_HOT = 10.76
+# The stack current (vdd, Lout, M2, sh, Lint, M1, Ls) at ff_hot (1.32 V, 85 C), its largest: 11.17 mA from
+# `signoff sim signoff/lna.toml op --corner ff_hot` (istack_ma, extracted core, commit 3ab5f08, vss_in with its
+# two bondwires). Every shape is sized for 1.25 times that (I_STACK): room for the mismatch samples' spread
+# and a die hotter than 85 C.
+I_OP_FF_HOT = 11.17
 I_STACK = 1.25 * I_OP_FF_HOT
 RATED = []      # (shape, current mA, limit mA, what the limit counts)
 

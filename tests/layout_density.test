@@ -34,26 +34,34 @@ tcltest::test density-clean-builds {the committed layout builds, and writes its 
         [regexp {least margin} [lindex $build 1]]
 } -result {0 1 1}
 
-tcltest::test density-m1-riser-share {an M1 drain riser carries 2/24 of 1.25 x 10.76 mA = 1.121 mA against
+# The design current as the script states it: 1.25 x the op bench's ff_hot stack current
+regexp -line {^I_OP_FF_HOT = (\S+)} [t::slurp [file join $::root layout lna_core.py]] -> i_op
+set i_d [expr {1.25 * $i_op}]
+
+tcltest::test density-m1-riser-share {an M1 drain riser carries 2/24 of the design current, against
         3 x 0.30 um x 2 mA/um = 1.8 mA} -body {
-    rated $clean "M1W drain riser 5"
-} -result {1.121 1.800}
+    lassign [rated $clean "M1W drain riser 5"] i lim
+    list [t::near $i [expr {2.0 / 24 * $i_d}] 0.001] $lim
+} -result {ok 1.800}
 
-tcltest::test density-m2-riser-share {an M2 source riser carries 2/50 of it (0.538 mA) on two metals (1.2 mA);
-        the end strip half that} -body {
-    list [rated $clean "M2 source riser 2"] [rated $clean "M2 source riser 0"]
-} -result {{0.538 1.200} {0.269 1.200}}
+tcltest::test density-m2-riser-share {an M2 source riser carries 2/50 of it on two metals (1.2 mA); the
+        end strip half that} -body {
+    lassign [rated $clean "M2 source riser 2"] i lim
+    lassign [rated $clean "M2 source riser 0"] i0 lim0
+    list [t::near $i [expr {2.0 / 50 * $i_d}] 0.001] $lim [t::near $i0 [expr {1.0 / 50 * $i_d}] 0.001] $lim0
+} -result {ok 1.200 ok 1.200}
 
-tcltest::test density-pin {the s1 pin carries the whole 13.45 mA on 8 um of Metal3 (16 mA)} -body {
-    rated $clean "s1 pin (Ls's landing)"
-} -result {13.450 16.000}
+tcltest::test density-pin {the s1 pin carries the whole design current on 8 um of Metal3 (16 mA)} -body {
+    lassign [rated $clean "s1 pin (Ls's landing)"] i lim
+    list [t::near $i $i_d 0.001] $lim
+} -result {ok 16.000}
 
 set bad [copy_layout [file join $::cases narrow_m1_riser.patch]]
 set fail [make_layout $bad]
 
 tcltest::test density-narrow-riser-fails {one M1 riser narrowed to 0.18 um stops the build, naming it} -body {
     list [lindex $fail 0] \
-        [regexp {current density: M1W drain riser 5 carries 1\.121 mA, over its limit 1\.080 mA} [lindex $fail 1]] \
+        [regexp {current density: M1W drain riser 5 carries \S+ mA, over its limit 1\.080 mA} [lindex $fail 1]] \
         [file exists [file join $bad build gds lna_core.gds]]
 } -result {1 1 0}
 
