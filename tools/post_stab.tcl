@@ -17,25 +17,12 @@ provant::main [info script] {
     set dir [provant::env SIGNOFF_DIR]
     set files [lsort [glob -nocomplain -directory $dir stab_*.txt]]
     if {[llength $files] == 0} { error "no stab_*.txt in $dir" }
-    set ks {}
-    set ds {}
-    foreach file $files {
-        set table [wrdata::read $file]
-        set f [wrdata::real $table frequency]
-        if {[lindex $f 0] > 1e8 * (1 + 1e-6) || [lindex $f end] < 2e10 * (1 - 1e-6)} {
-            error "$file spans [lindex $f 0] to [lindex $f end] Hz, not 0.1 to 20 GHz"
-        }
-        set r [sparam::stability $table]
-        set name [file tail $file]
-        puts stderr [format "%s: K %.4f at %.4g Hz, |Delta| %.4f at %.4g Hz" $name \
-            [dict get $r k_min] [dict get $r k_freq] [dict get $r delta_max] [dict get $r delta_freq]]
-        lappend ks [list [list $name [dict get $r k_freq]] [dict get $r k_min]]
-        lappend ds [list [list $name [dict get $r delta_freq]] [dict get $r delta_max]]
+    set r [sparam::worst $files]
+    foreach e [dict get $r each] {
+        puts stderr [format "%s: K %.4f at %.4g Hz, |Delta| %.4f at %.4g Hz" {*}$e]
     }
-    lassign [pick::worst $ks min] kwhere k
-    lassign [pick::worst $ds max] dwhere d
     puts stderr [format "worst K %.4f in %s at %.4g Hz; worst |Delta| %.4f in %s at %.4g Hz" \
-        $k [lindex $kwhere 0] [lindex $kwhere 1] $d [lindex $dwhere 0] [lindex $dwhere 1]]
-    provant::figure k_min $k
-    provant::figure delta_max $d
+        [dict get $r k_min] [dict get $r k_file] [dict get $r k_freq] [dict get $r delta_max] [dict get $r delta_file] [dict get $r delta_freq]]
+    provant::figure k_min [dict get $r k_min]
+    provant::figure delta_max [dict get $r delta_max]
 }

@@ -80,3 +80,29 @@ proc sparam::stability {table} {
     lassign [pick::worst $ds max] df d
     dict create k_min $k k_freq $kf delta_max $d delta_freq $df points [llength $f]
 }
+
+# Least K and largest |Delta| over several wrdata tables (as sparam::stability reads them), each of which
+# must span 0.1 to 20 GHz: a dict with k_min, k_file, k_freq, delta_max, delta_file, delta_freq and each
+# (a list of {file k_min k_freq delta_max delta_freq}, one a table). No table at all is an error.
+proc sparam::worst {files} {
+    if {[llength $files] == 0} { error "sparam: no stability table" }
+    set ks {}
+    set ds {}
+    set each {}
+    foreach file $files {
+        set table [wrdata::read $file]
+        set f [wrdata::real $table frequency]
+        if {[lindex $f 0] > 1e8 * (1 + 1e-6) || [lindex $f end] < 2e10 * (1 - 1e-6)} {
+            error "$file spans [lindex $f 0] to [lindex $f end] Hz, not 0.1 to 20 GHz"
+        }
+        set r [stability $table]
+        set name [file tail $file]
+        lappend each [list $name [dict get $r k_min] [dict get $r k_freq] [dict get $r delta_max] [dict get $r delta_freq]]
+        lappend ks [list [list $name [dict get $r k_freq]] [dict get $r k_min]]
+        lappend ds [list [list $name [dict get $r delta_freq]] [dict get $r delta_max]]
+    }
+    lassign [pick::worst $ks min] kwhere k
+    lassign [pick::worst $ds max] dwhere d
+    dict create k_min $k k_file [lindex $kwhere 0] k_freq [lindex $kwhere 1] \
+        delta_max $d delta_file [lindex $dwhere 0] delta_freq [lindex $dwhere 1] each $each
+}

@@ -4,155 +4,13 @@
 # netlist under test: lna_core and its blocks, schematic or extracted), SIGNOFF_CORNER and
 # SIGNOFF_TRIM_ROW set.
 #
-# It writes two ngspice decks into $SIGNOFF_DIR, each with the fixture of bench/sp_full.sp (50 ohm ports
-# through 100 fF of pad, vdd {vdd}, en through 1 kOhm from vdd, range and codes through bench/pins.spice)
-# around the lna top, whose subcircuit lines are read from ip/lna.spice at run time (its .include of
-# ip/lna_core.spice is not taken: the netlist under test supplies lna_core):
-#   trim_sweep.sp  one run; for each range (listen_on 0, 1) and each of the 64 code pairs, alterparam and
-#                  reset, S-parameters at 4.4 GHz (at_r<range>_<cin>_<cmid>.txt) and from 0.1 to 22.4 GHz at
-#                  20 points a decade (sweep_r<range>_<cin>_<cmid>.txt; the grid's first point past 20 GHz)
-#                  and frees the plots of the pair (destroy all): kept, the 256 plots of the extracted core
-#                  grew past 12 GB and the kernel killed ngspice (make trim on the extraction, two corners at once)
-#   trim_nf.sp     .noise at 4.4 GHz at the chosen and the fixed pair (3,3) of each range, source and load
-#                  noisy=0 as bench/nf.sp (noise_<range>_<chosen|fixed>.txt), and the supply current of
-#                  each operating point (op_<range>_<chosen|fixed>.txt)
-# The choice is tools/trimchoice.tcl's. Output: pairs.csv (every pair's figures and whether it is
-# stable), trim.csv (this corner's two rows, read by tools/trim_table.tcl), and on stdout the figures as
-# `name = number`. Any failed simulation, missing or garbled table, or a range with no stable pair exits 1.
+# It runs the search of tools/trimrun.tcl (its decks trim_sweep.sp and trim_nf.sp, the 64 pairs of both
+# ranges, the choice of tools/trimchoice.tcl) on $SIGNOFF_NETLIST as it is. Output: pairs.csv (every pair's
+# figures and whether it is stable), trim.csv (this corner's two rows, read by tools/trim_table.tcl), and
+# on stdout the figures as `name = number`. Any failed simulation, missing or garbled table, or a range
+# with no stable pair exits 1.
 
 source [file join [file dirname [info script]] lib.tcl]
-
-namespace eval trim {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable fixed {3 3}
-}
-
-# The lines of the lna subcircuit, from .subckt lna to .ends lna, of the top netlist at path (exactly one).
-proc trim::top_lines {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {[catch {provant::top_lines $text} why]} { error "$path: $why" }
-    return $why
-}
-
-# The deck's common part: title, the corner's header, the netlist under test, the inductors, the pin
-# drivers, the top subcircuit and the supply, enable and pin fixture.
-proc trim::head {title} {
-    variable root
-    join [list $title \
-        "* Written by tools/trim.tcl for corner [provant::env SIGNOFF_CORNER]." \
-        ".include [provant::env SIGNOFF_HEADER]" \
-        ".include [provant::env SIGNOFF_NETLIST]" \
-        ".include [file join $root models inductor_q10.spice]" \
-        ".include [file join $root bench pins.spice]" \
-        [top_lines [file join $root ip lna.spice]] \
-        ".param listen_on=0 code_in=3 code_mid=3" \
-        "vdd vdd 0 {vdd}" \
-        "ren vdd en 1k" \
-        "xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}" \
-        ] \n
-}
-
-# Runs ngspice on deck in dir; error on a non-zero exit or an error line in the log.
-proc trim::ngspice {dir deck} {
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $deck >& $log} why]
-    cd $here
-    set f [open [file join $dir $log]]
-    set text [read $f]
-    close $f
-    if {$rc} { error "ngspice failed on [file join $dir $deck]: $why" }
-    foreach pattern {{[Ee]rror} {[Tt]imestep too small} {source stepping failed} {aborted}} {
-        if {[regexp -line -- "^.*${pattern}.*\$" $text line]} { error "ngspice on [file join $dir $deck]: $line" }
-    }
-}
-
-proc trim::sweep_deck {dir} {
-    set codes {0 1 2 3 4 5 6 7}
-    set text [head "Provant LNA trim search: S-parameters at 4.4 GHz and a stability sweep, both ranges, all 64 code pairs"]
-    append text \n [join {
-        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
-        "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
-        "cpad2 rfout 0 100f"
-        "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"
-        ".control"
-        "set wr_singlescale"
-        "set wr_vecnames"
-        "foreach r 0 1"
-    } \n]
-    append text \n "  foreach ci $codes" \n "    foreach cm $codes" \n [join {
-        "      alterparam listen_on = $r"
-        "      alterparam code_in = $ci"
-        "      alterparam code_mid = $cm"
-        "      reset"
-        "      sp lin 1 4.4e9 4.4e9"
-        "      wrdata at_r{$r}_{$ci}_{$cm}.txt s_1_1 s_2_1 s_1_2 s_2_2"
-        "      sp dec 20 0.1e9 22.4e9"
-        "      wrdata sweep_r{$r}_{$ci}_{$cm}.txt s_1_1 s_2_1 s_1_2 s_2_2"
-        "      destroy all"
-        "    end"
-        "  end"
-        "end"
-        ".endc"
-        ".end"
-    } \n] \n
-    set f [open [file join $dir trim_sweep.sp] w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# cases: a list of {name listen_on cin cmid}
-proc trim::nf_deck {dir cases} {
-    set text [head "Provant LNA trim search: noise figure at 4.4 GHz at the chosen and the fixed code pairs"]
-    append text \n [join {
-        "vsrc src 0 dc 0 ac 1"
-        "rsrc src rfin 50 noisy=0"
-        "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
-        "cpad2 rfout 0 100f"
-        "rload rfout 0 50 noisy=0"
-        ".control"
-        "set numdgt=12"
-    } \n] \n
-    foreach c $cases {
-        lassign $c name r ci cm
-        append text [join [list \
-            "alterparam listen_on = $r" \
-            "alterparam code_in = $ci" \
-            "alterparam code_mid = $cm" \
-            "reset" \
-            "op" \
-            "let idd_ma = -i(vdd)*1000" \
-            "print idd_ma > op_$name.txt" \
-            "noise v(rfout) vsrc lin 1 4.4e9 4.4e9 1" \
-            "print all > noise_$name.txt" \
-            ] \n] \n
-    }
-    append text ".endc\n.end\n"
-    set f [open [file join $dir trim_nf.sp] w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# The supply current in mA printed by `print idd_ma > FILE`.
-proc trim::idd {path} {
-    set text [wrdata::whole $path trim "cut short"]
-    if {![regexp -line {^\s*idd_ma\s*=\s*(\S+)\s*$} $text -> v] || ![string is double -strict $v]} {
-        error "trim: $path holds no idd_ma = number"
-    }
-    return $v
-}
-
-proc trim::find {pairs cin cmid} {
-    foreach p $pairs {
-        if {[dict get $p cin] == $cin && [dict get $p cmid] == $cmid} { return $p }
-    }
-    error "trim: no pair ($cin,$cmid) was measured"
-}
 
 provant::main [info script] {
     set dir [provant::env SIGNOFF_DIR]
@@ -160,75 +18,26 @@ provant::main [info script] {
     set row [provant::env SIGNOFF_TRIM_ROW]
     provant::env SIGNOFF_HEADER
     provant::env SIGNOFF_NETLIST
-    foreach old [glob -nocomplain -directory $dir at_r*.txt sweep_r*.txt noise_*.txt op_*.txt pairs.csv trim.csv] {
-        file delete $old
-    }
+    file delete -force [file join $dir trim.csv]
+    set run [trimrun::search $dir [provant::env SIGNOFF_NETLIST]]
 
-    trim::sweep_deck $dir
-    trim::ngspice $dir trim_sweep.sp
-
-    # every pair's figures, then the choice of each range
-    set lines [list "range,cin,cmid,s21_db,s11_db,k_min,k_freq_hz,delta_max,delta_freq_hz,stable"]
-    set ranges {full 0 listen 1}
-    foreach {range r} $ranges {
-        set pairs {}
-        for {set ci 0} {$ci < 8} {incr ci} {
-            for {set cm 0} {$cm < 8} {incr cm} {
-                set m [trimchoice::measure [file join $dir at_r${r}_${ci}_${cm}.txt] [file join $dir sweep_r${r}_${ci}_${cm}.txt]]
-                set p [trimchoice::pair $ci $cm [dict get $m s21] [dict get $m s11] [dict get $m k_min] [dict get $m delta_max]]
-                lappend pairs $p
-                lappend lines [format "%s,%d,%d,%.6f,%.6f,%.6f,%.6g,%.6f,%.6g,%d" $range $ci $cm \
-                    [dict get $m s21] [dict get $m s11] [dict get $m k_min] [dict get $m k_freq] \
-                    [dict get $m delta_max] [dict get $m delta_freq] [trimchoice::is_stable $p]]
-            }
-        }
-        set all($range) $pairs
-    }
-    set f [open [file join $dir pairs.csv] w]
-    puts $f [join $lines \n]
-    close $f
-    set pick(full) [trimchoice::full $all(full)]
-    set pick(listen) [trimchoice::listen $all(listen)]
-
-    set cases {}
-    foreach {range r} $ranges {
-        set c [dict get $pick($range) pair]
-        lappend cases [list ${range}_chosen $r [dict get $c cin] [dict get $c cmid]]
-        lappend cases [list ${range}_fixed $r {*}$trim::fixed]
-    }
-    trim::nf_deck $dir $cases
-    trim::ngspice $dir trim_nf.sp
-
-    set csv [list "corner,trim_row,range,cin,cmid,s21_db,s11_db,nf_db,k_min,delta_max,rule,status,stable_pairs,fixed_cin,fixed_cmid,fixed_s21_db,fixed_s11_db,fixed_nf_db,fixed_k_min,fixed_delta_max"]
-    foreach {range r} $ranges {
-        set c [dict get $pick($range) pair]
-        set x [trim::find $all($range) {*}$trim::fixed]
-        set nf [trimchoice::nf [file join $dir noise_${range}_chosen.txt]]
-        set nfx [trimchoice::nf [file join $dir noise_${range}_fixed.txt]]
-        set idd [trim::idd [file join $dir op_${range}_chosen.txt]]
-        trim::idd [file join $dir op_${range}_fixed.txt]
-        lappend csv [format "%s,%d,%s,%d,%d,%.6f,%.6f,%.6f,%.6f,%.6f,%s,%s,%d,%d,%d,%.6f,%.6f,%.6f,%.6f,%.6f" \
-            $corner $row $range [dict get $c cin] [dict get $c cmid] [dict get $c s21] [dict get $c s11] $nf \
-            [dict get $c k_min] [dict get $c delta_max] [dict get $pick($range) rule] [dict get $pick($range) status] \
-            [dict get $pick($range) stable] {*}$trim::fixed [dict get $x s21] [dict get $x s11] $nfx \
-            [dict get $x k_min] [dict get $x delta_max]]
-        puts stderr [format "%s %s: (%d,%d) by rule %s (%s), %d of 64 pairs stable" $corner $range \
-            [dict get $c cin] [dict get $c cmid] [dict get $pick($range) rule] [dict get $pick($range) status] [dict get $pick($range) stable]]
+    trimrun::spit [file join $dir trim.csv] [trimrun::csv $corner $row $run]\n
+    foreach range {full listen} {
+        set pick [dict get $run $range pick]
+        set c [dict get $pick pair]
+        set x [dict get $run $range fixed]
         provant::figure cin_$range [dict get $c cin]
         provant::figure cmid_$range [dict get $c cmid]
         provant::figure s21_${range}_db [dict get $c s21]
         provant::figure s11_${range}_db [dict get $c s11]
-        provant::figure nf_${range}_db $nf
+        provant::figure nf_${range}_db [dict get $run $range nf]
         provant::figure k_min_$range [dict get $c k_min]
-        provant::figure stable_$range [dict get $pick($range) stable]
-        provant::figure met_$range [expr {[dict get $pick($range) status] eq "met"}]
-        provant::figure idd_${range}_ma $idd
+        provant::figure stable_$range [dict get $pick stable]
+        provant::figure met_$range [expr {[dict get $pick status] eq "met"}]
+        provant::figure idd_${range}_ma [dict get $run $range idd]
         provant::figure s21_${range}_fixed_db [dict get $x s21]
         provant::figure s11_${range}_fixed_db [dict get $x s11]
-        provant::figure nf_${range}_fixed_db $nfx
+        provant::figure nf_${range}_fixed_db [dict get $run $range nf_fixed]
         provant::figure k_min_${range}_fixed [dict get $x k_min]
     }
-    set f [open [file join $dir trim.csv] w]
-    puts $f [join $csv \n]
-    close $f
 }

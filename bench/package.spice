@@ -1,0 +1,19 @@
+* lna_package: the LNA in its package (architecture.md, Package, decoupling and current density; design
+* review D2, S2). The board holds the supply, the RF ports, their pads and the control-pin drivers on its
+* ground, node 0; the die reaches it through bond wires (bench/bondwire.spice, each 0.5 nH and 0.05 ohm
+* unless stated):
+*   vdd     one pad, one wire of 1 nH and 0.1 ohm from the board's supply vdd to the die's vdd_die
+*   vss     two pads, two wires (n=2): the die's ground vss_die (the core's vss: decoupling, Cbyp, Ctap2,
+*           the bias, the output's return) to the board's ground
+*   vss_in  two pads, two wires (n=2): the input loop's return (Ls, bank_gs's side, the input pad's ground)
+*           to the board's ground, as in every bench (counted into Ls)
+*   rfin, rfout, en, listen and the six code pins: on the board's nets as they are (the RF pads' 100 fF
+*           and the ports are the bench's, on node 0)
+* Ports: rfin rfout vdd (the board's supply) en listen cin0 cin1 cin2 cmid0 cmid1 cmid2.
+.include bondwire.spice
+.subckt lna_package rfin rfout vdd en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
+xbwvdd vdd vdd_die bondwire n=1 lw=1n rw=0.1
+xbwvss vss_die 0 bondwire n=2
+xbwin vss_in 0 bondwire n=2
+xlna rfin rfout vdd_die vss_die vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+.ends lna_package
