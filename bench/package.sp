@@ -8,6 +8,7 @@ Provant LNA in its package: S-parameters at 4.4 GHz and stability from 0.1 to 20
 * least K (k_min) and the largest |Delta| (delta_max) over all ten.
 .include ../ip/lna.spice
 .include ../trim/codes.spice
+.include bondwire.spice
 .include package.spice
 .param vdd=1.2 listen_on=0 code_in={cin_full} code_mid={cmid_full}
 .include fixture.spice

@@ -9,8 +9,8 @@
 *           to the board's ground, as in every bench (counted into Ls)
 *   rfin, rfout, en, listen and the six code pins: on the board's nets as they are (the RF pads' 100 fF
 *           and the ports are the bench's, on node 0)
-* Ports: rfin rfout vdd (the board's supply) en listen cin0 cin1 cin2 cmid0 cmid1 cmid2.
-.include bondwire.spice
+* Ports: rfin rfout vdd (the board's supply) en listen cin0 cin1 cin2 cmid0 cmid1 cmid2. The deck includes
+* the lna (ip/lna.spice) and bench/bondwire.spice beside this file.
 .subckt lna_package rfin rfout vdd en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
 xbwvdd vdd vdd_die bondwire n=1 lw=1n rw=0.1
 xbwvss vss_die 0 bondwire n=2

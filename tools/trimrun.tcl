@@ -33,7 +33,9 @@ proc trimrun::top_lines {path} {
 }
 
 # The deck's common part: title, the corner's header, the netlist under test, the inductors, the pin
-# drivers, the top subcircuit and the supply, enable and pin fixture.
+# drivers, the bondwire (bench/bondwire.spice), the top subcircuit and the supply, enable and pin fixture.
+# Each deck adds the LNA and its grounds: the trim decks vss_in's two bondwires (counted into Ls, as in
+# every bench), tools/merged.tcl the package (bench/package.spice).
 proc trimrun::head {title netlist} {
     variable root
     join [list $title \
@@ -42,6 +44,7 @@ proc trimrun::head {title netlist} {
         ".include $netlist" \
         ".include [file join $root models inductor_q10.spice]" \
         ".include [file join $root bench pins.spice]" \
+        ".include [file join $root bench bondwire.spice]" \
         [top_lines [file join $root ip lna.spice]] \
         ".param listen_on=0 code_in=3 code_mid=3" \
         "vdd vdd 0 {vdd}" \
@@ -78,7 +81,8 @@ proc trimrun::sweep_deck {dir netlist} {
     append text \n [join {
         "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
         "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xbwin vss_in 0 bondwire n=2"
         "cpad2 rfout 0 100f"
         "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"
         ".control"
@@ -112,7 +116,8 @@ proc trimrun::nf_deck {dir netlist cases} {
         "vsrc src 0 dc 0 ac 1"
         "rsrc src rfin 50 noisy=0"
         "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xbwin vss_in 0 bondwire n=2"
         "cpad2 rfout 0 100f"
         "rload rfout 0 50 noisy=0"
         ".control"
