@@ -40,17 +40,9 @@ proc merged::stab_cases {run} {
 
 proc merged::stab_deck {dir netlist cases} {
     set text [trimrun::head "Provant LNA, merged view: stability of the LNA in its package from 0.1 to 20 GHz" $netlist]
-    append text \n [join [list \
-        ".include [file join $trimrun::root bench package.spice]" \
-        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
-        "cpad1 rfin 0 100f" \
-        "xdut rfin rfout vdd en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_package" \
-        "cpad2 rfout 0 100f" \
-        "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        ] \n] \n
+    append text \n ".include [file join $trimrun::root bench package.spice]" \n [trimrun::sp_ports {
+        "xdut rfin rfout vdd en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_package"
+    }] \n
     foreach c $cases {
         lassign $c r ci cm
         append text [join [list \

@@ -75,21 +75,28 @@ proc trimrun::spit {path text} {
     close $f
 }
 
+# The S-parameter fixture around the LNA's lines dut (a list): 50 ohm ports through 100 fF of pad at rfin
+# and rfout on node 0, then the start of the control block that writes wrdata tables with their names.
+proc trimrun::sp_ports {dut} {
+    join [list \
+        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
+        "cpad1 rfin 0 100f" \
+        {*}$dut \
+        "cpad2 rfout 0 100f" \
+        "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        ] \n
+}
+
 proc trimrun::sweep_deck {dir netlist} {
     set codes {0 1 2 3 4 5 6 7}
     set text [head "Provant LNA trim search: S-parameters at 4.4 GHz and a stability sweep, both ranges, all 64 code pairs" $netlist]
-    append text \n [join {
-        "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
-        "cpad1 rfin 0 100f"
+    append text \n [sp_ports {
         "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
         "xbwin vss_in 0 bondwire n=2"
-        "cpad2 rfout 0 100f"
-        "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"
-        ".control"
-        "set wr_singlescale"
-        "set wr_vecnames"
-        "foreach r 0 1"
-    } \n]
+    }] \n "foreach r 0 1"
     append text \n "  foreach ci $codes" \n "    foreach cm $codes" \n [join {
         "      alterparam listen_on = $r"
         "      alterparam code_in = $ci"
