@@ -13,8 +13,8 @@
 .include ../models/inductor_q10.spice
 .include lna_core.spice
 .subckt lna rfin rfout vdd vss vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2
-xlg rfin rfg ind_q10 l=4.0n     $ gate inductor: with Ls, resonates Ct (Cgs1 + Cex + bank_gs + g1 wiring) at 4.4 GHz; 4.0 nH with Ls 0.4 nH and Rg 40 ohm (ip/lna_core.spice) matches at every corner on the extracted core (4.5 nH on the schematic before Rg)
-xls s1 vss_in ind_q10 l=0.15n   $ source degeneration: Re(Zin) = Rg + gm1 Ls / Ct, Ls = this 0.15 nH plus vss_in's two bondwires (0.25 nH). 0.4 nH in all with Rg 40 ohm on the extracted core, where M1's fingers are separate devices and the kit's per-device gate resistance shrinks 24-fold; Ls 0.85 nH alone matched but left K at 0.55 (ff_cold); Rg 20-40 ohm, Ls 0.25-0.85 nH, Lg 3.75-4.5 nH swept on the extraction
+xlg rfin rfg ind_q10 l=4.5n     $ gate inductor: with Ls, resonates the input loop's capacitance at 4.4 GHz; 4.5 nH centres S11 in both views of the RF transistors and on the package (Rg 10 ohm, Rg2 20 ohm; 3.75-4.55 nH swept on the extraction)
+xls s1 vss_in ind_q10 l=0.3n    $ source degeneration: Re(Zin) = Rg + gm1 Ls / Ct, Ls = this 0.3 nH plus vss_in's two bondwires (0.25 nH), 0.55 nH in all: with Rg cut to 10 ohm, more Ls keeps Re(Zin) near 50 ohm (0.15-0.45 nH swept on the extraction)
 xlint d1 sh ind_q10 l=1.2n      $ interstage inductor: with bank_mid at code 3 the gain peaks at every corner (1.1 nH put the peak at code 5); carries the stack current
 xlout vdd d2 ind_q10 l=1.15n    $ output inductor: the d2 tank, tapped to 50 ohm by Ctap1/Ctap2; carries the stack current
 xcore rfg s1 d1 sh d2 rfout vdd vss en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_core

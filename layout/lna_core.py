@@ -187,6 +187,12 @@ def bus(cell, name, x1, y1, x2, y2, current):
     return (x1, y1, x2, y2)
 
 
+def rsil(cell, x, y, l):
+    """A silicided poly resistor rsil, 2 um wide and l um long, at (x, y): contact heads south of y and north
+    of y + l, as the kit's PCell draws them."""
+    pcell(cell, "rsil", x, y, w="2u", l=fmt(l), b="0")
+
+
 def mim(cell, x, y, s, t=None):
     """A cap_cmim of s x t um (t = s unless given) with its MIM at (x, y): bottom plate Metal5 0.6 um round,
     top plate TopMetal1."""
@@ -199,6 +205,7 @@ RING = 3.0                      # the vss ring on Metal4 round the outline
 Y0 = 162.0                      # active bottom of M1, md and M2
 YV = Y0 - 12.0                  # the vss bus on Metal4 under the signal row (3 um)
 X_M1, X_M2 = 52.0, 122.0
+L_RG, L_RG2 = 1.6, 4.5          # Rg (about 10 ohm) and Rg2 (about 20 ohm): rsil 2 um wide, R = 4.5 + 3.47 l ohm, l in um
 XT = 182.0                      # Ctap1's MIM west edge; Ctap2 and Rdq2 follow it
 X_VDD = 243.0                   # the vdd trunk's riser on Metal3 (under the lower decoupling pair)
 X_IIN = 73.3                    # iin's Metal2 run south, between M1's ring and Cc
@@ -225,18 +232,19 @@ def draw_signal(c, pins):
     g1 = (X_M1 - 1.35, Y0 + 2.0)
     kit.via(c, g1[0], g1[1], "GatPoly", "Metal2", cols=3, rows=8)              # M1's gate g1m
     box(c, "Metal5", 40.5, Y0 + 1.0, g1[0] + 0.6, Y0 + 11.0)                   # g1: Cblk's plate, Cex, bank_gs, Rb1
-    # Rg (rsil 2 x 10.2 um, about 40 ohm) west of M1's ring: south end on g1 (up to the Metal5 above),
+    # Rg (rsil 2 x 1.6 um, about 10 ohm) west of M1's ring: south end on g1 (up to the Metal5 above),
     # north end on Metal2 east to M1's gate stack
     xr, yr = 41.5, Y0 - 0.5
-    pcell(c, "rsil", xr, yr, w="2u", l="10.2u", b="0")
+    rsil(c, xr, yr, L_RG)
     box(c, "Metal1", xr + 0.02, yr - 1.5, xr + 1.98, yr - 0.07)
     farm(c, xr, yr - 2.0, xr + 2.0, yr - 1.2, "Metal1", "Metal5")
     box(c, "Metal5", xr, yr - 2.0, xr + 2.0, Y0 + 1.5)
-    farm(c, xr + 0.02, yr + 10.27, xr + 1.98, yr + 10.53, "Metal1", "Metal2")
-    box(c, "Metal2", xr + 0.02, yr + 10.2, xr + 1.98, yr + 10.6)
-    box(c, "Metal2", xr + 1.5, yr + 9.0, xr + 1.98, yr + 10.6)
-    box(c, "Metal2", xr + 1.5, yr + 9.0, g1[0] + 0.35, yr + 9.4)
-    box(c, "Metal2", g1[0] - 0.35, g1[1], g1[0] + 0.35, yr + 9.4)
+    yt = yr + L_RG                                   # the north contact head
+    farm(c, xr + 0.02, yt + 0.07, xr + 1.98, yt + 0.33, "Metal1", "Metal2")
+    box(c, "Metal2", xr + 0.02, yt, xr + 1.98, yt + 0.4)
+    box(c, "Metal2", xr + 1.5, yt - 1.2, xr + 1.98, yt + 0.4)
+    box(c, "Metal2", xr + 1.5, yt - 1.2, g1[0] + 0.35, yt - 0.8)
+    box(c, "Metal2", g1[0] - 0.6, yt - 1.2, g1[0] + 0.6, g1[1])                 # into the stack, no notch
     # md: one active of three 4 um fingers, dummy, md, dummy, 0.3 um from each half (the halves' pitch is
     # kept by md's own gate pitch). Strips 0 and 1 on vss, 2 and 3 on iin: the west dummy is all vss, the
     # east one has source, drain and gate on iin; LVS drops both as shorted.
@@ -309,8 +317,19 @@ def draw_signal(c, pins):
     d2_bus = bus(c, "M2 drain bus (d2)", m2.x - 0.1, Y0 - GAP - HB, m2.x2 + 0.1, Y0 - GAP, I_STACK)
     sh_bus = bus(c, "M2 source bus (sh)", m2.x - 0.1, Y0 + 4.0 + GAP, m2.x2 + 0.1, Y0 + 4.0 + GAP + HB, I_STACK)
     ptap_ring(c, X_M2 - 3.4, Y0 - 2.4, m2.x2 + 1.2, Y0 + 4.0 + 2.4)
-    kit.via(c, g2[0], g2[1], "GatPoly", "TopMetal1", cols=3, rows=8, tcols=1, trows=3)
-    box(c, "TopMetal1", xc + 34.0, g2[1] - 2.0, g2[0] + 0.8, g2[1] + 2.0)       # g2: Cc's top plate to M2's gate
+    kit.via(c, g2[0], g2[1], "GatPoly", "Metal2", cols=3, rows=8)                 # M2's gate g2 (Rb2 joins it)
+    # Rg2 (rsil 2 x 4.5 um, about 20 ohm) between Cc's top plate (g2c) and M2's gate, in the free column
+    # between Cc and M2's ring: Cc's plate east on TopMetal1 and down a stack to the resistor's south head,
+    # its north head on Metal2 east and south to M2's gate stack
+    xr2, yr2 = 114.5, Y0 + 10.5
+    box(c, "TopMetal1", xc + 34.0, Y0 + 5.0, 117.4, Y0 + 9.0)                  # g2c: Cc's top plate
+    farm(c, 113.6, Y0 + 6.4, 117.4, Y0 + 9.0, "Metal1", "TopMetal1")
+    box(c, "Metal1", xr2 + 0.02, Y0 + 8.9, xr2 + 1.98, yr2 - 0.07)
+    rsil(c, xr2, yr2, L_RG2)
+    yt2 = yr2 + L_RG2
+    farm(c, xr2 + 0.02, yt2 + 0.07, xr2 + 1.98, yt2 + 0.33, "Metal1", "Metal2")
+    box(c, "Metal2", xr2 + 0.02, yt2, g2[0] + 0.35, yt2 + 0.4)
+    box(c, "Metal2", g2[0] - 0.35, g2[1], g2[0] + 0.35, yt2 + 0.4)
 
     # Cbyp: 4 x 50 um in 2 x 2, MIMs 2 um apart; top plates joined (sh), bottom plates joined (vss)
     xb, yb, s, gap = 115.0, Y0 + 14.0, 50.0, 2.0
