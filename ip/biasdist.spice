@@ -20,6 +20,8 @@ xmi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * the middle of M1's finger array with a dummy finger each side (layout/lna_core.py), so that a gradient
 * across the array moves md and M1 alike; LVS drops the shorted dummies.
 xmd iin iin vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmdw vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1            $ west dummy finger, all on vss, as drawn (LVS drops it)
+xmde iin iin iin vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1   $ east dummy finger, source, drain and gate on iin, as drawn (LVS drops it; the nf bench counts it as a bias device, as the extraction has it)
 * mdo holds the diode, and through rf1 vg1, at vss while en = 0 (else the node floats to ~0.1 V on
 * the mirror's leakage); w=0.5u: off while en = 1, its leakage is pA against 25-180 uA.
 xmdo iin enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

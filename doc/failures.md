@@ -290,3 +290,59 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   (tempfile.mkdtemp, removed at exit). Six at once: six passed; the GDS is unchanged (KLayout's LayoutDiff).
 - Run: .ci/run at f9cd5e5 (build/signoff/lna/faults/no_startup/build.log of that clone), then the six
   parallel runs of layout/lna_core.py with and without the fix.
+
+## Two views: the 40 ohm Rg served only the per-finger view (review D1, S1)
+
+- What failed: the merged view (one ng=24 M1 and one ng=50 M2, the extraction's capacitances kept) reads its
+  own gate resistance (42.5 ohm on M1) plus the 40 ohm Rg: NF 5.25 dB at ss_hot in a merged copy that left
+  the kit's pre_layout estimate on (4.79 dB with the extraction's pre_layout=0, bench merged at f996c84),
+  S21 5-6 dB under the per-finger view. Rg cut to 4 ohm alone: per-finger K 0.89 (ss_hot) and 0.82
+  (ff_cold), S11 -6.9 dB at ss_hot.
+- The mode: with Rg cut, the least K of the per-finger view sits at 5.0 GHz, just above the band, in the
+  listen range at cin 0, cmid 0 (and full range, cin 7, cmid 0): the d1 tank is inductive there, and M2's
+  source held by Cbyp shows about -gm2 Cgs2 / Cs at g2 (review R8), which Cc hands to d1 and Cgd1 to the
+  input. A resistor in series with M2's gate alone lifts K from 0.94 to 2.6 at ff_cold (Rg 10 ohm), so the
+  mode lives at g2.
+- Attempts, each at the corner's committed codes (0,3)/(0,4), both views (scratch decks around signoff's
+  extraction of 023062a's layout, outside the repository; merged view with pre_layout left at the kit's
+  default, so its NF reads about 0.45 dB high):
+  1. Rg 10 ohm alone: per-finger K 0.94 (ff_cold), S11 -7.65 dB (ss_hot); merged NF 4.20 dB (ss_hot).
+  2. Rg 10 ohm and the d1 tank de-Q'd (2 kOhm and 1 kOhm across Lint beside Rdq1's 2.1 kOhm): per-finger K
+     1.12 and 1.28 (ff_cold) at 0.4 and 0.8 dB of S21; S11 -8.0 and -8.4 dB (ss_hot); merged NF 4.25 and
+     4.29 dB. Too little K for the gain it costs.
+  3. Rg 10 ohm and Rg2 at M2's gate (20 and 30 ohm): per-finger K 2.0 and 2.6 (ff_cold), NF 2.81 and 2.91
+     dB (ss_hot); merged NF 4.52 and 4.62 dB (ss_hot); S11 -9.7 dB (ss_hot). Adopted with 20 ohm, then Lg
+     and Ls re-balanced for the match in both views and on the package: Ls 0.3 nH lumped (0.55 nH with
+     vss_in's wires), Lg 4.5 nH: per-finger S11 -13.3 dB (tt) and -10.8 dB (ss_hot), merged view (its
+     pre_layout=0) S11 -12.1 and -11.0 dB, NF 3.22 and 3.94 dB.
+- Fix: Rg 10 ohm (rsil 2 x 1.6 um) and Rg2 20 ohm (rsil 2 x 4.5 um) between Cc's top plate (g2c) and M2's
+  gate, in both views (ip/lna_core.spice, layout/lna_core.py); Lg 4.5 nH, Ls 0.3 nH (ip/lna.spice). The
+  figures of both views at every corner, each after its own trim, are the CI run's (README).
+- Run: scratch decks (a Python harness writing ngspice decks around build/signoff's extraction netlist,
+  /work/exp/h, not committed), 2026-12-24; then the benches merged, nf, sp_full and stab through signoff.
+
+## Package: K below 1 with the core's ground on two bondwires (review D2, S2)
+
+- What failed: bench package (1 nH and 0.1 ohm on vdd; vss and vss_in two 0.5 nH, 0.05 ohm wires each) at the
+  committed codes: K -0.27 (ff_cold) to 0.19 (ss_hot), worst at 2.9-3.3 GHz at (0,0), at f996c84 (before
+  Rg2); with Rg2 and 22 pF of decoupling in a scratch copy, K -0.24 to 0.02 and S11 -2.2 dB at tt.
+- Cause: the vss wires. vdd's wire alone leaves K at 1.28 (tt) and 1.14 (ff_cold); the two vss wires alone
+  take it to -0.43 (tt). M1's drain current returns through the d1 tank and Cbyp to vss, so it crosses both
+  grounds' wires, and the output's return shares the vss wires. Moving M1's body, g1's and s1's wiring
+  capacitance or Ctap2 off vss changed little (K -0.06 to 0.34 at tt); Cbyp on vss_in put M2's current
+  through Ls's wires (S21 -4.7 dB at ff_cold); decoupling alone did not help (its resonance with the vss
+  wires gave K -16 at 2 GHz with an ideal vdd).
+- Fix: vss on eight wires (downbonds to the package's paddle, 62 pH): K 1.33-1.46 at the five corners with the
+  decoupling, S11 -8.0 to -10.2 dB at Lg 4.0 nH and -9.1 to -10.6 dB at Lg 4.5 nH (tt, ss_hot). Four wires:
+  K 0.33 (ff_cold), six 1.27 (tt).
+- Run: bench package through signoff at f996c84 (build/p_all of the merged-view worktree) and scratch package
+  decks around the extraction (as above), 2026-12-24.
+
+## Layout: the mirror diode's east dummy failed LVS
+
+- What failed: `signoff run signoff/lna_core.toml` with md drawn inside M1's array (review D5): LVS counted 43
+  nmos in the layout against 42 in the schematic.
+- Cause: the east dummy had source and drain on iin but its gate on vss; netgen drops only fully shorted
+  devices.
+- Fix: the east dummy's gate joined to md's gate on iin; LVS matched (SIGNOFF PASS at c4ed32a).
+- Run: signoff run signoff/lna_core.toml on the layout branch before ae0d82c.
