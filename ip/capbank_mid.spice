@@ -10,13 +10,13 @@
 * only (run: sp_full at tt, 5 um units). Its 7 LSBs span 560 fF about a mean of 570 fF (from the unit and
 * switch figures below), against a d1 tank (Lint with M1's drain, Cc in series with M2's gate, the bank) of
 * about 1.2 pF.
-* Review D6: with 8 x 8 um units (step 64 fF; the model's span of d1, span_mid_pct, 8.0-8.7 %) slow
-* transistors with low capacitors at 1.08 V, 85 C (crossing ss_rcbcs_hot) put the gain peak at code 5,
-* 0.065 dB above code 7 (row mid_bank_centres, at least 0.2 dB). Units 1.25 x larger with switches 1.25 x
-* wider (same Q) widen the span to 10.2 % at tt: the peaks of the five corners and eight crossings fall
-* between codes 1.5 and 3.5 (a bank's capacitance at code 0 grows with its step, since a switch of the same
-* Q has the same off to unit capacitance ratio), each 0.41 dB or more above both ends (run: sp_full on the
-* extraction, doc/crossings.md run G).
+* Review D6: with 8 x 8 um units (step 64 fF) slow transistors with low capacitors at 1.08 V, 85 C (crossing
+* ss_rcbcs_hot) put the gain peak at code 5, 0.065 dB above code 7 (row mid_bank_centres, at least 0.2 dB;
+* doc/crossings.md run F). Units 1.25 x larger with switches 1.25 x wider (same Q) put the peaks of the five
+* corners and eight crossings at codes 1 to 3 (a bank's capacitance at code 0 grows with its step, since a
+* switch of the same Q has the same off to unit capacitance ratio), each 0.245 dB or more above both ends, and
+* 0.451 dB at ss_rcbcs_hot (run: sp_full on the extraction, doc/crossings.md run G). 9 x 8 um units read
+* 0.276 dB there; 8 x 8 um 0.091 dB (with Rg2; signoff/lna.toml, row bank_mid_span).
 * Unit: 10 um x 8 um cap_cmim (w east-west, the array's width grows, not its height), 121 fF. Unit switch
 * 100 um (16 x 6.25 um fingers): Ron 9.2 ohm at ss, 85 C, gate 1.08 V (924 ohm um), so Q = 32 at 4.4 GHz;
 * its off capacitance (0.62 fF/um, 62 fF) leaves 41 fF in series with an off unit, so one LSB steps d1 by
