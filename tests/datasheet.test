@@ -21,7 +21,25 @@ proc sptable {path freqs s11 s21 s12 s22} {
 # S21 10 (20 dB) at tt and 8 (18.06 dB) at ss_hot in the full range, 5 (13.98 dB) in listen; S11 0.1
 # (-20 dB), S22 0.5 (-6.02 dB), flat over 2 to 7 GHz. Stability: S11 = S22 = 0.5, S12 = 0.1 and S21 = 2
 # (full) gives K = (1 - 0.25 - 0.25 + 0.05^2) / 0.4 = 1.25625, |Delta| = 0.05; S21 = 3 (listen) gives
-# K = 0.5025 / 0.6 = 0.8375, |Delta| = 0.05. Op: 5 mA full, 2 mA listen.
+# K = 0.5025 / 0.6 = 0.8375, |Delta| = 0.05. Op: 5 mA full, 2 mA listen. Merged view (bench merged) and
+# package bench: the figures of mergedfig and pkgfig, each worst at a different corner. Trim bench's run
+# (trimrun/): datasheet_pairs.csv at both corners, chosen full pairs 0,3 (tt) and 1,2 (ss_hot).
+set ::mergedfig {
+    tt     {s21_db 19.5 s11_db -14 nf_db 2.9 s21_listen_db 15.1 k_min 1.1 delta_max 0.95 cin_full 0 cmid_full 3 cin_listen 0 cmid_listen 5}
+    ss_hot {s21_db 17.2 s11_db -12.5 nf_db 3.9 s21_listen_db 13.0 k_min 1.3 delta_max 0.8 cin_full 1 cmid_full 2 cin_listen 2 cmid_listen 6}
+}
+set ::pkgfig {
+    tt     {s21_db 19.8 s11_db -13 k_min 1.2 delta_max 0.97}
+    ss_hot {s21_db 17.9 s11_db -11.5 k_min 1.25 delta_max 0.96}
+}
+set ::trimhead "corner,trim_row,range,cin,cmid,s21_db,s11_db,nf_db,k_min,delta_max,rule,status,stable_pairs,fixed_cin,fixed_cmid,fixed_s21_db,fixed_s11_db,fixed_nf_db,fixed_k_min,fixed_delta_max"
+proc trimcsv {corner row full listen} {
+    set text "$::trimhead\n"
+    foreach range {full listen} pair [list $full $listen] {
+        append text "$corner,$row,$range,[join $pair ,],19,-12,3,1.5,0.9,s11_10db,met,64,3,3,18,-11,3,1.4,0.9\n"
+    }
+    return $text
+}
 proc mkrun {} {
     set run [t::tmpdir]
     set spec [file join $run spec]
@@ -51,6 +69,21 @@ proc mkrun {} {
         file mkdir [file join $spec $bench tt]
         t::write [file join $spec $bench tt cells.spice] "* The cells of bench $bench\n* lna_core\n"
     }
+    foreach c {tt ss_hot} row {0 2} full {{0 3} {1 2}} {
+        foreach {bench figs} [list merged [dict get $::mergedfig $c] package [dict get $::pkgfig $c]] {
+            file mkdir [file join $spec $bench $c]
+            set text "$bench: typed in for tests/datasheet.test\n"
+            dict for {n v} $figs { append text "$n = $v\n" }
+            t::write [file join $spec $bench $c [expr {$bench eq "merged" ? "command.log" : "post.log"}]] $text
+        }
+        t::write [file join $spec package $c cells.spice] "* The cells of bench package\n* lna_core\n"
+        set dir [file join $run trimrun spec trim $c]
+        file mkdir $dir
+        file copy [file join $::cases datasheet_pairs.csv] [file join $dir pairs.csv]
+        t::write [file join $dir trim.csv] [trimcsv $c $row $full {0 5}]
+    }
+    file mkdir [file join $run trimrun netlists]
+    t::write [file join $run trimrun netlists lna_core.schematic.spice] "* lna_core\n"
     t::write [file join $spec iip3 tt post.log] "iip3_dbm = -11.5\n"
     t::write [file join $spec power tt run.log] "p_mw = 6.1\np_listen_mw = 2.45\nlisten_ratio = 0.4\n"
     file copy [file join $::cases datasheet_table.md] [file join $spec table.md]
@@ -64,7 +97,7 @@ proc mkrun {} {
 # The generator on a run folder, its outputs inside that folder.
 proc gen {run args} {
     t::post datasheet.tcl {} $run -core [file join $::cases datasheet_core.json] -trim [file join $::cases datasheet_trim.csv] \
-        -sweep [file join $run sweep] -doc [file join $run doc] -s2p [file join $run s2p] -work [file join $run work] {*}$args
+        -sweep [file join $run sweep] -trimrun [file join $run trimrun] -doc [file join $run doc] -s2p [file join $run s2p] -work [file join $run work] {*}$args
 }
 proc md {run} { t::slurp [file join $run doc datasheet.md] }
 proc has {text line} { expr {[string first $line $text] >= 0 ? "ok" : "missing: $line"} }
@@ -210,6 +243,109 @@ tcltest::test datasheet-sweep-map {64 pairs at the point; a missing pair fails} 
     list {*}$a [catch {ds::sweep_map $s tt 1.2 27} why] [string match "*63 of the 64 code pairs*" $why]
 } -result {64 {17 -13} 1 1}
 
+# ---- both views, the package, each bank's effect (review D1, D2, D4)
+
+tcltest::test datasheet-views {per-finger figures from sp_full, nf, sp_listen, stab beside bench merged's} -body {
+    set run [mkrun]
+    set v [ds::views $run ss_hot]
+    set f [dict get $v finger]
+    set m [dict get $v merged]
+    list [lmap n {s21_db s11_db nf_db s21_listen_db k_min delta_max} { t::near [dict get $f $n] [dict get {s21_db 18.0618 s11_db -20 nf_db 3.75 s21_listen_db 13.9794 k_min 0.8375 delta_max 0.05} $n] 1e-4 }] \
+        [lmap n {s21_db s11_db nf_db s21_listen_db k_min delta_max cin_full cmid_full cin_listen cmid_listen} { dict get $m $n }]
+} -result {{ok ok ok ok ok ok} {17.2 -12.5 3.9 13.0 1.3 0.8 1 2 2 6}}
+
+tcltest::test datasheet-views-no-merged {no merged folder at a corner: fails naming it} -body {
+    set run [mkrun]
+    file delete -force [file join $run spec merged ss_hot]
+    list [catch {ds::views $run ss_hot} why] [string match "no run of bench merged at corner ss_hot: *spec/merged/ss_hot is missing" $why]
+} -result {1 1}
+
+tcltest::test datasheet-views-garbled {a garbled figure line of merged is no figure; a code out of 0 to 7 fails} -body {
+    set run [mkrun]
+    set log [file join $run spec merged tt command.log]
+    set good [t::slurp $log]
+    t::write $log [string map {"nf_db = 2.9" "nf_db = 2.9.1"} $good]
+    set a [list [catch {ds::views $run tt} why] [string match "*the run printed no nf_db" $why]]
+    t::write $log [string map {"cmid_full = 3" "cmid_full = 9"} $good]
+    lappend a [catch {ds::views $run tt} why] [string match "*cmid_full is '9', not a code 0 to 7" $why]
+    t::write $log [string map {"k_min = 1.1" "k_min = nan"} $good]
+    lappend a [catch {ds::views $run tt} why] [string match "*k_min is 'nan', not a number" $why]
+} -result {1 1 1 1 1 1}
+
+tcltest::test datasheet-package {the package bench's four figures; its folder missing fails} -body {
+    set run [mkrun]
+    set p [ds::package $run tt]
+    set a [lmap n {s21_db s11_db k_min delta_max} { dict get $p $n }]
+    file delete -force [file join $run spec package tt]
+    list $a [catch {ds::package $run tt} why] [string match "no run of bench package at corner tt:*" $why]
+} -result {{19.8 -13 1.2 0.97} 1 1}
+
+tcltest::test datasheet-worst-of {the worst corner of a figure, corners in both orders} -body {
+    list [ds::worst_of {tt 20 ss_hot 18} min] [ds::worst_of {ss_hot 18 tt 20} min] \
+        [ds::worst_of {tt 0.95 ss_hot 0.8} max] [ds::worst_of {ss_hot 0.8 tt 0.95} max]
+} -result {{ss_hot 18} {ss_hot 18} {tt 0.95} {tt 0.95}}
+
+# datasheet_pairs.csv: full range S21 = 20 - 0.5 cin - 0.3 |cmid - 4|, S11 = -10 - |cin - 3| - |cmid - 2|;
+# listen 5 dB lower in S21.
+tcltest::test datasheet-pairs {every pair of both ranges, S21 and S11 of a pair} -body {
+    set p [ds::pairs [file join $::cases datasheet_pairs.csv]]
+    list [dict size [dict get $p full]] [dict size [dict get $p listen]] [dict get $p full {2 5}] [dict get $p listen {2 5}]
+} -result {64 64 {18.700000 -14.000000} {13.700000 -14.000000}}
+
+tcltest::test datasheet-pairs-bad {missing file, other header, garbled number, a pair missing, a pair twice: each fails} -body {
+    set good [t::slurp [file join $::cases datasheet_pairs.csv]]
+    set path [file join [t::tmpdir] pairs.csv]
+    set out [list [catch {ds::pairs $path} why] [string match "no trim bench's pairs table: *pairs.csv is missing" $why]]
+    foreach {text want} [list \
+        [string map {range,cin,cmid range,cmid,cin} $good]           "*its header is not the trim bench's pairs.csv*" \
+        [string map {full,2,5,18.700000 full,2,5,18.7x0000} $good]   "*row 23 has s21_db '18.7x0000', not a number" \
+        [string map {full,2,5,18.700000,-14.000000 full,2,5,18.700000} $good] "*row 23 has 9 fields, the header 10" \
+        [join [lsearch -all -inline -not -glob [split $good \n] listen,7,7,*] \n] "*holds 63 of the 64 code pairs of the listen range" \
+        [string map {full,2,5, full,2,4,} $good]                     "*pair 2 4 of the full range twice" \
+    ] {
+        t::write $path $text
+        lappend out [catch {ds::pairs $path} why] [string match $want $why]
+    }
+    return $out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+# A trim bench's run folder of one corner: pairs.csv (given text) and trim.csv with the chosen full pair.
+proc trimrun {corner pairs full} {
+    set run [t::tmpdir]
+    set dir [file join $run spec trim $corner]
+    file mkdir $dir
+    t::write [file join $dir pairs.csv] $pairs
+    t::write [file join $dir trim.csv] [trimcsv $corner 0 $full {0 5}]
+    return $run
+}
+
+tcltest::test datasheet-bank-effect {S21 and S11 over cin at the chosen cmid and over cmid at the chosen cin, and their picks} -body {
+    set e [ds::bank_effect [trimrun tt [t::slurp [file join $::cases datasheet_pairs.csv]] {0 3}] tt]
+    list [dict get $e cin] [dict get $e cmid] \
+        [lmap p [dict get $e over_cin] {format %.1f/%.0f [lindex $p 1] [lindex $p 2]}] \
+        [lmap p [dict get $e over_cmid] {format %.1f/%.0f [lindex $p 1] [lindex $p 2]}] \
+        [dict get $e cin_s21] [dict get $e cin_s11] [dict get $e cmid_s21] [dict get $e cmid_s11]
+} -result {0 3 {19.7/-14 19.2/-13 18.7/-12 18.2/-11 17.7/-12 17.2/-13 16.7/-14 16.2/-15} {18.8/-15 19.1/-14 19.4/-13 19.7/-14 20.0/-15 19.7/-16 19.4/-17 19.1/-18} {0 19.700000} {7 -15.000000} {4 20.000000} {7 -18.000000}}
+
+tcltest::test datasheet-bank-effect-mirrored {the codes reversed in the file: each pick moves to the mirrored code} -body {
+    # every row's cin and cmid replaced by 7 - code: the peak and the least S11 move, the chosen pair is 7,4
+    set lines [split [string trimright [t::slurp [file join $::cases datasheet_pairs.csv]] \n] \n]
+    set text [lindex $lines 0]\n
+    foreach line [lrange $lines 1 end] {
+        set f [split $line ,]
+        append text [join [lreplace $f 1 2 [expr {7 - [lindex $f 1]}] [expr {7 - [lindex $f 2]}]] ,]\n
+    }
+    set e [ds::bank_effect [trimrun tt $text {7 4}] tt]
+    list [dict get $e cin_s21] [dict get $e cin_s11] [dict get $e cmid_s21] [dict get $e cmid_s11] [ds::bank_says $e]
+} -result {{7 19.700000} {0 -15.000000} {3 20.000000} {0 -18.000000} {cin 0 to 7 (cmid 4): S21 16.20 to 19.70 dB (rises by 3.50 dB), highest at cin 7, S11 least at cin 0 (-15.00 dB); cmid 0 to 7 (cin 7): S21 peaks at cmid 3 (20.00 dB), S11 least at cmid 0 (-18.00 dB).}}
+
+tcltest::test datasheet-bank-missing {no trim run of the corner, or no pairs.csv in it: fails naming it} -body {
+    set run [trimrun tt [t::slurp [file join $::cases datasheet_pairs.csv]] {0 3}]
+    set out [list [catch {ds::bank_effect $run ss_hot} why] [string match "no trim bench run at corner ss_hot: *spec/trim/ss_hot is missing (make trim writes it)" $why]]
+    file delete [file join $run spec trim tt pairs.csv]
+    lappend out [catch {ds::bank_effect $run tt} why] [string match "no trim bench's pairs table: *spec/trim/tt/pairs.csv is missing" $why]
+} -result {1 1 1 1}
+
 # ---- whole runs of the generator
 
 tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Touchstone files, the sweep said absent} -body {
@@ -235,12 +371,20 @@ tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Tou
         "| model_s21 | ss_hot | 0.3142 | dB | configured |"
         "was not run for this datasheet"
         "holds no run of the model bench"
+        "| tt | 20.00 | 19.50 | -20.00 | -14.00 | 2.50 | 2.90 | 13.98 | 15.10 | 0.84 | 1.10 | 0.05 | 0.95 | 0,3 / 0,5 |"
+        "| worst | 18.06 (ss_hot) | 17.20 (ss_hot) | -20.00 (tt) | -12.50 (ss_hot) | 3.75 (ss_hot) | 3.90 (ss_hot) | 13.98 (tt) | 13.00 (ss_hot) | 0.84 (tt) | 1.10 (tt) | 0.05 (tt) | 0.95 (tt) | |"
+        "| ss_hot | 17.90 | -11.50 | 1.250 | 0.9600 |"
+        "| worst | 17.90 (ss_hot) | -11.50 (ss_hot) | 1.200 (tt) | 0.9700 (tt) |"
+        "| tt | cin 0-7 at cmid 3 | S21 (dB) | 19.70 | 19.20 | 18.70 | 18.20 | 17.70 | 17.20 | 16.70 | 16.20 |"
+        "| ss_hot | cmid 0-7 at cin 1 | S11 (dB) | -14.00 | -13.00 | -12.00 | -13.00 | -14.00 | -15.00 | -16.00 | -17.00 |"
+        "- tt: cin 0 to 7 (cmid 3): S21 19.70 to 16.20 dB (falls by 3.50 dB), highest at cin 0, S11 least at cin 7 (-15.00 dB); cmid 0 to 7 (cin 0): S21 peaks at cmid 4 (20.00 dB), S11 least at cmid 7 (-18.00 dB)."
+        "at every corner S21 is highest at cin 0"
     } { lappend out [has $m $line] }
     lappend out [lsort [lmap p [glob -directory [file join $run doc] ds_*.png] {file tail $p}]]
     lappend out [lsort [lmap p [glob -directory [file join $run s2p] *.s2p] {file tail $p}]]
     lappend out [llength [lsearch -all -regexp [split [t::slurp [file join $run s2p lna_ss_hot_listen.s2p]] \n] {^[0-9]}]]
     return $out
-} -result [list {*}[lrepeat 16 ok] {ds_nf.png ds_sp_full.png ds_sp_listen.png} \
+} -result [list {*}[lrepeat 24 ok] {ds_banks.png ds_nf.png ds_sp_full.png ds_sp_listen.png} \
     {lna_ss_hot_full.s2p lna_ss_hot_listen.s2p lna_tt_full.s2p lna_tt_listen.s2p} 3]
 
 tcltest::test datasheet-run-sweep {with a sweep: its worst point, the agreement at the checked pairs, the map} -body {
@@ -279,6 +423,10 @@ foreach {name take why} {
     values  {spec values.csv}                  {*values.csv is missing*}
     layout  {doc layout.png}                   {*layout.png is missing*}
     netlist {netlists lna_core.schematic.spice} {*holds 0 netlists of lna_core*}
+    merged  {spec merged ss_hot}               {*no run of bench merged at corner ss_hot*}
+    package {spec package tt}                  {*no run of bench package at corner tt*}
+    pairs   {trimrun spec trim ss_hot pairs.csv} {*trimrun/spec/trim/ss_hot/pairs.csv is missing*}
+    trimrun {trimrun}                          {*no trim bench run at corner tt*make trim*}
 } {
     tcltest::test datasheet-run-no-$name "no [join $take /]: exit 1 naming it, no datasheet" -body {
         set run [mkrun]

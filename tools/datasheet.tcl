@@ -2,11 +2,12 @@
 # (architecture.md, Datasheet; issue 7 part 5). `make datasheet` runs it.
 #
 # Run, from the project's root:
-#   tclsh tools/datasheet.tcl ?RUN? ?-core REPORT? ?-trim TABLE? ?-sweep DIR? ?-doc DIR? ?-s2p DIR? ?-work DIR?
+#   tclsh tools/datasheet.tcl ?RUN? ?-core REPORT? ?-trim TABLE? ?-sweep DIR? ?-trimrun DIR? ?-doc DIR? ?-s2p DIR? ?-work DIR?
 #     RUN     a signoff output folder (signoff run, or signoff sim with --out): default build/signoff/lna
 #     -core   the drawn core's report (area, DRC, LVS): default build/signoff/lna_core/report.json
 #     -trim   the trim table: default trim/table.csv
 #     -sweep  the model sweep of `make sweep`: default build/sweep (its absence is stated in the datasheet)
+#     -trimrun the trim bench's run of `make trim`: default build/trim/run (needed: each bank's effect)
 #     -doc    where datasheet.md and ds_*.png go: default doc
 #     -s2p    where lna_<corner>_<range>.s2p go: default build/datasheet/s2p
 #     -work   gnuplot's data files: default build/datasheet/plot
@@ -14,10 +15,11 @@
 # Reads from RUN: spec/table.md and spec/values.csv (signoff's own), report.json when the run wrote one
 # (signoff run; signoff sim writes none), netlists/ (which view of lna_core was simulated), and each bench's
 # run folders spec/<bench>/<corner>/: sp_full and sp_listen (sp.txt), nf, op, stab (at every corner of the
-# trim table), power and iip3 (where they ran). A figure of a bench is a "name = number" line that the bench
+# trim table), merged and package (each corner), power and iip3 (where they ran). A figure of a bench is a "name = number" line that the bench
 # or its post script printed (run.log, post.log). S-parameters, flatness, K and Delta are taken from the
 # wrdata tables with the measurement library (tools/pick.tcl, tools/sparam.tcl) and must agree with what
-# the run's post scripts printed.
+# the run's post scripts printed. From the trim bench's run (-trimrun) spec/trim/<corner>/: pairs.csv (every
+# code pair's S21 and S11 at 4.4 GHz) and trim.csv (the chosen pair), for each bank's effect.
 # Every missing input that the datasheet needs is an error naming it: exit 1, nothing half-written.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -430,6 +432,151 @@ proc ds::sweep_map {sweep corner vdd temp} {
 }
 
 # ---------------------------------------------------------------------------------------------------
+# Both views, the package, each bank's effect (design review D1, D2, D4)
+
+# The figures names of bench at corner, each printed once as a finite number: a dict name -> value, and
+# dir -> the bench's folder. A missing folder, a figure not printed (a garbled line is not one) or printed
+# twice with two values, or a nan or inf, is an error.
+proc ds::bench_figures {run bench corner names} {
+    set dir [ds::rundir $run $bench $corner]
+    set pr [ds::printed $dir]
+    set out [dict create dir $dir]
+    foreach n $names {
+        set v [ds::figure $pr $n $dir]
+        if {[string match -nocase *nan* $v] || [string match -nocase *inf* $v]} { error "$dir: $n is '$v', not a number" }
+        dict set out $n $v
+    }
+    return $out
+}
+
+# The two views of the RF transistors at one corner. Per-finger: signoff's extraction as the benches
+# simulate it (sp_full: s21_db s11_db; nf: nf_db; sp_listen: s21_db; stab: k_min delta_max, bare fixture).
+# Merged: bench merged (tools/merged.tcl: its own trim; K and |Delta| of the LNA in its package) and its
+# chosen codes. A dict finger -> {...}, merged -> {...} with the same names, and the codes of each.
+proc ds::views {run corner} {
+    set names {s21_db s11_db nf_db s21_listen_db k_min delta_max}
+    set f [dict create]
+    set a [ds::bench_figures $run sp_full $corner {s21_db s11_db}]
+    dict set f s21_db [dict get $a s21_db]
+    dict set f s11_db [dict get $a s11_db]
+    dict set f nf_db [dict get [ds::bench_figures $run nf $corner nf_db] nf_db]
+    dict set f s21_listen_db [dict get [ds::bench_figures $run sp_listen $corner s21_db] s21_db]
+    set s [ds::bench_figures $run stab $corner {k_min delta_max}]
+    dict set f k_min [dict get $s k_min]
+    dict set f delta_max [dict get $s delta_max]
+    set m [ds::bench_figures $run merged $corner [list {*}$names cin_full cmid_full cin_listen cmid_listen]]
+    foreach n {cin_full cmid_full cin_listen cmid_listen} {
+        set v [dict get $m $n]
+        if {$v != int($v) || $v < 0 || $v > 7} { error "[dict get $m dir]: $n is '$v', not a code 0 to 7" }
+        dict set m $n [expr {int($v)}]
+    }
+    dict create finger $f merged $m
+}
+
+# The package bench at one corner: s21_db s11_db k_min delta_max.
+proc ds::package {run corner} {
+    ds::bench_figures $run package $corner {s21_db s11_db k_min delta_max}
+}
+
+# The worst over the corners of one figure, from a dict corner -> value: {corner value}; sense min or max.
+proc ds::worst_of {values sense} {
+    set pairs {}
+    dict for {c v} $values { lappend pairs [list $c $v] }
+    pick::worst $pairs $sense
+}
+
+# A trim bench's pairs.csv (tools/trimrun.tcl): every code pair's S21 and S11 at 4.4 GHz, both ranges. A dict
+# range -> {cin cmid} -> {s21 s11}. Its own header, all 64 pairs of each range once, codes 0 to 7 and finite
+# numbers, or an error naming the file.
+proc ds::pairs {path} {
+    set header "range,cin,cmid,s21_db,s11_db,k_min,k_freq_hz,delta_max,delta_freq_hz,stable"
+    set text [ds::slurp $path "trim bench's pairs table"]
+    set first [lindex [split [string trimleft $text] \n] 0]
+    if {$first ne $header} { error "$path: its header is not the trim bench's pairs.csv: $first" }
+    set out [dict create]
+    set k 1
+    foreach r [ds::csv_rows $path "trim bench's pairs table" [split $header ,]] {
+        incr k
+        set range [dict get $r range]
+        if {$range ni {full listen}} { error "$path: row $k has range '$range'" }
+        foreach n {cin cmid} {
+            set v [dict get $r $n]
+            if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "$path: row $k has $n '$v', not a code 0 to 7" }
+        }
+        foreach n {s21_db s11_db} {
+            set v [dict get $r $n]
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                error "$path: row $k has $n '$v', not a number"
+            }
+        }
+        set key [list [expr {int([dict get $r cin])}] [expr {int([dict get $r cmid])}]]
+        if {[dict exists $out $range $key]} { error "$path: pair $key of the $range range twice" }
+        dict set out $range $key [list [dict get $r s21_db] [dict get $r s11_db]]
+    }
+    foreach range {full listen} {
+        set n [expr {[dict exists $out $range] ? [dict size [dict get $out $range]] : 0}]
+        if {$n != 64} { error "$path holds $n of the 64 code pairs of the $range range" }
+    }
+    return $out
+}
+
+# The chosen pair of a range in a trim bench's trim.csv of one corner: {cin cmid}.
+proc ds::trim_chosen {path corner range} {
+    set rows [ds::csv_rows $path "trim bench's trim.csv" {corner range cin cmid}]
+    set found {}
+    foreach r $rows {
+        if {[dict get $r range] ne $range} continue
+        if {[dict get $r corner] ne $corner} { error "$path: a row of corner '[dict get $r corner]' in the folder of $corner" }
+        if {[llength $found]} { error "$path: two rows of the $range range" }
+        foreach n {cin cmid} {
+            set v [dict get $r $n]
+            if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "$path: $n '$v' is not a code 0 to 7" }
+        }
+        set found [list [expr {int([dict get $r cin])}] [expr {int([dict get $r cmid])}]]
+    }
+    if {![llength $found]} { error "$path: no row of the $range range" }
+    return $found
+}
+
+# Each bank's effect at one corner, from the trim bench's run folder trimrun (make trim's build/trim/run):
+# its pairs.csv and the chosen pair of its trim.csv. A dict cin cmid (the chosen pair), over_cin (S21 and
+# S11 over cin 0 to 7 at the chosen cmid: {code s21 s11} each), over_cmid (over cmid at the chosen cin), and
+# the picks: cin_s21 (the cin of the highest S21, {code value}), cin_s11 (the cin of the least S11),
+# cmid_s21, cmid_s11 likewise, and path.
+proc ds::bank_effect {trimrun corner {range full}} {
+    set dir [file join $trimrun spec trim $corner]
+    if {![file isdirectory $dir]} { error "no trim bench run at corner $corner: $dir is missing (make trim writes it)" }
+    set path [file join $dir pairs.csv]
+    set pairs [dict get [ds::pairs $path] $range]
+    lassign [ds::trim_chosen [file join $dir trim.csv] $corner $range] cin cmid
+    set out [dict create cin $cin cmid $cmid path $path over_cin {} over_cmid {}]
+    foreach {axis key} {cin {$k $cmid} cmid {$cin $k}} {
+        set s21 {}
+        set s11 {}
+        for {set k 0} {$k < 8} {incr k} {
+            lassign [dict get $pairs [subst $key]] a b
+            dict lappend out over_$axis [list $k $a $b]
+            lappend s21 [list $k $a]
+            lappend s11 [list $k $b]
+        }
+        dict set out ${axis}_s21 [pick::worst $s21 max]
+        dict set out ${axis}_s11 [pick::worst $s11 min]
+    }
+    return $out
+}
+
+# The one line of what a corner's bank effect shows (review D4), from its figures.
+proc ds::bank_says {e} {
+    set c [dict get $e over_cin]
+    set s21_0 [lindex $c 0 1]
+    set s21_7 [lindex $c 7 1]
+    format "cin 0 to 7 (cmid %d): S21 %.2f to %.2f dB (%s by %.2f dB), highest at cin %d, S11 least at cin %d (%.2f dB); cmid 0 to 7 (cin %d): S21 peaks at cmid %d (%.2f dB), S11 least at cmid %d (%.2f dB)." \
+        [dict get $e cmid] $s21_0 $s21_7 [expr {$s21_7 < $s21_0 ? "falls" : "rises"}] [expr {abs($s21_7 - $s21_0)}] \
+        [lindex [dict get $e cin_s21] 0] {*}[dict get $e cin_s11] \
+        [dict get $e cin] {*}[dict get $e cmid_s21] {*}[dict get $e cmid_s11]
+}
+
+# ---------------------------------------------------------------------------------------------------
 # Output helpers
 
 proc ds::write {path text} {
@@ -452,7 +599,7 @@ proc ds::gnuplot {script args} {
 proc ds::main {argv} {
     variable ranges
     set run build/signoff/lna
-    set opt [dict create -core build/signoff/lna_core/report.json -trim trim/table.csv -sweep build/sweep \
+    set opt [dict create -core build/signoff/lna_core/report.json -trim trim/table.csv -sweep build/sweep -trimrun build/trim/run \
         -doc doc -s2p build/datasheet/s2p -work build/datasheet/plot]
     set positional {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -466,7 +613,7 @@ proc ds::main {argv} {
             lappend positional $a
         }
     }
-    if {[llength $positional] > 1} { error "usage: datasheet.tcl ?RUN? ?-core REPORT? ?-trim TABLE? ?-sweep DIR? ?-doc DIR? ?-s2p DIR? ?-work DIR?" }
+    if {[llength $positional] > 1} { error "usage: datasheet.tcl ?RUN? ?-core REPORT? ?-trim TABLE? ?-sweep DIR? ?-trimrun DIR? ?-doc DIR? ?-s2p DIR? ?-work DIR?" }
     if {[llength $positional]} { set run [lindex $positional 0] }
     if {![file isdirectory $run]} { error "no run folder: $run is missing" }
     dict with opt {}
@@ -527,6 +674,14 @@ proc ds::main {argv} {
             }
         }
     }
+    # both views, the package, each bank's effect: needed at every corner
+    foreach c $corners {
+        dict set data $c views [ds::views $run $c]
+        dict set data $c package [ds::package $run $c]
+        lappend dirs [dict get $data $c package dir]
+        dict set data $c banks [ds::bank_effect ${-trimrun} $c]
+    }
+    set tview [ds::view ${-trimrun} {}]
     # the model bench (a command bench), where the run holds it
     set modelc {}
     foreach c $corners {
@@ -595,6 +750,17 @@ proc ds::main {argv} {
     }
     ds::write [file join $work nf.dat] "# index corner nf_db s21_db (full range, 4.4 GHz)\n$rows"
     ds::gnuplot plot_nf.gp [file join $work ds_nf.png] [file join $work nf.dat] "NF and S21 at 4.4 GHz: full range, each corner's trim codes" $label
+    set files {}
+    foreach c $corners {
+        set e [dict get $data $c banks]
+        set rows ""
+        foreach a [dict get $e over_cin] b [dict get $e over_cmid] {
+            append rows [format "%d %.4f %.4f %.4f %.4f\n" [lindex $a 0] [lindex $a 1] [lindex $a 2] [lindex $b 1] [lindex $b 2]]
+        }
+        lappend files [ds::write [file join $work bank_$c.dat] "# code s21_over_cin s11_over_cin s21_over_cmid s11_over_cmid (dB, full range, 4.4 GHz)\n$rows"]
+    }
+    ds::gnuplot plot_bank.gp [file join $work ds_banks.png] "Each bank's effect: S21 and S11 at 4.4 GHz, full range" \
+        "$tview, trim bench run ${-trimrun}" [join $files] [join $corners]
     if {$sweep ne ""} {
         set rows ""
         foreach cin {0 1 2 3 4 5 6 7} {
@@ -708,6 +874,93 @@ proc ds::main {argv} {
             [dict get $st all k_min] [dict get $st all delta_max]]
     }
     lappend md ""
+
+    lappend md "## Both views of the RF transistors" ""
+    lappend md "Each corner in the per-finger view (signoff's extraction of the drawn core, every finger of M1 and M2 its"
+    lappend md "own device, at the corner's trim codes of trim/codes.spice) beside the merged view (bench merged,"
+    lappend md "tools/merged.tcl: the same extraction with each MOS's fingers merged into one device, trimmed over the"
+    lappend md "64 pairs by the trim bench's rule, at its own chosen codes). Both from the $label; each column names"
+    lappend md "its bench (\`$run/spec/<bench>/<corner>\`). K and |Delta| are from 0.1 to 20 GHz: per-finger on the"
+    lappend md "stab bench's fixture (no package), merged of the LNA in its package (bench/package.spice); both over"
+    lappend md "both ranges at the chosen and the four extreme code pairs. NF is the full range's."
+    lappend md ""
+    lappend md "| Corner | S21 (dB), per-finger (sp_full) | S21 (dB), merged (merged) | S11 (dB), per-finger (sp_full) | S11 (dB), merged (merged) | NF (dB), per-finger (nf) | NF (dB), merged (merged) | Listen S21 (dB), per-finger (sp_listen) | Listen S21 (dB), merged (merged) | K, per-finger (stab) | K, merged in package (merged) | \\|Delta\\|, per-finger (stab) | \\|Delta\\|, merged in package (merged) | Codes full / listen, merged (merged) |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set cols {s21_db max s11_db min nf_db min s21_listen_db max k_min max delta_max min}
+    foreach c $corners {
+        set f [dict get $data $c views finger]
+        set m [dict get $data $c views merged]
+        set cells {}
+        foreach {n -} $cols {
+            lappend cells [format %.2f [dict get $f $n]] [format %.2f [dict get $m $n]]
+        }
+        lappend md "| $c | [join $cells { | }] | [dict get $m cin_full],[dict get $m cmid_full] / [dict get $m cin_listen],[dict get $m cmid_listen] |"
+    }
+    # the worst corner of each column: the least S21, listen S21 and K, the largest S11, NF and |Delta|
+    set cells {}
+    foreach {n better} $cols {
+        set sense [expr {$better eq "max" ? "min" : "max"}]
+        foreach view {finger merged} {
+            set vals [dict create]
+            foreach c $corners { dict set vals $c [dict get $data $c views $view $n] }
+            lassign [ds::worst_of $vals $sense] wc wv
+            lappend cells [format "%.2f (%s)" $wv $wc]
+        }
+    }
+    lappend md "| worst | [join $cells { | }] | |"
+    lappend md ""
+
+    lappend md "## The LNA in its package" ""
+    lappend md "Bench package (bench/package.sp: the sp_full and stab fixture with the die behind its bond wires, vdd one"
+    lappend md "pad of 1 nH and 0.1 ohm, vss and vss_in two pads each of 0.5 nH and 0.05 ohm), per-finger view, the corner's"
+    lappend md "trim codes; S21 and S11 at 4.4 GHz, full range; K (least) and |Delta| (largest) from 0.1 to 20 GHz over"
+    lappend md "both ranges at the chosen and the four extreme code pairs. From the $label (\`$run/spec/package/<corner>\`)."
+    lappend md ""
+    lappend md "| Corner | S21 (dB) | S11 (dB) | K | \\|Delta\\| |" "|---|---|---|---|---|"
+    foreach c $corners {
+        set p [dict get $data $c package]
+        lappend md [format "| %s | %.2f | %.2f | %.3f | %.4f |" $c [dict get $p s21_db] [dict get $p s11_db] [dict get $p k_min] [dict get $p delta_max]]
+    }
+    set cells {}
+    foreach {n sense fmt} {s21_db min %.2f s11_db max %.2f k_min min %.3f delta_max max %.4f} {
+        set vals [dict create]
+        foreach c $corners { dict set vals $c [dict get $data $c package $n] }
+        lassign [ds::worst_of $vals $sense] wc wv
+        lappend cells "[format $fmt $wv] ($wc)"
+    }
+    lappend md "| worst | [join $cells { | }] |"
+    lappend md ""
+
+    lappend md "## Each bank's effect" ""
+    lappend md "S21 and S11 at 4.4 GHz, full range, of the $tview[expr {$tview eq "extracted layout" ? " (per-finger view)" : ""}], from the trim bench's run"
+    lappend md "\`${-trimrun}\` (\`make trim\`; its spec/trim/<corner>/pairs.csv, every code pair, and trim.csv, the chosen"
+    lappend md "pair): over cin 0 to 7 at the chosen cmid, and over cmid 0 to 7 at the chosen cin. That run is the trim"
+    lappend md "bench's own, apart from the run above."
+    lappend md ""
+    lappend md "| Corner | Sweep | Figure | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |" "|---|---|---|---|---|---|---|---|---|---|---|"
+    set cin0 {}
+    foreach c $corners {
+        set e [dict get $data $c banks]
+        foreach {axis other} {cin cmid cmid cin} {
+            foreach {k name} {1 S21 2 S11} {
+                set vals [lmap p [dict get $e over_$axis] {format %.2f [lindex $p $k]}]
+                lappend md "| $c | $axis 0-7 at $other [dict get $e $other] | $name (dB) | [join $vals { | }] |"
+            }
+        }
+        if {[lindex [dict get $e cin_s21] 0] == 0} { lappend cin0 $c }
+    }
+    lappend md ""
+    foreach c $corners { lappend md "- $c: [ds::bank_says [dict get $data $c banks]]" }
+    lappend md ""
+    if {[llength $cin0] == [llength $corners]} {
+        lappend md "What it shows (review D4): at every corner S21 is highest at cin 0, so the trim rule (the highest S21"
+        lappend md "with S11 at most -10 dB) rests cin at 0; cmid sets both the gain peak and the match (the cmid of each"
+        lappend md "above)."
+    } else {
+        lappend md "What it shows (review D4): S21 is highest at cin 0 at [llength $cin0] of [llength $corners] corners"
+        lappend md "([expr {[llength $cin0] ? [join $cin0 {, }] : "none"}]); cmid sets both the gain peak and the match (the cmid of each above)."
+    }
+    lappend md "" {![Each bank's effect](ds_banks.png)} ""
 
     lappend md "## Linearity" ""
     lappend md "Input third-order intercept, full range, two tones at 4.39 and 4.41 GHz of -30 dBm each, from the iip3"
