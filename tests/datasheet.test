@@ -280,6 +280,13 @@ tcltest::test datasheet-package {the package bench's four figures; its folder mi
     list $a [catch {ds::package $run tt} why] [string match "no run of bench package at corner tt:*" $why]
 } -result {{19.8 -13 1.2 0.97} 1 1}
 
+tcltest::test datasheet-package-wires {the bond wires of a package netlist, defaults filled in; none fails} -body {
+    set a [ds::package_wires [file join $::cases datasheet_package.spice]]
+    set path [file join [t::tmpdir] p.spice]
+    t::write $path ".subckt lna_package a b\nxlna a b lna\n.ends\n"
+    list $a [catch {ds::package_wires $path} why] [string match "*draws no bond wire" $why]
+} -result {{{vdd-vdd_die: 1 x 1nH, 0.1 ohm} {vss_die-0: 8 x 0.5nH, 0.05 ohm} {vss_in-0: 1 x 0.5nH, 0.05 ohm}} 1 1}
+
 tcltest::test datasheet-worst-of {the worst corner of a figure, corners in both orders} -body {
     list [ds::worst_of {tt 20 ss_hot 18} min] [ds::worst_of {ss_hot 18 tt 20} min] \
         [ds::worst_of {tt 0.95 ss_hot 0.8} max] [ds::worst_of {ss_hot 0.8 tt 0.95} max]
@@ -374,6 +381,7 @@ tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Tou
         "| tt | 20.00 | 19.50 | -20.00 | -14.00 | 2.50 | 2.90 | 13.98 | 15.10 | 0.84 | 1.10 | 0.05 | 0.95 | 0,3 / 0,5 |"
         "| worst | 18.06 (ss_hot) | 17.20 (ss_hot) | -20.00 (tt) | -12.50 (ss_hot) | 3.75 (ss_hot) | 3.90 (ss_hot) | 13.98 (tt) | 13.00 (ss_hot) | 0.84 (tt) | 1.10 (tt) | 0.05 (tt) | 0.95 (tt) | |"
         "| ss_hot | 17.90 | -11.50 | 1.250 | 0.9600 |"
+        "vss_die-0: 8 x 0.5nH, 0.05 ohm; vss_in-0: 2 x 0.5nH"
         "| worst | 17.90 (ss_hot) | -11.50 (ss_hot) | 1.200 (tt) | 0.9700 (tt) |"
         "| tt | cin 0-7 at cmid 3 | S21 (dB) | 19.70 | 19.20 | 18.70 | 18.20 | 17.70 | 17.20 | 16.70 | 16.20 |"
         "| ss_hot | cmid 0-7 at cin 1 | S11 (dB) | -14.00 | -13.00 | -12.00 | -13.00 | -14.00 | -15.00 | -16.00 | -17.00 |"
@@ -384,7 +392,7 @@ tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Tou
     lappend out [lsort [lmap p [glob -directory [file join $run s2p] *.s2p] {file tail $p}]]
     lappend out [llength [lsearch -all -regexp [split [t::slurp [file join $run s2p lna_ss_hot_listen.s2p]] \n] {^[0-9]}]]
     return $out
-} -result [list {*}[lrepeat 24 ok] {ds_banks.png ds_nf.png ds_sp_full.png ds_sp_listen.png} \
+} -result [list {*}[lrepeat 25 ok] {ds_banks.png ds_nf.png ds_sp_full.png ds_sp_listen.png} \
     {lna_ss_hot_full.s2p lna_ss_hot_listen.s2p lna_tt_full.s2p lna_tt_listen.s2p} 3]
 
 tcltest::test datasheet-run-sweep {with a sweep: its worst point, the agreement at the checked pairs, the map} -body {

@@ -478,6 +478,20 @@ proc ds::package {run corner} {
     ds::bench_figures $run package $corner {s21_db s11_db k_min delta_max}
 }
 
+# The package's bond wires as bench/package.spice draws them: one text a bondwire instance, "A-B: N x LW H,
+# RW ohm" (bench/bondwire.spice's defaults n=1 lw=0.5n rw=0.05 where the line gives none). None is an error.
+proc ds::package_wires {path} {
+    set out {}
+    foreach line [split [ds::slurp $path "package netlist"] \n] {
+        if {![regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+bondwire\M(.*)$} $line -> - a b rest]} continue
+        set p [dict create n 1 lw 0.5n rw 0.05]
+        foreach {- k v} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] { dict set p [string tolower $k] $v }
+        lappend out "$a-$b: [dict get $p n] x [dict get $p lw]H, [dict get $p rw] ohm"
+    }
+    if {![llength $out]} { error "$path draws no bond wire" }
+    return $out
+}
+
 # The worst over the corners of one figure, from a dict corner -> value: {corner value}; sense min or max.
 proc ds::worst_of {values sense} {
     set pairs {}
@@ -911,8 +925,9 @@ proc ds::main {argv} {
     lappend md ""
 
     lappend md "## The LNA in its package" ""
-    lappend md "Bench package (bench/package.sp: the sp_full and stab fixture with the die behind its bond wires, vdd one"
-    lappend md "pad of 1 nH and 0.1 ohm, vss and vss_in two pads each of 0.5 nH and 0.05 ohm), per-finger view, the corner's"
+    lappend md "Bench package (bench/package.sp: the sp_full and stab fixture with the die behind its bond wires, as"
+    lappend md "bench/package.spice draws them, die net to board net, wires in parallel x each wire:"
+    lappend md "[join [ds::package_wires bench/package.spice] {; }]), per-finger view, the corner's"
     lappend md "trim codes; S21 and S11 at 4.4 GHz, full range; K (least) and |Delta| (largest) from 0.1 to 20 GHz over"
     lappend md "both ranges at the chosen and the four extreme code pairs. From the $label (\`$run/spec/package/<corner>\`)."
     lappend md ""
