@@ -26,7 +26,7 @@ proc sptable {path freqs s11 s21 s12 s22} {
 # (trimrun/): datasheet_pairs.csv at both corners, chosen full pairs 0,3 (tt) and 1,2 (ss_hot).
 set ::mergedfig {
     tt     {s21_db 19.5 s11_db -14 nf_db 2.9 s21_listen_db 15.1 k_min 1.1 delta_max 0.95 cin_full 0 cmid_full 3 cin_listen 0 cmid_listen 5}
-    ss_hot {s21_db 17.2 s11_db -12.5 nf_db 3.9 s21_listen_db 13.0 k_min 1.3 delta_max 0.8 cin_full 1 cmid_full 2 cin_listen 2 cmid_listen 6}
+    ss_hot {s21_db 17.2 s11_db -12.5 nf_db 3.9 s21_listen_db 13.0 k_min 1.3 delta_max 0.8 cin_full 2 cmid_full 3 cin_listen 1 cmid_listen 7}
 }
 set ::pkgfig {
     tt     {s21_db 19.8 s11_db -13 k_min 1.2 delta_max 0.97}
@@ -252,7 +252,7 @@ tcltest::test datasheet-views {per-finger figures from sp_full, nf, sp_listen, s
     set m [dict get $v merged]
     list [lmap n {s21_db s11_db nf_db s21_listen_db k_min delta_max} { t::near [dict get $f $n] [dict get {s21_db 18.0618 s11_db -20 nf_db 3.75 s21_listen_db 13.9794 k_min 0.8375 delta_max 0.05} $n] 1e-4 }] \
         [lmap n {s21_db s11_db nf_db s21_listen_db k_min delta_max cin_full cmid_full cin_listen cmid_listen} { dict get $m $n }]
-} -result {{ok ok ok ok ok ok} {17.2 -12.5 3.9 13.0 1.3 0.8 1 2 2 6}}
+} -result {{ok ok ok ok ok ok} {17.2 -12.5 3.9 13.0 1.3 0.8 2 3 1 7}}
 
 tcltest::test datasheet-views-no-merged {no merged folder at a corner: fails naming it} -body {
     set run [mkrun]
@@ -378,8 +378,9 @@ tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Tou
         "| model_s21 | ss_hot | 0.3142 | dB | configured |"
         "was not run for this datasheet"
         "holds no run of the model bench"
-        "| tt | 20.00 | 19.50 | -20.00 | -14.00 | 2.50 | 2.90 | 13.98 | 15.10 | 0.84 | 1.10 | 0.05 | 0.95 | 0,3 / 0,5 |"
-        "| worst | 18.06 (ss_hot) | 17.20 (ss_hot) | -20.00 (tt) | -12.50 (ss_hot) | 3.75 (ss_hot) | 3.90 (ss_hot) | 13.98 (tt) | 13.00 (ss_hot) | 0.84 (tt) | 1.10 (tt) | 0.05 (tt) | 0.95 (tt) | |"
+        "| tt | 20.00 | 19.50 | -20.00 | -14.00 | 2.50 | 2.90 | 13.98 | 15.10 | 0.84 | 1.10 | 0.05 | 0.95 | 0,3 / 0,5 | 0,3 / 0,5 |"
+        "| worst | 18.06 (ss_hot) | 17.20 (ss_hot) | -20.00 (tt) | -12.50 (ss_hot) | 3.75 (ss_hot) | 3.90 (ss_hot) | 13.98 (tt) | 13.00 (ss_hot) | 0.84 (tt) | 1.10 (tt) | 0.05 (tt) | 0.95 (tt) | | |"
+        "| ss_hot | 18.06 | 17.20 | -20.00 | -12.50 | 3.75 | 3.90 | 13.98 | 13.00 | 0.84 | 1.30 | 0.05 | 0.80 | 1,2 / 2,6 | 2,3 / 1,7 |"
         "| ss_hot | 17.90 | -11.50 | 1.250 | 0.9600 |"
         "vss_die-0: 8 x 0.5nH, 0.05 ohm; vss_in-0: 2 x 0.5nH"
         "| worst | 17.90 (ss_hot) | -11.50 (ss_hot) | 1.200 (tt) | 0.9700 (tt) |"
@@ -392,7 +393,7 @@ tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Tou
     lappend out [lsort [lmap p [glob -directory [file join $run s2p] *.s2p] {file tail $p}]]
     lappend out [llength [lsearch -all -regexp [split [t::slurp [file join $run s2p lna_ss_hot_listen.s2p]] \n] {^[0-9]}]]
     return $out
-} -result [list {*}[lrepeat 25 ok] {ds_banks.png ds_nf.png ds_sp_full.png ds_sp_listen.png} \
+} -result [list {*}[lrepeat 26 ok] {ds_banks.png ds_nf.png ds_sp_full.png ds_sp_listen.png} \
     {lna_ss_hot_full.s2p lna_ss_hot_listen.s2p lna_tt_full.s2p lna_tt_listen.s2p} 3]
 
 tcltest::test datasheet-run-sweep {with a sweep: its worst point, the agreement at the checked pairs, the map} -body {

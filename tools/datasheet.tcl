@@ -898,8 +898,8 @@ proc ds::main {argv} {
     lappend md "stab bench's fixture (no package), merged of the LNA in its package (bench/package.spice); both over"
     lappend md "both ranges at the chosen and the four extreme code pairs. NF is the full range's."
     lappend md ""
-    lappend md "| Corner | S21 (dB), per-finger (sp_full) | S21 (dB), merged (merged) | S11 (dB), per-finger (sp_full) | S11 (dB), merged (merged) | NF (dB), per-finger (nf) | NF (dB), merged (merged) | Listen S21 (dB), per-finger (sp_listen) | Listen S21 (dB), merged (merged) | K, per-finger (stab) | K, merged in package (merged) | \\|Delta\\|, per-finger (stab) | \\|Delta\\|, merged in package (merged) | Codes full / listen, merged (merged) |"
-    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend md "| Corner | S21 (dB), per-finger (sp_full) | S21 (dB), merged (merged) | S11 (dB), per-finger (sp_full) | S11 (dB), merged (merged) | NF (dB), per-finger (nf) | NF (dB), merged (merged) | Listen S21 (dB), per-finger (sp_listen) | Listen S21 (dB), merged (merged) | K, per-finger (stab) | K, merged in package (merged) | \\|Delta\\|, per-finger (stab) | \\|Delta\\|, merged in package (merged) | Codes full / listen, per-finger ($trimpath) | Codes full / listen, merged (merged) |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set cols {s21_db max s11_db min nf_db min s21_listen_db max k_min max delta_max min}
     foreach c $corners {
         set f [dict get $data $c views finger]
@@ -908,7 +908,9 @@ proc ds::main {argv} {
         foreach {n -} $cols {
             lappend cells [format %.2f [dict get $f $n]] [format %.2f [dict get $m $n]]
         }
-        lappend md "| $c | [join $cells { | }] | [dict get $m cin_full],[dict get $m cmid_full] / [dict get $m cin_listen],[dict get $m cmid_listen] |"
+        set tf [ds::trim_row $trim $c full]
+        set tl [ds::trim_row $trim $c listen]
+        lappend md "| $c | [join $cells { | }] | [dict get $tf cin],[dict get $tf cmid] / [dict get $tl cin],[dict get $tl cmid] | [dict get $m cin_full],[dict get $m cmid_full] / [dict get $m cin_listen],[dict get $m cmid_listen] |"
     }
     # the worst corner of each column: the least S21, listen S21 and K, the largest S11, NF and |Delta|
     set cells {}
@@ -921,7 +923,7 @@ proc ds::main {argv} {
             lappend cells [format "%.2f (%s)" $wv $wc]
         }
     }
-    lappend md "| worst | [join $cells { | }] | |"
+    lappend md "| worst | [join $cells { | }] | | |"
     lappend md ""
 
     lappend md "## The LNA in its package" ""
