@@ -265,12 +265,18 @@ tcltest::test datasheet-views-garbled {a garbled figure line of merged is no fig
     set log [file join $run spec merged tt command.log]
     set good [t::slurp $log]
     t::write $log [string map {"nf_db = 2.9" "nf_db = 2.9.1"} $good]
-    set a [list [catch {ds::views $run tt} why] [string match "*the run printed no nf_db" $why]]
+    set a [list [catch {ds::views $run tt} why] [string match "*the run printed no nf_db (command.log ends: cmid_listen = 5)" $why]]
     t::write $log [string map {"cmid_full = 3" "cmid_full = 9"} $good]
     lappend a [catch {ds::views $run tt} why] [string match "*cmid_full is '9', not a code 0 to 7" $why]
     t::write $log [string map {"k_min = 1.1" "k_min = nan"} $good]
     lappend a [catch {ds::views $run tt} why] [string match "*k_min is 'nan', not a number" $why]
 } -result {1 1 1 1 1 1}
+
+tcltest::test datasheet-views-post-failed {a post script that failed: no NF, and its log's last line in the message} -body {
+    set run [mkrun]
+    t::write [file join $run spec nf tt post.log] "post_nf.tcl: devsel: 90 bias devices, the schematic 89\n"
+    list [catch {ds::views $run tt} why] [string match "*nf/tt: the run printed no nf_db (post.log ends: post_nf.tcl: devsel: 90 bias devices, the schematic 89)" $why]
+} -result {1 1}
 
 tcltest::test datasheet-package {the package bench's four figures; its folder missing fails} -body {
     set run [mkrun]

@@ -442,7 +442,16 @@ proc ds::bench_figures {run bench corner names} {
     set pr [ds::printed $dir]
     set out [dict create dir $dir]
     foreach n $names {
-        set v [ds::figure $pr $n $dir]
+        if {[catch {ds::figure $pr $n $dir} v]} {
+            # say why where a log says it: the last line of the post script's or the command's log
+            foreach log {post.log command.log} {
+                set path [file join $dir $log]
+                if {[file isfile $path] && [set last [lindex [lsearch -all -inline -not [split [ds::slurp $path $log] \n] {}] end]] ne ""} {
+                    append v " ($log ends: $last)"
+                }
+            }
+            error $v
+        }
         if {[string match -nocase *nan* $v] || [string match -nocase *inf* $v]} { error "$dir: $n is '$v', not a number" }
         dict set out $n $v
     }
