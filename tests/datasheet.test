@@ -76,7 +76,7 @@ proc mkrun {} {
             dict for {n v} $figs { append text "$n = $v\n" }
             t::write [file join $spec $bench $c [expr {$bench eq "merged" ? "command.log" : "post.log"}]] $text
         }
-        t::write [file join $spec package $c cells.spice] "* The cells of bench package\n* lna_core\n"
+        foreach bench {merged package} { t::write [file join $spec $bench $c cells.spice] "* The cells of bench $bench\n* lna_core\n" }
         set dir [file join $run trimrun spec trim $c]
         file mkdir $dir
         file copy [file join $::cases datasheet_pairs.csv] [file join $dir pairs.csv]

@@ -701,7 +701,7 @@ proc ds::main {argv} {
     foreach c $corners {
         dict set data $c views [ds::views $run $c]
         dict set data $c package [ds::package $run $c]
-        lappend dirs [dict get $data $c package dir]
+        lappend dirs [dict get $data $c package dir] [dict get $data $c views merged dir]
         dict set data $c banks [ds::bank_effect ${-trimrun} $c]
     }
     set tview [ds::view ${-trimrun} {}]
