@@ -671,9 +671,9 @@ proc ds::main {argv} {
             dict set data $c $range spot $spot
             dict set data $c $range cond [ds::conditions $dir]
         }
-        set dir [ds::rundir $run nf $c]
-        lappend dirs $dir
-        dict set data $c nf [ds::figure [ds::printed $dir] nf_db $dir]
+        set nf [ds::bench_figures $run nf $c nf_db]
+        lappend dirs [dict get $nf dir]
+        dict set data $c nf [dict get $nf nf_db]
         set dir [ds::rundir $run op $c]
         lappend dirs $dir
         set pr [ds::printed $dir]
