@@ -11,11 +11,11 @@ colour(i) = word(colours, (i - 1) % 8 + 1)
 file(i) = word(ARG4, i)
 name(i) = word(ARG5, i)
 set terminal pngcairo size 800,560 font "sans,9"
-set multiplot layout 2,2 title ARG2."\n".ARG3 noenhanced
+set multiplot layout 2,2 title ARG2."\n".ARG3 noenhanced margins 0.08,0.98,0.08,0.85 spacing 0.09,0.12
 set grid
 set xrange [0:7]
 set xtics 1
-set key bottom left noenhanced
+set key horizontal center at screen 0.53, screen 0.895 noenhanced
 set ylabel "S21 (dB)"
 set xlabel "cin (bank_gs code), at the chosen cmid" noenhanced
 plot for [i=1:n] file(i) using 1:2 with linespoints lw 2 pt 7 ps 0.6 lc rgb colour(i) title name(i)
