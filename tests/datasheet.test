@@ -414,6 +414,17 @@ tcltest::test datasheet-run-sweep {with a sweep: its worst point, the agreement 
         [file exists [file join $run doc ds_sweep_map.png]]
 } -result {ok ok ok 1}
 
+tcltest::test datasheet-run-trim-differs {the trim run's chosen pair against the trim table: the same, then one corner not} -body {
+    set run [mkrun]
+    set r [gen $run]
+    if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
+    set a [has [md $run] "Its chosen full-range pairs are those of the trim table"]
+    t::write [file join $run trimrun spec trim ss_hot trim.csv] [trimcsv ss_hot 2 {0 4} {0 5}]
+    set r [gen $run]
+    if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
+    list $a [has [md $run] "differ from the trim table `[file join $::cases datasheet_trim.csv]` at: ss_hot (0,4 against 1,2)."]
+} -result {ok ok}
+
 tcltest::test datasheet-run-model {the model bench's figures at each corner where it ran: one printed twice, one not printed} -body {
     set run [mkrun]
     foreach {c text} {tt "s21_err_db = 0.21\nmodel_s21_db = 20.1\nmodel_s21_db = 14.2\n" ss_hot "s21_err_db = 0.345\n"} {

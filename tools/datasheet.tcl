@@ -962,6 +962,19 @@ proc ds::main {argv} {
     lappend md "\`${-trimrun}\` (\`make trim\`; its spec/trim/<corner>/pairs.csv, every code pair, and trim.csv, the chosen"
     lappend md "pair): over cin 0 to 7 at the chosen cmid, and over cmid 0 to 7 at the chosen cin. That run is the trim"
     lappend md "bench's own, apart from the run above."
+    set differ {}
+    foreach c $corners {
+        set r [ds::trim_row $trim $c full]
+        set e [dict get $data $c banks]
+        if {[dict get $r cin] != [dict get $e cin] || [dict get $r cmid] != [dict get $e cmid]} {
+            lappend differ "$c ([dict get $e cin],[dict get $e cmid] against [dict get $r cin],[dict get $r cmid])"
+        }
+    }
+    if {[llength $differ]} {
+        lappend md "Its chosen full-range pairs differ from the trim table \`$trimpath\` at: [join $differ {, }]."
+    } else {
+        lappend md "Its chosen full-range pairs are those of the trim table \`$trimpath\` at every corner."
+    }
     lappend md ""
     lappend md "| Corner | Sweep | Figure | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |" "|---|---|---|---|---|---|---|---|---|---|---|"
     set cin0 {}
