@@ -9,7 +9,8 @@
 #   make signoff              signoff run on every configuration in signoff/, then the pending list
 #   make test                 setup, tests, trim and signoff: what CI runs
 #   make datasheet            doc/datasheet.md and doc/ds_*.png from a signoff output folder (DS_RUN, default
-#                             the sign-off run build/signoff/lna), and build/datasheet/s2p/*.s2p
+#                             the sign-off run build/signoff/lna) and make trim's run (DS_TRIMRUN, default
+#                             build/trim/run), and build/datasheet/s2p/*.s2p
 #   make sweep                the model over all 64 code pairs of both ranges at every corner and at supplies and
 #                             temperatures between them, checked against the transistors (make trim's run and the
 #                             model bench at the between points): build/sweep/ (tools/sweep.tcl), read by make datasheet
@@ -60,11 +61,13 @@ signoff:
 
 test: setup tests layout trim signoff
 
-# The datasheet (tools/datasheet.tcl): signoff's tables and the benches' tables of DS_RUN, the drawn core's
-# report build/signoff/lna_core/report.json, trim/table.csv and build/sweep/ when it exists.
+# The datasheet (tools/datasheet.tcl): signoff's tables and the benches' tables of DS_RUN (merged and package
+# among them), the drawn core's report build/signoff/lna_core/report.json, trim/table.csv, the trim bench's
+# run DS_TRIMRUN (make trim's build/trim/run: each bank's effect; needed) and build/sweep/ when it exists.
 DS_RUN ?= build/signoff/lna
+DS_TRIMRUN ?= build/trim/run
 datasheet:
-	tclsh tools/datasheet.tcl $(DS_RUN)
+	tclsh tools/datasheet.tcl $(DS_RUN) -trimrun $(DS_TRIMRUN)
 
 # The model sweep (tools/sweep.tcl; records too long for CI): the model bench on the netlist under test at the five
 # corners, then at between points (tt on a grid of 1.14-1.26 V and 0-55 C; ss_cold and ff_cold at 27 C), then the
