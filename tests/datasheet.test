@@ -384,9 +384,9 @@ tcltest::test datasheet-run {a small run: the tables' lines, the plots, four Tou
         "| model_s21 | ss_hot | 0.3142 | dB | configured |"
         "was not run for this datasheet"
         "holds no run of the model bench"
-        "| tt | 20.00 | 19.50 | -20.00 | -14.00 | 2.50 | 2.90 | 13.98 | 15.10 | 0.84 | 1.10 | 0.05 | 0.95 | 0,3 / 0,5 | 0,3 / 0,5 |"
-        "| worst | 18.06 (ss_hot) | 17.20 (ss_hot) | -20.00 (tt) | -12.50 (ss_hot) | 3.75 (ss_hot) | 3.90 (ss_hot) | 13.98 (tt) | 13.00 (ss_hot) | 0.84 (tt) | 1.10 (tt) | 0.05 (tt) | 0.95 (tt) | | |"
-        "| ss_hot | 18.06 | 17.20 | -20.00 | -12.50 | 3.75 | 3.90 | 13.98 | 13.00 | 0.84 | 1.30 | 0.05 | 0.80 | 1,2 / 2,6 | 2,3 / 1,7 |"
+        "| tt | 20.00 | 19.50 | -20.00 | -14.00 | 2.50 | 2.90 | 13.98 | 15.10 | 0.838 | 1.100 | 0.0500 | 0.9500 | 0,3 / 0,5 | 0,3 / 0,5 |"
+        "| worst | 18.06 (ss_hot) | 17.20 (ss_hot) | -20.00 (tt) | -12.50 (ss_hot) | 3.75 (ss_hot) | 3.90 (ss_hot) | 13.98 (tt) | 13.00 (ss_hot) | 0.838 (tt) | 1.100 (tt) | 0.0500 (tt) | 0.9500 (tt) | | |"
+        "| ss_hot | 18.06 | 17.20 | -20.00 | -12.50 | 3.75 | 3.90 | 13.98 | 13.00 | 0.838 | 1.300 | 0.0500 | 0.8000 | 1,2 / 2,6 | 2,3 / 1,7 |"
         "| ss_hot | 17.90 | -11.50 | 1.250 | 0.9600 |"
         "vss_die-0: 8 x 0.5nH, 0.05 ohm; vss_in-0: 2 x 0.5nH"
         "| worst | 17.90 (ss_hot) | -11.50 (ss_hot) | 1.200 (tt) | 0.9700 (tt) |"
@@ -435,8 +435,10 @@ tcltest::test datasheet-run-model {the model bench's figures at each corner wher
     set r [gen $run]
     if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
     set m [md $run]
-    list [has $m "| Figure | tt | ss_hot |"] [has $m "| s21_err_db | 0.21 | 0.345 |"] [has $m "| model_s21_db | 20.1 / 14.2 | not printed |"]
-} -result {ok ok ok}
+    # the view named after the sections of both views (their loops must not take its name)
+    list [has $m "| Figure | tt | ss_hot |"] [has $m "| s21_err_db | 0.21 | 0.345 |"] [has $m "| model_s21_db | 20.1 / 14.2 | not printed |"] \
+        [has $m "the model beside the\ntransistors of the schematic"] [string match "*from $run (schematic)" [string trim [dict get $r out]]]
+} -result {ok ok ok ok 1}
 
 # Each input taken away: exit 1, its name in the message, no datasheet written.
 foreach {name take why} {

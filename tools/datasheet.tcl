@@ -910,12 +910,13 @@ proc ds::main {argv} {
     lappend md "| Corner | S21 (dB), per-finger (sp_full) | S21 (dB), merged (merged) | S11 (dB), per-finger (sp_full) | S11 (dB), merged (merged) | NF (dB), per-finger (nf) | NF (dB), merged (merged) | Listen S21 (dB), per-finger (sp_listen) | Listen S21 (dB), merged (merged) | K, per-finger (stab) | K, merged in package (merged) | \\|Delta\\|, per-finger (stab) | \\|Delta\\|, merged in package (merged) | Codes full / listen, per-finger ($trimpath) | Codes full / listen, merged (merged) |"
     lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set cols {s21_db max s11_db min nf_db min s21_listen_db max k_min max delta_max min}
+    set fmts {s21_db %.2f s11_db %.2f nf_db %.2f s21_listen_db %.2f k_min %.3f delta_max %.4f}
     foreach c $corners {
         set f [dict get $data $c views finger]
         set m [dict get $data $c views merged]
         set cells {}
         foreach {n -} $cols {
-            lappend cells [format %.2f [dict get $f $n]] [format %.2f [dict get $m $n]]
+            lappend cells [format [dict get $fmts $n] [dict get $f $n]] [format [dict get $fmts $n] [dict get $m $n]]
         }
         set tf [ds::trim_row $trim $c full]
         set tl [ds::trim_row $trim $c listen]
@@ -925,11 +926,11 @@ proc ds::main {argv} {
     set cells {}
     foreach {n better} $cols {
         set sense [expr {$better eq "max" ? "min" : "max"}]
-        foreach view {finger merged} {
+        foreach vw {finger merged} {
             set vals [dict create]
-            foreach c $corners { dict set vals $c [dict get $data $c views $view $n] }
+            foreach c $corners { dict set vals $c [dict get $data $c views $vw $n] }
             lassign [ds::worst_of $vals $sense] wc wv
-            lappend cells [format "%.2f (%s)" $wv $wc]
+            lappend cells "[format [dict get $fmts $n] $wv] ($wc)"
         }
     }
     lappend md "| worst | [join $cells { | }] | | |"
