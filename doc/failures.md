@@ -346,3 +346,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   devices.
 - Fix: the east dummy's gate joined to md's gate on iin; LVS matched (SIGNOFF PASS at c4ed32a).
 - Run: signoff run signoff/lna_core.toml on the layout branch before ae0d82c.
+
+## Mirror diode: drawn beside M1, not inside its finger array (review D5)
+
+- What failed: md was its own one-finger active 1.2 um east of M1's last finger, so a gradient across M1's
+  array (diffusion, stress, lithography) moves M1 and md apart and the 24:1 ratio with it; the kit's card
+  takes no diffusion or stress terms, so no corner or mismatch sample showed it.
+- Cause: the first layout placed md where its wiring was shortest.
+- Fix: M1 drawn as two halves of 12 fingers with md between them, in a three-finger active of its own
+  (dummy, md, dummy), on M1's finger pitch (layout/lna_core.py); the dummies stand in the schematic too
+  (ip/biasdist.spice). The op bench's stack current is the same before and after, as the kit's model must
+  give it: 6.7293 mA (tt), 6.1905 mA (ss_hot), 10.759 mA (ff_hot) at f6ffd7e and at ae0d82c (md moved,
+  extraction); the benefit is in silicon only.
+- Run: signoff sim signoff/lna.toml op --corner tt,ss_hot,ff_hot at f6ffd7e and at ae0d82c (layout branch).
