@@ -1,7 +1,7 @@
 Provant LNA in its package: S-parameters at 4.4 GHz and stability from 0.1 to 20 GHz, chosen and extreme codes
 * The fixture of sp_full.sp and stab.sp (50 ohm ports through 100 fF of pad at rfin and rfout, on the board's
-* ground), with the die behind its bond wires (package.spice: vdd one pad of 1 nH and 0.1 ohm; vss two pads,
-* 2 x 0.5 nH and 0.05 ohm; vss_in two pads, 2 x 0.5 nH and 0.05 ohm). Design review D2, S2.
+* ground), with the die behind its bond wires (package.spice: vdd one pad of 1 nH and 0.1 ohm; vss eight pads,
+* 8 x 0.5 nH and 0.05 ohm; vss_in two pads, 2 x 0.5 nH and 0.05 ohm). Design review D2, S2.
 * sp.txt, full range at the corner's chosen codes, 2 to 7 GHz: tools/post_sp.tcl prints s21_db, s11_db at
 * 4.4 GHz (and s22_db, flatness_db). stab_*.txt, 0.1 to 20 GHz at 200 points a decade, both ranges, the
 * chosen pair of each and the four extreme pairs (0,0) (0,7) (7,0) (7,7): tools/post_stab.tcl prints the
