@@ -26,7 +26,8 @@ xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={
 
 * ---- the steady instance (operating-point current) -------------------------------------------------
 vddr vddr 0 {vdd}
-xref rfinr rfoutr vddr 0 enr listenr cin0r cin1r cin2r cmid0r cmid1r cmid2r lna
+xref rfinr rfoutr vddr 0 vss_inr enr listenr cin0r cin1r cin2r cmid0r cmid1r cmid2r lna
+xbwinr vss_inr 0 bondwire n=2
 vsr  srcr 0 0
 rsr  srcr rfinr 50
 cpir rfinr 0 100f

@@ -359,3 +359,44 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   give it: 6.7293 mA (tt), 6.1905 mA (ss_hot), 10.759 mA (ff_hot) at f6ffd7e and at ae0d82c (md moved,
   extraction); the benefit is in silicon only.
 - Run: signoff sim signoff/lna.toml op --corner tt,ss_hot,ff_hot at f6ffd7e and at ae0d82c (layout branch).
+
+## bank_mid: the d1 gain peak outside the codes at a crossing (review D6)
+
+- What failed: the project row mid_bank_centres (at least 0.2 dB) at the crossing ss transistors, 1.08 V,
+  85 C, low capacitors (ss_rcbcs_hot): 0.065 dB in crossings run F, 0.091 dB on the tree with Rg2.
+- Cause: for a switch of fixed Q the off capacitance over the unit capacitance is fixed (about 0.5), so the
+  bank's own range is fixed near 3:1; its span of d1's capacitance grows only with its size.
+- Fix: units of 10 x 8 um (121 fF, was 8 x 8 um, 97 fF) with 100 um unit switches (Q 32 kept), in
+  ip/capbank_mid.spice and layout/capbank.py; row bank_mid_span (the model's span_mid_pct, at least 12 %,
+  which the 8 x 8 um bank misses at ff_cold with 11.1 %). The peak moved about two codes down (full cmid 2).
+- Run: crossings run G (doc/crossings.md): 0.451 dB at ss_rcbcs_hot, least 0.245 dB at ff_rcwcs_hot.
+
+## Kick bench: gear integration hid a slowly growing mode
+
+- What failed: an LC test mode that grows with a 50 ns time constant at 5 GHz (review R8's own case) was
+  judged stable by the kick bench's judge: decay 0.29, no rising step.
+- Cause: gear integration at 8 ps steps damps a 5 GHz mode with a 9.3 ns numerical time constant; the bench
+  inherited gear from the configuration's options.
+- Fix: `.option method=trap` in bench/kick.sp; the same case then reads decay 1.30 with 7 rising steps
+  (tests/cases/kick_growth.cir through tools/post_kick.tcl, a test in tests/kick.test).
+- Run: tests/cases/kick_growth.cir, 2026-12-24 (mid branch, de8d217).
+
+## Start-up bench: the reference copy lost its place in the pins
+
+- What failed: bench/startup.sp stopped at every corner with "Too few parameters for subcircuit type lna
+  (instance: xxref)" after vss_in joined the top's pins.
+- Cause: the pin change edited the decks' xdut lines; the start-up deck's steady reference copy xref was
+  left with the old pins.
+- Fix: xref takes vss_in and its bondwires like xdut; startup at tt reads 0.166 %, 0.158-0.169 % over 16
+  samples.
+- Run: signoff sim signoff/lna.toml startup --corner tt (the mid branch's crossings run G found it).
+
+## Datasheet: two figures printed wrong on the first real run
+
+- What failed: on the first run with both views (a local copy of benches at 928723b), the model section and
+  the closing line named the merged view as the run's view, and |Delta| 0.9964 printed as 1.00.
+- Cause: the loop over both views reused the variable that held the run's view; Delta printed to 2
+  decimals.
+- Fix: the loop's own variable, a test that the view's name survives; K printed to 0.001 and |Delta| to
+  0.0001.
+- Run: tools/datasheet.tcl on build/dscomp (ds branch), 2026-12-24.
