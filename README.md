@@ -81,15 +81,31 @@ transconductances; the datasheet states each agreement.
 
 `make layout` draws lna_core with `layout/lna_core.py` (the kit's PCells, in `$PYTHON_EXE`) into
 build/gds/lna_core.gds (not committed) and draws doc/layout.png from it (`layout/png.py`). The outline is
-250 x 280 um, **70000 um2** (signoff's figure lna_core.area_um2; the architecture's budget is 120000 um2).
-Signal row across the middle: Cblk, Rg, M1 (24 x 4 um fingers, poly straps at both finger ends) with its
-mirror diode md one finger beside it, Cex, Cc, M2 (50 x 4 um), Cbyp (4 x 50 um cmim) above M2, Ctap1 and
-Ctap2 at the east edge. Below the row: bank_gs under M1's gate with Rb1 beside it, bank_mid (mirrored) under
-Cc, Rb2, then the control tracks, the supply trunk and the bias band (biasdist, biasgen). Matching: each
-bank's seven unit cmim common-centroid in a 5 x 5 array with a ring of dummies; biasgen's output units
-interleaved A B C C B A round the reference pair, its NMOS reference units D B B A B B D; the vg2 divider's
-ten equal units in one row with end dummies. Pins on the edges: rfg and s1 west (Lg, Ls), d1 and sh north
-(Lint), d2, vdd and rfout east (Lout, the output pad), vss (the Metal4 ring) and the control pins south.
+280 x 280 um, **78400 um2** (signoff's figure lna_core.area_um2; the architecture's budget is 120000 um2).
+Signal row across the middle: Cblk, Rg (rsil 2 x 1.6 um), M1 (24 x 4 um fingers as two halves of 12, poly
+straps at both finger ends) with its mirror diode md between the halves in a three-finger active of its own
+(dummy, md, dummy: a gradient across the array moves md and M1 alike), Cex, Cc, Rg2 (rsil 2 x 4.5 um) in the
+column between Cc and M2, M2 (50 x 4 um), Cbyp (4 x 50 um cmim) above M2, Ctap1 and Ctap2 at the east edge.
+The decoupling, 23.1 pF of cap_cmim between vdd (top plates) and vss (bottom plates; 20.8 pF at the low
+capacitor corner), in a pair east of Cbyp and a pair under Ctap1, joined by a TopMetal2 strap on the east edge
+that is the vdd pin, where Lout and the supply's bondwire land. Below the row: bank_gs under M1's gate with Rb1
+beside it, bank_mid (mirrored; units of 10 x 8 um) under Cc, Rb2, then the control tracks, the supply trunk
+and the bias band (biasdist, biasgen). Matching: each bank's seven unit cmim common-centroid in a 5 x 5 array
+with a ring of dummies; biasgen's output units interleaved A B C C B A round the reference pair, its NMOS
+reference units D B B A B B D; the vg2 divider's ten equal units in one row with end dummies. Pins on the
+edges: rfg and s1 west (Lg, Ls), d1 and sh north (Lint), d2, vdd and rfout east (Lout, the output pad), vss
+(the Metal4 ring) and the control pins south. vss_in is no pin of the core: Magic extracts the substrate as
+one net, so two grounds that both tap it are one net to LVS (`signoff help drawn`), and no core device needs
+the input loop's ground (M1's source returns through s1 and Ls, outside the core).
+
+Current density (review D3): the stack path (s1, M1's risers and buses, d1, sh, M2's risers and buses, d2
+and the vdd strap) is sized for 1.25 times the ff_hot stack current (11.17 mA from the op bench, 13.96 mA)
+with the DC densities of the kit's technology LEF (Metal1 1 mA/um, Metal2-5 2 mA/um, Via1-4 0.4 mA a cut,
+TopVia1 1.4 mA a cut, TopMetal1 15 and TopMetal2 16 mA/um). `layout/lna_core.py` rates each of those 458
+shapes (the share of the stack each finger, riser, bus, via array and pin carries, written to
+build/gds/lna_core_density.txt) and stops its build, naming the shape, where a width or a cut count falls
+short; the least margin is 1.15 times, at the s1 pin. tests/layout_density.test applies a deliberate test bug
+(tests/cases/narrow_m1_riser.patch, one of M1's risers narrowed) to a copy and expects `make layout` to fail.
 `signoff run signoff/lna_core.toml` checks DRC (KLayout, the kit's deck), LVS and the row core_s21 on its
 extraction; its layout fault (tests/faults/bank_unit_open.patch, one bank unit's plate left floating) must
 fail LVS.
@@ -98,52 +114,109 @@ fail LVS.
 
 Every figure below is from the **extracted layout**: the benches simulate signoff's extraction of
 build/gds/lna_core.gds (capacitance, every finger of M1 and M2 its own device), drawn by `make layout`,
-with the four inductors lumped outside, over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with 16 fixed-seed mismatch samples at tt where a row
-asks for them, and each corner's own trim codes (trim/codes.spice, chosen by `make trim` on the same
-extraction; trim/table.csv gives them with the fixed pair 3,3 beside them). The table is signoff's own spec
-table (build/signoff/lna/spec/table.md), copied from `.ci/run` on a clean clone at commit 8f54a70 with an
-empty HOME on two cores, whose verdicts were SIGNOFF PASS for signoff/lna.toml (the planted faults no_startup
-and bank_gs_small_units caught) and for signoff/lna_core.toml. The stretch row iip3_tt, which gates nothing,
-is missed and stands in `signoff/pending` with its three attempts; the crossings of the corners
-(doc/crossings.md, run at 1be8a96 on the same drawn core: its GDS is unchanged since, by KLayout's LayoutDiff) add one miss, listed there and in signoff/pending.
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is made by `make datasheet` from the same run.
+with the four inductors lumped outside and vss_in's two bondwires in every bench, over the corners tt,
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with 16
+fixed-seed mismatch samples at tt where a row asks for them, and each corner's own trim codes
+(trim/codes.spice, chosen by `make trim` on the same extraction; trim/table.csv gives them with the fixed
+pair 3,3 beside them). The rows that say "merged view" are the bench merged's: the same extraction with each
+MOS's fingers merged into one device, after its own trim (below); the rows that say "in the package" are
+the bench package's. The table is signoff's own spec table (build/signoff/lna/spec/table.md), copied from
+`.ci/run` on a clean clone at commit 7c5f149 with an empty HOME under `taskset -c 0,1` (two cores), whose
+verdicts were SIGNOFF PASS for signoff/lna.toml (33 of 33 spec items; the planted faults no_startup and
+bank_gs_small_units caught) and for signoff/lna_core.toml. The stretch row iip3_tt, which gates nothing, is
+missed and stands in `signoff/pending`. The crossings of the corners (doc/crossings.md, run G at fdae18b: the
+same layout scripts and netlists as 7c5f149 but for comments; the start-up row left out there, see
+doc/crossings.md) met all their rows. The datasheet, [doc/datasheet.md](doc/datasheet.md), is made by
+`make datasheet` from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole-circuit transient gain at 4.4 GHz, full range, typical | at least 10 | 22.797 | dB | tt | 22.797 | 22.797 | met on the extraction |
-| whole-circuit transient gain at 4.4 GHz, full range, every corner | at least 10 | 19.269 | dB | ss_hot | 19.269 | 24.354 | met on the extraction |
-| supply power, full range | at most 12 | 8.5811 | mW | tt | 8.5811 | 8.5811 | met on the extraction |
-| S21 at 4.4 GHz, full range, after trim | at least 10 | 19.4 | dB | ss_hot | 19.4 | 24.529 | met on the extraction |
-| noise figure at 4.4 GHz from .noise, 290 K source, full range, after trim | at most 5 | 3.7358 | dB | ss_hot | 2.1751 | 3.7358 | met on the extraction |
-| S11 at 4.4 GHz, full range, after trim | at most -8 | -11.41 | dB | ss_cold | -16.92 | -11.41 | met on the extraction |
-| S21 at 4.4 GHz, low-power listen range, after trim | at least 6 | 14.63 | dB | ss_cold | 14.63 | 19.616 | met on the extraction |
-| least Rollett K from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at least 1 | 1.2145 |  | ff_cold | 1.2145 | 1.8093 | met on the extraction |
-| largest \|Delta\| from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at most 1 | 0.99733 |  | ff_hot | 0.99605 | 0.99733 | met on the extraction |
-| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.7531 | % | ss_cold | 0.024027 | 0.7531 | met on the extraction |
-| noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.009406 | dB | ff_hot | 0.0077906 | 0.009406 | met on the extraction |
-| S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 22.635 | dB | tt sample 8 | 22.635 | 23.066 | met on the extraction |
-| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.16952 | % | tt sample 5 | 0.15764 | 0.16952 | met on the extraction |
-| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 | 2.4217e-06 | dB | ff_hot | 6.5162e-07 | 2.4217e-06 | met on the extraction |
-| input third-order intercept, full range, typical | at least -10 | -13.575 | dBm | tt | -13.575 | -13.575 | missed on the extraction (stretch) |
-| noise figure at 4.4 GHz, full range, typical | at most 3.5 | 2.7839 | dB | tt | 2.7839 | 2.7839 | met on the extraction (stretch) |
+| whole-circuit transient gain at 4.4 GHz, full range, typical | at least 10 | 21.519 | dB | tt | 21.519 | 21.519 | met on the extraction |
+| whole-circuit transient gain at 4.4 GHz, full range, every corner | at least 10 | 18.43 | dB | ss_hot | 18.43 | 23.078 | met on the extraction |
+| supply power, full range | at most 12 | 8.6755 | mW | tt | 8.6755 | 8.6755 | met on the extraction |
+| S21 at 4.4 GHz, full range, after trim | at least 10 | 18.812 | dB | ss_hot | 18.812 | 23.328 | met on the extraction |
+| noise figure at 4.4 GHz from .noise, 290 K source, full range, after trim | at most 5 | 2.8995 | dB | ss_hot | 1.7124 | 2.8995 | met on the extraction |
+| S11 at 4.4 GHz, full range, after trim | at most -8 | -13.403 | dB | ss_cold | -19.366 | -13.403 | met on the extraction |
+| S21 at 4.4 GHz, low-power listen range, after trim | at least 6 | 14.043 | dB | ss_cold | 14.043 | 18.719 | met on the extraction |
+| least Rollett K from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at least 1 | 2.3445 |  | ff_cold | 2.3445 | 3.7028 | met on the extraction |
+| largest \|Delta\| from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at most 1 | 0.99731 |  | ff_hot | 0.99604 | 0.99731 | met on the extraction |
+| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.75883 | % | ss_cold | 0.024058 | 0.75883 | met on the extraction |
+| noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.014578 | dB | ff_hot | 0.011367 | 0.014578 | met on the extraction |
+| S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 21.667 | dB | tt sample 5 | 21.667 | 21.943 | met on the extraction |
+| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.1717 | % | tt sample 14 | 0.1564 | 0.1717 | met on the extraction |
+| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 | 0.0061115 | dB | ff_cold | 0.0038383 | 0.0061115 | met on the extraction |
+| input third-order intercept, full range, typical | at least -10 | -11.792 | dBm | tt | -11.792 | -11.792 | missed on the extraction (stretch) |
+| noise figure at 4.4 GHz, full range, typical | at most 3.5 | 2.1331 | dB | tt | 2.1331 | 2.1331 | met on the extraction (stretch) |
 | window steps where rfout's envelope rose above the floor after a kick (internal stability) | at most 0 | 0 |  | tt | 0 | 0 | met on the extraction |
 | rfout's envelope in the last window over the first, after ordinary ringing (internal stability) | at most 1 | 1 |  | tt | 1 | 1 | met on the extraction |
-| least Rollett K from 0.1 to 20 GHz at both supply ends, both ranges, chosen and four extreme code pairs | at least 1 | 1.0989 |  | ss_cold vdd=1.32 | 1.0989 | 1.8093 | met on the extraction |
-| least M1 drain-source voltage, both ranges | at least 0.2 | 0.26315 | V | ss_hot | 0.26315 | 0.4958 | met on the extraction |
-| least M2 drain-source voltage, both ranges | at least 0.4 | 0.67621 | V | ff_hot | 0.67621 | 0.71618 | met on the extraction |
-| supply current with en = 0 | at most 1 | 0.44754 | uA | ff_hot | 0.0022086 | 0.44754 | met on the extraction |
-| best S21 over the cmid codes less the better of codes 0 and 7 (an interior gain peak) | at least 0.2 | 0.45268 | dB | ff_hot | 0.45268 | 1.3943 | met on the extraction |
-| bank_gs's tuning span of Ct about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 28.024 | % | ff_hot | 28.024 | 31.334 | met on the extraction |
+| least Rollett K from 0.1 to 20 GHz at both supply ends, both ranges, chosen and four extreme code pairs | at least 1 | 2.3445 |  | ff_cold vdd=1.32 | 2.3445 | 3.7028 | met on the extraction |
+| least M1 drain-source voltage, both ranges | at least 0.2 | 0.26343 | V | ss_hot | 0.26343 | 0.49589 | met on the extraction |
+| least M2 drain-source voltage, both ranges | at least 0.4 | 0.6769 | V | ff_hot | 0.6769 | 0.71645 | met on the extraction |
+| supply current with en = 0 | at most 1 | 0.5 | uA | ff_hot | 0.0026864 | 0.5 | met on the extraction |
+| best S21 over the cmid codes less the better of codes 0 and 7 (an interior gain peak) | at least 0.2 | 0.30617 | dB | ff_hot | 0.30617 | 0.45804 | met on the extraction |
+| bank_gs's tuning span of Ct about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 27.382 | % | ff_hot | 27.382 | 30.534 | met on the extraction |
+| bank_mid's tuning span of d1's capacitance about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 13.305 | % | ff_cold | 13.305 | 21.631 | met on the extraction |
+| S21 at 4.4 GHz, full range, after its own trim, merged view of the RF transistors | at least 10 | 17.559 | dB | ss_hot | 17.559 | 21.335 | met on the merged view of the extraction |
+| noise figure at 4.4 GHz from .noise, 290 K source, full range, after its own trim, merged view | at most 5 | 3.9559 | dB | ss_hot | 2.7081 | 3.9559 | met on the merged view of the extraction |
+| S11 at 4.4 GHz, full range, after its own trim, merged view | at most -8 | -12.987 | dB | ss_hot | -15.08 | -12.987 | met on the merged view of the extraction |
+| S21 at 4.4 GHz, low-power listen range, after its own trim, merged view | at least 6 | 12.677 | dB | ss_cold | 12.677 | 17.188 | met on the merged view of the extraction |
+| least Rollett K from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs, merged view | at least 1 | 1.548 |  | ss_cold | 1.548 | 1.6978 | met on the merged view of the extraction |
+| largest \|Delta\| from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs, merged view | at most 1 | 0.99729 |  | ff_hot | 0.99596 | 0.99729 | met on the merged view of the extraction |
+| S21 at 4.4 GHz, full range, in the package, after trim | at least 10 | 19.206 | dB | ss_hot | 19.206 | 24.083 | met on the extraction, in the package |
+| S11 at 4.4 GHz, full range, in the package, after trim | at most -8 | -11.016 | dB | ss_cold | -13.3 | -11.016 | met on the extraction, in the package |
+| least Rollett K from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs | at least 1 | 1.3073 |  | ss_cold | 1.3073 | 1.4246 | met on the extraction, in the package |
+| largest \|Delta\| from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs | at most 1 | 0.9973 |  | ff_hot | 0.99601 | 0.9973 | met on the extraction, in the package |
 
-signoff/lna_core.toml in the same run (the drawn core alone): zero DRC errors, an LVS match, core_s21 met;
-area **70000 um2** against the 120000 um2 goal; its layout fault bank_unit_open caught by LVS.
+signoff/lna_core.toml in the same run (the drawn core alone): zero DRC errors, an LVS match, core_s21 met
+(at least 18.812 dB, ss_hot); area **78400 um2** against the 120000 um2 goal; its layout fault bank_unit_open
+caught by LVS.
 
-Known limits: the extraction gives each finger of M1 its own device, and the kit's RF model adds its gate
-resistance (rgo) per device, so the extracted M1 sees 4.6 ohm at its gate where the schematic's 24-finger
-device sees 42.5 ohm; the design carries its own Rg (40 ohm) for stability and match, and the NF and
-match above are the extraction's. The input trim settles at cin 0 at every corner under the trim rule
-(highest S21 with S11 <= -10 dB), with the best S11 near mid-scale (doc/failures.md).
+## Two views of the RF transistors, the package and the noise budget
+
+signoff's extraction gives every finger of M1 and M2 its own device, and the kit's RF card adds its fitted
+gate resistance (RGO, 40 ohm) to each: the extracted M1 sees 4.6 ohm of gate resistance and more Cgs, where
+one ng=24 device sees 42.5 ohm. Neither is the drawn device's distributed gate, so every RF row holds in both
+views (review D1; the split stands as a 'tool:' line in signoff/pending). The command bench merged
+(tools/merged.tcl, tools/merge.tcl) merges the extraction's parallel fingers of each MOS (the same four nets,
+drain and source taken as a pair, the same l and rfmode) into one device with ng = their count and w = their
+total width, junction areas and perimeters summed, keeps every extracted capacitance, trims that netlist over
+the 64 pairs by the rule of tools/trimchoice.tcl (tools/trimrun.tcl, shared with the trim bench) and runs its K
+sweep on the package. Its own trim picks cmid 3 or 4 (full range; 3 or 4 in listen) where the per-finger view picks 2 (3 in listen), cin 0 in both (CI run at 7c5f149; datasheet).
+
+The stabiliser is Rg2, 20 ohm in series with M2's gate, which damps the mode that M2's bypassed source makes
+at g2 (review R8, S1; with Rg cut and no Rg2, the least K sat at 5.0 GHz, listen, cin 0, cmid 0); its noise is
+divided by the first stage's gain, so Rg could fall from 40 to 10 ohm (doc/failures.md, "Two views").
+
+NF budget at 4.4 GHz, F - 1 by element, from the per-device .noise printouts of the CI run at 7c5f149 (the nf
+bench's noise.txt, per-finger view, and the merged bench's noise_full_chosen.txt, merged view), grouped by
+the element each device belongs to (a one-off grouping of those printouts, not a project tool):
+
+| Element | per-finger ss_hot | merged ss_hot | per-finger tt | merged tt |
+|---|---|---|---|---|
+| Lg (Q = 10) | 0.314 | 0.314 | 0.263 | 0.263 |
+| M1 channel (and its other terms) | 0.229 | 0.331 | 0.124 | 0.218 |
+| M1 gate resistance (the view's RGO) | 0.024 | 0.324 | 0.021 | 0.290 |
+| Rg (10 ohm) | 0.109 | 0.110 | 0.077 | 0.078 |
+| Rg2 (20 ohm) | 0.096 | 0.084 | 0.041 | 0.036 |
+| M2 channel | 0.061 | 0.089 | 0.026 | 0.042 |
+| M2 gate resistance (the view's RGO) | 0.005 | 0.126 | 0.003 | 0.070 |
+| Lint | 0.053 | 0.051 | 0.034 | 0.033 |
+| Ls, Lout | 0.018 | 0.018 | 0.012 | 0.013 |
+| bias, banks, de-Q, wiring | 0.042 | 0.039 | 0.032 | 0.028 |
+| F - 1 (NF) | 0.950 (2.90 dB) | 1.486 (3.96 dB) | 0.634 (2.13 dB) | 1.070 (3.16 dB) |
+
+The package (bench package, bench/package.spice; review D2, S2): vdd on one wire of 1 nH and 0.1 ohm; vss
+(the core's ground: the 23 pF decoupling, Cbyp, Ctap2, bias, the output's return) on eight wires of 0.5 nH and
+0.05 ohm (downbonds to the package's paddle); vss_in, the input loop's return (Ls), on two wires of its own,
+in every bench, counted into Ls (0.3 nH lumped plus 0.25 nH); the RF ports and pads on the board's ground.
+With two vss wires K fell to -0.3 to 0.2 at every corner: M1's drain current returns through the d1 tank and
+Cbyp to vss and so crosses both grounds' wires (doc/failures.md, "Package"). The merged bench's K sweep runs
+in the same package.
+
+Known limits: the merged view is a stand-in for the drawn device's distributed gate, not a model of it; the
+package is the architecture's bondwire figures, not a package model. The input trim settles at cin 0 at every
+corner under the trim rule (S21 falls with cin by 1.1-1.6 dB from code 0 to 7; datasheet, each bank's
+effect), and bank_mid's peak sits at codes 1-3 after its widening for the crossings (doc/crossings.md).
 
 ## Tools the project needs
 
@@ -170,9 +243,30 @@ On a fresh machine, from the repository's root:
 `make sim BENCH=nf CORNER=ss_hot` runs one bench at one corner while designing. `make sweep` (after
 `make test` or `make trim`) runs the model over every code pair at every corner into build/sweep/;
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run (build/signoff/lna), the
-drawn core's report, trim/table.csv and build/sweep/, and the Touchstone files into build/datasheet/s2p/. `.ci/run` calls `make test`;
-on a clean clone at commit 8f54a70 with an empty HOME, under `taskset -c 0,1` (two cores), it took
-4096 s (68 min), against the 30 minutes that CI aims at there (review L6): missed. signoff's spec check
-on the extraction took 3306 s of it (its own timing, five corners and the mismatch samples, the model
-bench among them) and the two faults of signoff/lna.toml 204 s; the Tcl tests, the layout, the trim search
-and signoff/lna_core.toml shared the rest.
+drawn core's report, trim/table.csv and build/sweep/, and the Touchstone files into build/datasheet/s2p/. `make trim` and `make sweep` run as many
+signoff jobs as the process has cores (JOBS, from nproc). `.ci/run` calls `make test`; on a clean clone at
+commit 7c5f149 with an empty HOME, under `taskset -c 0,1` (two cores), it took **2852 s (47.5 min)**, against
+the issue's 45 minutes with every bench and the 30 minutes that CI aims at (review L6, D7): missed, and
+ci_time stays in signoff/pending. signoff's spec check on the extraction took 1947 s of it and the two faults
+of signoff/lna.toml 212 s; the Tcl tests, the layout, the trim search and signoff/lna_core.toml (about 80 s)
+shared the rest. Each bench's time in that run, in seconds of one core summed over its runs (from the run
+folders' command and log times; two run at once):
+
+| Bench | Runs | Seconds | Largest run |
+|---|---|---|---|
+| startup | 21 (5 corners, 16 samples) | 1310 | 87 |
+| kick | 5 | 605 | 127 |
+| function | 5 | 542 | 115 |
+| stab | 15 (5 corners, 2 supply ends each) | 275 | 22 |
+| iip3 | 1 | 254 | 254 |
+| sp_full | 21 | 218 | 14 |
+| model | 5 | 207 | 52 |
+| merged | 5 | 205 | 45 |
+| package | 5 | 104 | 23 |
+| power | 1 | 93 | 93 |
+| nf | 5 | 46 | 10 |
+| op | 5 | 16 | 4 |
+| sp_listen | 5 | 8 | 2 |
+
+kick and function were cut to under 3 minutes a corner (review D7: 8 and 6 minutes before; each deck says what
+was cut); the start-up bench, now the largest, is the next to cut.
