@@ -215,7 +215,7 @@ in the same package.
 
 Known limits: the merged view is a stand-in for the drawn device's distributed gate, not a model of it; the
 package is the architecture's bondwire figures, not a package model. The input trim settles at cin 0 at every
-corner under the trim rule (S21 falls with cin by 1.1-1.6 dB from code 0 to 7; datasheet, each bank's
+corner under the trim rule (S21 falls with cin by 1.05-1.61 dB from code 0 to 7; datasheet, each bank's
 effect), and bank_mid's peak sits at codes 1-3 after its widening for the crossings (doc/crossings.md).
 
 ## Tools the project needs

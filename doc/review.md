@@ -27,7 +27,7 @@ README's results table (the same run gives every figure of that table), unless t
 | L1 | the plan's filter Delta <= 0.9 refuses every pair (Delta 0.995-0.997 at 0.1 GHz) | filter K >= 1.2 and Delta < 1 (tools/trimchoice.tcl); test trim-delta-only in tests/trim.test; the table's stable_pairs column | met: 64 of 64 pairs stable at every corner, both ranges (trim/table.csv, Rg 10 ohm and Rg2 20 ohm) |
 | L2 | every corner used the codes picked at tt | `make trim` at every corner on the netlist under test; trim/ committed by `make trim-save`; `[[rebuilt]]` | met: five corners, both ranges, on the extraction; a stale trim/codes.spice fails rebuilt |
 | L3 | what the trim buys is not shown | trim/table.csv lists the fixed pair (3,3) beside the chosen one, corner by corner and range by range; doc/datasheet.md (make datasheet) shows both and their difference | met: the trim buys 0.48 to 0.83 dB of S21 in the full range and 0.54 to 0.74 dB in listen; S11 at the chosen pair is within -0.15 to +3.17 dB of the fixed pair's, -11.25 dB or lower (trim/table.csv, extraction) |
-| L4 | the stack current spans 4.5 to 11.7 mA; only typical power is bounded | op and power benches at every corner (op.istack_ma); doc/datasheet.md tabulates supply current and power per corner and range | reported: full-range supply current 4.41 mA (ss_cold) to 11.40 mA (ff_hot), listen 0.365 to 0.390 of full, in the datasheet from the CI run at 8f54a70 |
+| L4 | the stack current spans 4.5 to 11.7 mA; only typical power is bounded | op and power benches at every corner (op.istack_ma); doc/datasheet.md tabulates supply current and power per corner and range | reported: full-range supply current 4.45 mA (ss_cold) to 11.56 mA (ff_hot), listen 0.364 to 0.388 of full, in the datasheet from the CI run at 7c5f149 |
 | L5 | two document folders | one folder, doc/ | met |
 | L6 | CI time on two cores never taken | `.ci/run` under `taskset -c 0,1` on a clean clone with an empty HOME | taken: see the README (Commands) |
 | N1 | circuit faults stop reaching the simulation once the core is drawn | no_startup patches ip/biasgen.spice and layout/biasgen.py (drawn by layout/lna_core.py) with build = "make layout"; the startup bench ends at 9 us on a stuck first enable (the faulted extraction hung at the re-enable edge, doc/failures.md) | met: the faults check of the CI run at 1be8a96 passed (no_startup fails the startup row on the extraction, 88 s) |
@@ -38,7 +38,7 @@ README's results table (the same run gives every figure of that table), unless t
 | D1 | the RF figures rested on one model view of the RF transistors | command bench merged (tools/merged.tcl, tools/merge.tcl; tests/merged.test): the extraction's fingers merged into one device a MOS, its own trim; rows merged_s21, merged_nf, merged_s11, merged_s21_listen, merged_k, merged_delta at every corner; the split as a 'tool:' line in signoff/pending | met in both views: merged S21 at least 17.56 dB, NF at most 3.96 dB (ss_hot), S11 at most -12.99 dB, listen S21 at least 12.68 dB, K in the package at least 1.548; per-finger NF at most 2.90 dB |
 | D2 | the core relied on an ideal supply and ground | 23.1 pF of cap_cmim decoupling at Lout's landing (ip/lna_core.spice, layout/lna_core.py); bench package (bench/package.sp, bench/package.spice) with rows package_s21, package_s11, package_k, package_delta; vss_in with its own wires | met: in the package S21 at least 19.21 dB, S11 at most -11.02 dB, K at least 1.307, Delta at most 0.9973 at every corner; vss on eight wires (two left K at -0.3 to 0.2, doc/failures.md) |
 | D3 | M1's risers exceeded the kit's current density | layout/lna_core.py rates the 458 stack-path shapes at 1.25 times the ff_hot stack current with the technology LEF's densities and stops its build on a shortfall; tests/layout_density.test with the deliberate test bug tests/cases/narrow_m1_riser.patch | met: least margin 1.15 times (the s1 pin); the patched copy fails naming the narrowed riser (make tests, 6 cases) |
-| D4 | bank_gs moves neither gain nor match much; bank_mid sets both | the trim rule and datasheet: each bank's effect per corner from the trim bench's pairs; bank_gs judged in the merged view too | reported: S21 falls by 1.1 to 1.6 dB from cin 0 to 7 at every corner; cmid sets the gain peak and the match (doc/datasheet.md); cin 0 in both views |
+| D4 | bank_gs moves neither gain nor match much; bank_mid sets both | the trim rule and datasheet: each bank's effect per corner from the trim bench's pairs; bank_gs judged in the merged view too | reported: S21 falls by 1.05 to 1.61 dB from cin 0 to 7 at every corner; cmid sets the gain peak and the match (doc/datasheet.md); cin 0 in both views |
 | D5 | the mirror diode was drawn beside M1, not inside its array | md between M1's two halves of 12 fingers with a dummy each side (layout/lna_core.py, ip/biasdist.spice); LVS; op bench | met: LVS match; stack current the same before and after (6.7293 mA tt, doc/failures.md), as the kit's model must give it |
 | D6 | bank_mid spanned too little for the corner crossings | bank_mid's units 10 x 8 um (ip/capbank_mid.spice, layout/capbank.py); row bank_mid_span (the model's span_mid_pct, at least 12 %); crossings run G | met: span 13.3 to 21.6 %; mid_bank_centres 0.451 dB at ss, 1.08 V, 85 C, low capacitors (was 0.065 dB) and at least 0.245 dB at the eight crossings (doc/crossings.md) |
 | D7 | CI took 68 minutes on two cores | kick and function cut (each deck says what and why); make trim and make sweep take -j from nproc; `.ci/run` under taskset -c 0,1 | missed: 2852 s (47.5 min) against 45 min with the new benches; kick and function at most 127 s a corner; ci_time in signoff/pending |
