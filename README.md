@@ -60,13 +60,15 @@ drawn core's 8-port S-matrix at 4.4 GHz between the named nets rfg, g1, s1, d1, 
 its own operating point (the extraction renumbers devices and splits fingers, so no device probe serves),
 at each bank code, a supply step and a temperature step, both ranges, and its block noise. The model
 de-embeds the fixture, reads the elements (each stage's gm, gmb, Cgd, gds; Ct = Cgs1 + Cex + bank_gs(code);
-the tank nodes' admittances with bank_mid(code); Cblk, Cc, Ctap1/2, Rdq1/2, Cbyp), puts back Lg, Ls, Lint,
-Lout, the pads and the ports and solves the nodal equations; NF adds thermal noise of the passive branches
+the tank nodes' admittances with bank_mid(code); Cblk, Cc with Rg2, Ctap1/2, Rdq1/2, Cbyp), puts back Lg, Ls with
+vss_in's two bondwires in series (lbw, rbw in params.txt; the block fixture has Ls alone), Lint, Lout, the pads
+and the ports and solves the nodal equations; NF adds thermal noise of the passive branches
 and each stage's drain noise 4kT gamma gm, gamma fitted to the block noise. It prints design readouts beside
 the figures (the input loop's capacitance and resonance, Re Z in, the d1 and d2 tanks, the tap ratio) and
 each bank's tuning span.
 
-Its uses: the row model_s21 (model against transistors within 0.5 dB at every corner), the project row
+Its uses: the row model_s21 (model against transistors within 0.5 dB at every corner), the project rows
+bank_mid_span (bank_mid's span of d1's capacitance, at least 12 %, which the crossings need; review D6) and
 bank_gs_span (bank_gs must span at least +-12 % of Ct; the planted circuit fault bank_gs_small_units, units
 at a quarter of their area in both views, must fail it: the transistors' rows keep their margins under that
 fault, design review N3), and `make sweep`, the records too long for CI: all 64 code pairs of both ranges at
