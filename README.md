@@ -246,12 +246,14 @@ On a fresh machine, from the repository's root:
 `make test` or `make trim`) runs the model over every code pair at every corner into build/sweep/;
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run (build/signoff/lna), the
 drawn core's report, trim/table.csv and build/sweep/, and the Touchstone files into build/datasheet/s2p/. `make trim` and `make sweep` run as many
-signoff jobs as the process has cores (JOBS, from nproc). `.ci/run` calls `make test`; on a clean clone at
-commit 7c5f149 with an empty HOME, under `taskset -c 0,1` (two cores), it took **2852 s (47.5 min)**, against
-the issue's 45 minutes with every bench and the 30 minutes that CI aims at (review L6, D7): missed, and
-ci_time stays in signoff/pending. signoff's spec check on the extraction took 1947 s of it and the two faults
-of signoff/lna.toml 212 s; the Tcl tests, the layout, the trim search and signoff/lna_core.toml (about 80 s)
-shared the rest. Each bench's time in that run, in seconds of one core summed over its runs (from the run
+signoff jobs as the process has cores (JOBS, from nproc). `.ci/run` calls `make test`. On a clean clone with an empty HOME, under `taskset -c 0,1` (two cores), it
+took **2852 s (47.5 min)** at commit 7c5f149 and **2457 s (41.0 min)** at commit 6dc3066 (the same design and
+benches; documents only between), both green with SIGNOFF PASS for both configurations. The issue's 45 minutes
+with every bench were missed by 152 s in the first run and met in the second; the two differ by the machine's
+speed (signoff's spec check on the extraction took 1947 s and 1650 s). The 30 minutes that the specification's CI
+aims at (review L6) are missed in both, and ci_time stays in signoff/pending. In the first run the two faults of
+signoff/lna.toml took 212 s (208 s in the second); the Tcl tests, the layout, the trim search and
+signoff/lna_core.toml (about 80 s) shared the rest. Each bench's time in the run at 7c5f149, in seconds of one core summed over its runs (from the run
 folders' command and log times; two run at once):
 
 | Bench | Runs | Seconds | Largest run |

@@ -41,7 +41,7 @@ README's results table (the same run gives every figure of that table), unless t
 | D4 | bank_gs moves neither gain nor match much; bank_mid sets both | the trim rule and datasheet: each bank's effect per corner from the trim bench's pairs; bank_gs judged in the merged view too | reported: S21 falls by 1.05 to 1.61 dB from cin 0 to 7 at every corner; cmid sets the gain peak and the match (doc/datasheet.md); cin 0 in both views |
 | D5 | the mirror diode was drawn beside M1, not inside its array | md between M1's two halves of 12 fingers with a dummy each side (layout/lna_core.py, ip/biasdist.spice); LVS; op bench | met: LVS match; stack current the same before and after (6.7293 mA tt, doc/failures.md), as the kit's model must give it |
 | D6 | bank_mid spanned too little for the corner crossings | bank_mid's units 10 x 8 um (ip/capbank_mid.spice, layout/capbank.py); row bank_mid_span (the model's span_mid_pct, at least 12 %); crossings run G | met: span 13.3 to 21.6 %; mid_bank_centres 0.451 dB at ss, 1.08 V, 85 C, low capacitors (was 0.065 dB) and at least 0.245 dB at the eight crossings (doc/crossings.md) |
-| D7 | CI took 68 minutes on two cores | kick and function cut (each deck says what and why); make trim and make sweep take -j from nproc; `.ci/run` under taskset -c 0,1 | missed: 2852 s (47.5 min) against 45 min with the new benches; kick and function at most 127 s a corner; ci_time in signoff/pending |
+| D7 | CI took 68 minutes on two cores | kick and function cut (each deck says what and why); make trim and make sweep take -j from nproc; `.ci/run` under taskset -c 0,1 | 45 min met once, missed once: 2852 s (47.5 min) at 7c5f149, 2457 s (41.0 min) at 6dc3066, the same design (the machine's speed); the specification's 30 min aim missed; kick and function at most 127 s a corner; ci_time in signoff/pending |
 | S1 | both views cannot pass while the 40 ohm Rg is the only stabiliser | the mode found (least K at 5.0 GHz, listen, cin 0, cmid 0, damped by a resistor at g2 alone); three attempts in doc/failures.md with both views' figures; Rg2 20 ohm at M2's gate, Rg 10 ohm; the README's NF budget with lines for Rg, Rg2 and each view's gate resistance | met: every RF row in both views at every corner (README results); K at least 2.34 per-finger, 1.55 merged in the package |
 | S2 | decoupling vdd leaves the shared ground that oscillated | vss_in, the input loop's return, on two wires of its own in every bench and counted into Ls (ip/lna.spice, bench/bondwire.spice); the core's vss on its own wires; bench package; the merged bench's K sweep in the package | met: K at least 1.307 in the package (per-finger) and 1.548 (merged); vss_in is a pin of the top, not of the core (two grounds that tap the substrate are one net to the extraction; README, Layout) |
-| S5 | the new benches did not fit CI | merged about 41 s a corner, package about 21 s, both costed at one corner first; kick and function cut | merged and package fit; the whole CI missed 45 min by 152 s (D7) |
+| S5 | the new benches did not fit CI | merged about 41 s a corner, package about 21 s, both costed at one corner first; kick and function cut | merged and package fit; the whole CI took 2852 s and 2457 s in two runs of the same design against 45 min (D7) |
