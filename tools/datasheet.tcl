@@ -543,22 +543,15 @@ proc ds::pairs {path} {
     return $out
 }
 
-# The chosen pair of a range in a trim bench's trim.csv of one corner: {cin cmid}.
+# The chosen pair of a range in a trim bench's trim.csv of one corner: {cin cmid}. The file has the trim
+# table's form (tools/trimrun.tcl writes both), so the trim table's readers check it: codes, numbers and one
+# row of each range; a row of another corner is an error.
 proc ds::trim_chosen {path corner range} {
-    set rows [ds::csv_rows $path "trim bench's trim.csv" {corner range cin cmid}]
-    set found {}
-    foreach r $rows {
-        if {[dict get $r range] ne $range} continue
-        if {[dict get $r corner] ne $corner} { error "$path: a row of corner '[dict get $r corner]' in the folder of $corner" }
-        if {[llength $found]} { error "$path: two rows of the $range range" }
-        foreach n {cin cmid} {
-            set v [dict get $r $n]
-            if {![string is integer -strict $v] || $v < 0 || $v > 7} { error "$path: $n '$v' is not a code 0 to 7" }
-        }
-        set found [list [expr {int([dict get $r cin])}] [expr {int([dict get $r cmid])}]]
-    }
-    if {![llength $found]} { error "$path: no row of the $range range" }
-    return $found
+    set rows [ds::trim_rows $path]
+    set corners [ds::corners $rows $path]
+    if {$corners ne [list $corner]} { error "$path: rows of corners [join $corners {, }] in the folder of $corner" }
+    set r [ds::trim_row $rows $corner $range]
+    list [expr {int([dict get $r cin])}] [expr {int([dict get $r cmid])}]
 }
 
 # Each bank's effect at one corner, from the trim bench's run folder trimrun (make trim's build/trim/run):
