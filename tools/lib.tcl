@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval ::provant {
     variable tools [file dirname [file normalize [info script]]]
 }
-foreach ::provant::part {wrdata sparam pick dft noise devsel kick trimchoice trimrun merge} {
+foreach ::provant::part {wrdata sparam pick dft noise devsel kick trimchoice trimrun merge settle} {
     source [file join $::provant::tools $::provant::part.tcl]
 }
 unset ::provant::part
