@@ -1,14 +1,13 @@
 Provant LNA: the whole circuit from a supply ramp and enable amplifies a 4.4 GHz tone (full range)
 * vdd ramps 0 to vdd in 1 us; en rises at 1 us (1 ns edge, through 1 kOhm); the codes follow the supply.
 * A -40 dBm tone (available power from the 50 ohm source) starts at 4 us. tools/post_tone.tcl takes the
-* DFT of rfout and of the source's open-circuit voltage over whole periods from 4.01 to 4.04 us and prints
+* DFT of rfout and of the source's open-circuit voltage over whole periods from 4.005 to 4.015 us and prints
 * gain_db = 20 log10(2 |Vout| / |Vemf|), the transducer gain into 50 ohm. idle_pp_mv is rfout's
 * peak-to-peak over 3.5 to 3.99 us, before the tone: an idle oscillation would show there.
-* Cut for CI time (review D7): the run stops at 4.04 us, not 4.2 us, and the DFT takes 4.01 to 4.04 us (132
-* periods), not 4.01 to 4.2 us (836). The tone's steps (picoseconds, set by the truncation error) cost
-* most of the run; 10 ns after the tone starts its turn-on transient has died (tanks of Q 2 to 5 at 4.4 GHz:
-* 0.4 ns), so a whole-period DFT of a steady tone reads the same over 30 ns as over 190 ns. The ramp, the
-* enable, the 3 us of settling before the tone and the idle window are kept as they were.
+* The run stops 16 ns after the tone starts and the DFT takes 4.005 to 4.015 us (44 periods): the tone's
+* picosecond steps cost most of the run, and the tanks' turn-on transient (Q 2 to 5: 0.4 ns) has died by
+* 5 ns. On the extraction at tt one run to 4.04 us read 21.5188 dB over 4.01-4.04 us and 21.5213 dB over
+* 4.005-4.015 us. The ramp, the enable, the 3 us of settling before the tone and the idle window are kept.
 .include ../ip/lna.spice
 .include bondwire.spice
 .include ../trim/codes.spice
@@ -28,7 +27,7 @@ cpad2 rfout 0 100f
 rload rfout 0 50
 .control
 save v(rfout) v(emf) i(vdd)
-tran 1n 4.04u
+tran 1n 4.016u
 meas tran idle_pp pp v(rfout) from=3.5u to=3.99u
 meas tran idd_a avg i(vdd) from=3.5u to=3.99u
 let idle_pp_mv = idle_pp*1000
