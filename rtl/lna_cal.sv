@@ -26,8 +26,13 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
   output logic det_en, az, cmp_clk,
   output logic done);
 
+  // every wait at least 1; det_en's own wait before the first az, 100 ns
   localparam int unsigned W_DET = 10;
-  localparam int unsigned W_MAX = W_EN > W_RANGE ? (W_EN > W_CIN ? W_EN : W_CIN) : (W_RANGE > W_CIN ? W_RANGE : W_CIN);
+  localparam int unsigned M1 = W_EN > W_RANGE ? W_EN : W_RANGE;
+  localparam int unsigned M2 = M1 > W_CIN ? M1 : W_CIN;
+  localparam int unsigned M3 = M2 > W_CMID ? M2 : W_CMID;
+  localparam int unsigned M4 = M3 > W_AZ ? M3 : W_AZ;
+  localparam int unsigned W_MAX = M4 > W_DET ? M4 : W_DET;
   localparam int unsigned TW = $clog2(W_MAX + 1);
   // the counter holds the clocks left less one
   localparam logic [TW-1:0] L_EN = W_EN - 1, L_RANGE = W_RANGE - 1, L_CIN = W_CIN - 1, L_CMID = W_CMID - 1,
@@ -58,12 +63,14 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
   logic [2:0] cin_n, cmid_n;
   logic [TW-1:0] wait_cnt, wait_n, wait_req, wait_dec;
 
-  logic go, start, range_end;
+  logic go, start, range_end, win;
   logic [2:0] cmid_full, cmid_listen;
   assign cmid_full = cmid_reg[0];
   assign cmid_listen = cmid_reg[1];
   assign go = cal_s & en_s & auto_s;
   assign start = go & ~go_d;
+  // cmp_out = 1: the candidate's tone at d2 is above the best's (sampled where cmp_clk falls)
+  assign win = cmp_out;
 
   always_comb begin
     state_n = state; phase_n = phase; range_n = range; quick_run_n = quick_run; second_n = second;
@@ -109,11 +116,10 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
             cmp_clk_n = 1'b1;
           end
         COMPARE: begin
-          // cmp_out sampled where cmp_clk falls
-          if (cmp_out) state_n = AZ;
+          if (win) state_n = AZ;
           else state_n = SETTLE_BEST;
           if (phase == P_CMID) begin
-            if (cmp_out) cmid_reg_n[range] = cand;
+            if (win) cmid_reg_n[range] = cand;
             cand_n = cand + 3'd1;
             if (cand + 3'd1 == base) begin
               if (quick_run || second) range_end = 1'b1;
@@ -123,13 +129,13 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
               end
             end
           end else begin
-            if (cmp_out) begin
+            if (win) begin
               cin_reg_n[range] = cand;
               moved_n = 1'b1;
             end
             cand_n = cand + 3'd1;
-            if (!cmp_out || cand == 3'd7) begin
-              if (moved || cmp_out) begin
+            if (!win || cand == 3'd7) begin
+              if (moved || win) begin
                 phase_n = P_CMID;
                 second_n = 1'b1;
                 base_n = cmid_reg[range];
