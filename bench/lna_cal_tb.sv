@@ -10,7 +10,7 @@
 `timescale 1ns/1ps
 module lna_cal_tb;
   import lna_cx::*;
-  localparam int W_EN = 250, W_RANGE = 150, W_CIN = 144, W_CMID = 5, W_AZ = 2, W_DET = 10;
+  localparam int W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2, W_DET = 10;
   localparam int TIMEOUT = 20000;              // clocks for one search
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, cal = 1'b0, auto = 1'b0, quick = 1'b0, listen = 1'b0;

@@ -14,7 +14,7 @@
 //   det_en rises at the start, at least W_DET clocks (100 ns) before the first az, and falls at the end.
 // clk must run whenever the LNA may be enabled: the pass-through with auto = 0 is registered too.
 
-module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, W_CMID = 5, W_AZ = 2) (
+module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2) (
   input  logic clk, rst_n,
   input  logic en,
   input  logic cal, auto, quick,

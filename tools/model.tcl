@@ -31,10 +31,13 @@
 # s_R_T_I_J (port I from port J), idd_R_T and istack_R_T (A); for each range vn2_R_d1, vn2_R_d2 and
 # vn2_R_rfout (V^2/Hz). Then the model, compiled and run in Icarus (iverilog -g2012; vvp, point mode),
 # and on stdout: s21_err_db = max over both ranges of |model S21 - transistor S21| (dB), the transistors'
-# figures (tr_*), then the model's printout passed through. Any failed simulation, missing file, unparsed
-# line, failed compile or non-zero model exit ends the script with exit 1 and the reason on stderr.
+# figures (tr_*), the model's printout passed through, then the start-up search's record on the model
+# (tools/search.tcl: search_shortfall_db, search_s11_db, cal_time_us and others). Any failed simulation,
+# missing file, unparsed line, failed compile or non-zero model exit ends the script with exit 1 and the
+# reason on stderr.
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] search.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -616,6 +619,8 @@ provant::main [info script] {
         provant::figure tr_idd_${range}_ma [dict get $tr tr_idd_${range}_ma]
     }
     dict for {name value} $m { provant::figure $name $value }
+    # the start-up search on the model (tools/search.tcl)
+    dict for {name value} [search::run $root $dir [file join $dir params.txt]] { provant::figure $name $value }
     puts stderr [format "%s: %.1f s in all (simulations and parsing %.1f s)" $corner \
         [expr {([clock milliseconds] - $t_start) / 1000.0}] $t_sim]
 }
