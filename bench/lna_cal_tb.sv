@@ -1,6 +1,8 @@
 // lna_cal_tb: the self-checking bench of rtl/lna_cal.sv at the product's waits, run by tools/logic.tcl.
 //   vvp logic.vvp +params=FILE      FILE: a params.txt of model/lna_model.sv (tests/cases/lna_params_tt.txt)
-// The comparator here is ideal: a win when the candidate's tone power at d2 is above the one seen at az.
+// The comparator here is ideal: a win when the candidate's tone power at d2 is above the one seen at az;
+// its out is unknown (x) but from 5 ns after cmp_clk rises to 1 ns after it falls, so a read outside that
+// window shows as an unknown output.
 // Each search's found pairs are checked against the sequence written plainly (task ref_range), on the
 // model's d2 power at the file's corner, on that power tilted so that cin climbs, and on seeded random
 // tables. A monitor checks every clock: no unknown output once reset has been low, and the protocol of
@@ -13,8 +15,8 @@ module lna_cal_tb;
   localparam int W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2, W_DET = 10;
   localparam int TIMEOUT = 20000;              // clocks for one search
 
-  logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, cal = 1'b0, auto = 1'b0, quick = 1'b0, listen = 1'b0;
-  logic cmp_out = 1'b0;
+  logic clk = 1'b0, rst_n, en = 1'b0, cal = 1'b0, auto = 1'b0, quick = 1'b0, listen = 1'b0;
+  logic cmp_out = 1'bx;
   logic [2:0] cin_pin = 3'd0, cmid_pin = 3'd0;
   logic listen_lna, det_en, az, cmp_clk, done;
   logic [2:0] cin_lna, cmid_lna;
@@ -38,7 +40,11 @@ module lna_cal_tb;
   real obj[0:1][0:7][0:7];         // the table the comparator sees now
   real stored;
   always @(negedge clk) if (az) stored = obj[listen_lna][cin_lna][cmid_lna];
-  always @(posedge cmp_clk) cmp_out <= #5 obj[listen_lna][cin_lna][cmid_lna] > stored;
+  always @(posedge cmp_clk) begin
+    cmp_out = 1'bx;
+    cmp_out <= #5 obj[listen_lna][cin_lna][cmid_lna] > stored;
+  end
+  always @(negedge cmp_clk) cmp_out <= #1 1'bx;
 
   task automatic load_model(input string path);
     m.setup(path);
@@ -222,7 +228,12 @@ module lna_cal_tb;
     end
     load_model(path);
     set_model(0.0, 0.0);
-    #1 rst_n = 1'b0;
+    // power-up: reset low with every input unknown; the outputs are known at once and stay so
+    {en, cal, auto, quick, listen, cin_pin, cmid_pin} = 'x;
+    rst_n = 1'b0;
+    #1 check((^{listen_lna, cin_lna, cmid_lna, det_en, az, cmp_clk, done}) !== 1'bx, "an unknown output in reset");
+    clocks(4);
+    #2 {en, cal, auto, quick, listen, cin_pin, cmid_pin} = '0;
     clocks(3);
     #2 rst_n = 1'b1;
     clocks(3);

@@ -3,11 +3,12 @@
 //   vvp search.vvp +params=FILE [+seeds=N]
 // The LNA: model/lna_model.sv at the file's supply and temperature, 4.4 GHz; a code change moves the tone
 // at d2 at once (the bias's own settling is the settle bench's, not modelled here).
-// The detector: square law in the tone's power at d2, scaled in each range so that the slope at -45 dBm
-// and the range's best pair is the budget's floor, 3 mV/dB; so at -25 dBm it is 100 times that. First
-// order, tau = 30 ns / ln 100 (1 % in 30 ns); off (0 V) while det_en is low.
+// The detector: square law in the tone's power P at d2 that compresses, v = VS P / (P + PS), with PS the
+// power at -35 dBm and the range's best pair, and VS so that the slope at -45 and at -25 dBm (best pair) is
+// the budget's floor, 3 mV/dB (more in between). First order, tau = 30 ns / ln 100 (1 % in 30 ns); off
+// (0 V) while det_en is low.
 // The comparator: in = v(cmp_clk rising) - v(az falling) + offset + noise; out = 1 (a win) for in > 0,
-// valid 5 ns after cmp_clk rises, held until the next. Its budget resolves 0.05 dB of the floor slope,
+// valid from 5 ns after cmp_clk rises until 1 ns after it falls, unknown (x) otherwise. Its budget resolves 0.05 dB of the floor slope,
 // 0.15 mV, with no wrong decision over 16 samples: written here as an offset residue of 0.075 mV of a
 // seeded sign for each run (one die) and Gaussian noise of 0.025 mV rms for each decision, so that
 // residue plus three sigma is the 0.15 mV.
@@ -17,7 +18,7 @@
 module search_run;
   import lna_cx::*;
 
-  localparam real SLOPE = 3e-3;                 // V/dB at -45 dBm
+  localparam real SLOPE = 3e-3;                 // V/dB at -45 and -25 dBm
   localparam real TAU = 30.0 / 4.605170186;     // ns
   localparam real OFFSET = 0.075e-3, SIGMA = 0.025e-3;   // V
   localparam int TIMEOUT = 20000;               // clocks for one search
@@ -25,7 +26,7 @@ module search_run;
   lna_model m ();
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, cal = 1'b0, auto = 1'b0, quick = 1'b0, listen = 1'b0;
-  logic cmp_out = 1'b0;
+  logic cmp_out = 1'bx;
   logic [2:0] cin_pin = 3'd0, cmid_pin = 3'd0;
   logic listen_lna, det_en, az, cmp_clk, done;
   logic [2:0] cin_lna, cmid_lna;
@@ -34,7 +35,7 @@ module search_run;
 
   // the LNA at the corner
   real s21[0:1][0:7][0:7], s11[0:1][0:7][0:7], pd2[0:1][0:7][0:7];   // dB, dB, |v(d2)|^2 (V^2 per A^2)
-  real best_s21[0:1], k_det[0:1], d2_spread[0:1];
+  real best_s21[0:1], p_sat[0:1], v_sat[0:1], d2_spread[0:1];
   int best_ci[0:1], best_cm[0:1];
   task automatic corner_tables();
     real r_best;
@@ -47,8 +48,10 @@ module search_run;
         pd2[r][ci][cm] = cabs2(m.gb[m.nd(m.D2)][m.RFIN]);
         if (m.s21_db > best_s21[r]) begin best_s21[r] = m.s21_db; best_ci[r] = ci; best_cm[r] = cm; end
       end
-      // detector gain: v = k P, slope dv/dB = k P ln10 / 10 = SLOPE at the best pair, -45 dBm
-      k_det[r] = SLOPE * 10.0 / $ln(10.0) / pd2[r][best_ci[r]][best_cm[r]];
+      // slope dv/dB = ln10 / 10 VS P PS / (P + PS)^2; with PS = 10 P(-45 dBm) it is ln10 / 10 VS 10 / 121 at
+      // both -45 and -25 dBm
+      p_sat[r] = 10.0 * pd2[r][best_ci[r]][best_cm[r]];
+      v_sat[r] = SLOPE * 10.0 / $ln(10.0) * 121.0 / 10.0;
       // how far the d2 power departs from S21 over the pairs (the taps between d2 and rfout are fixed)
       r_best = 10.0 * $log10(pd2[r][best_ci[r]][best_cm[r]]) - best_s21[r];
       d2_spread[r] = 0;
@@ -63,8 +66,10 @@ module search_run;
   real v0 = 0.0, t0 = 0.0, target = 0.0;
   function automatic real v_now(input real t); return target + (v0 - target) * $exp(-(t - t0) / TAU); endfunction
   function automatic real level();
+    real p;
     if (det_en !== 1'b1) return 0.0;
-    return k_det[listen_lna] * pd2[listen_lna][cin_lna][cmid_lna] * tone;
+    p = pd2[listen_lna][cin_lna][cmid_lna] * tone;
+    return v_sat[listen_lna] * p / (p + p_sat[listen_lna]);
   endfunction
   always @(listen_lna or cin_lna or cmid_lna or det_en) begin
     v0 = v_now($realtime);
@@ -76,6 +81,7 @@ module search_run;
   int seed;
   real offset, stored;
   int az_r, az_ci, az_cm, wrong = 0, compares = 0;
+  real least_step = 1e9;           // dB, the closest compare
   function automatic real gauss();
     real u1, u2;
     u1 = (($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
@@ -91,8 +97,12 @@ module search_run;
     win = d > 0;
     compares++;
     if (win != (pd2[listen_lna][cin_lna][cmid_lna] > pd2[az_r][az_ci][az_cm])) wrong++;
+    if ($abs(10.0 * $log10(pd2[listen_lna][cin_lna][cmid_lna] / pd2[az_r][az_ci][az_cm])) < least_step)
+      least_step = $abs(10.0 * $log10(pd2[listen_lna][cin_lna][cmid_lna] / pd2[az_r][az_ci][az_cm]));
+    cmp_out = 1'bx;
     cmp_out <= #5 win;
   end
+  always @(negedge cmp_clk) cmp_out <= #1 1'bx;
 
   task automatic clocks(input int n); repeat (n) @(negedge clk); endtask
 
@@ -154,10 +164,11 @@ module search_run;
     $display("search_shortfall_db = %.4f", worst_short);
     $display("search_s11_db = %.3f", worst_s11);
     $display("search_s11_listen_db = %.3f", worst_s11_listen);
-    $display("cal_time_us = %.2f", worst_cycles * 0.01);
+    $display("search_time_us = %.2f", worst_cycles * 0.01);
     $display("search_runs = %0d", runs);
     $display("search_compares = %0d", compares);
     $display("search_wrong_decisions = %0d", wrong);
+    $display("search_least_step_db = %.4f", least_step);
     $display("search_d2_spread_db = %.4f", d2_spread[0] > d2_spread[1] ? d2_spread[0] : d2_spread[1]);
     $display("search_run: end");
     $finish(0);

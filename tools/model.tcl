@@ -32,7 +32,7 @@
 # vn2_R_rfout (V^2/Hz). Then the model, compiled and run in Icarus (iverilog -g2012; vvp, point mode),
 # and on stdout: s21_err_db = max over both ranges of |model S21 - transistor S21| (dB), the transistors'
 # figures (tr_*), the model's printout passed through, then the start-up search's record on the model
-# (tools/search.tcl: search_shortfall_db, search_s11_db, cal_time_us and others). Any failed simulation,
+# (tools/search.tcl: search_shortfall_db, search_s11_db, search_time_us and others). Any failed simulation,
 # missing file, unparsed line, failed compile or non-zero model exit ends the script with exit 1 and the
 # reason on stderr.
 
@@ -620,7 +620,9 @@ provant::main [info script] {
     }
     dict for {name value} $m { provant::figure $name $value }
     # the start-up search on the model (tools/search.tcl)
+    set t_search [clock milliseconds]
     dict for {name value} [search::run $root $dir [file join $dir params.txt]] { provant::figure $name $value }
-    puts stderr [format "%s: %.1f s in all (simulations and parsing %.1f s)" $corner \
-        [expr {([clock milliseconds] - $t_start) / 1000.0}] $t_sim]
+    set t_search [expr {([clock milliseconds] - $t_search) / 1000.0}]
+    puts stderr [format "%s: %.1f s in all (simulations and parsing %.1f s, the search record %.1f s)" $corner \
+        [expr {([clock milliseconds] - $t_start) / 1000.0}] $t_sim $t_search]
 }
