@@ -251,6 +251,15 @@ module lna_cal_tb;
     // cal with auto = 0 starts nothing
     set_in(en, 1'b1); pulse_cal(); clocks(40);
     check(!det_en && !done, "cal with auto = 0 started a search");
+    // auto = 1 before any search since reset: the pins pass
+    set_in(auto, 1'b1);
+    for (int k = 0; k < 8; k++) begin
+      @(negedge clk); #3 cin_pin = $urandom % 8; cmid_pin = $urandom % 8; listen = k % 2;
+      clocks(4);
+      check(cin_lna == cin_pin && cmid_lna == cmid_pin && listen_lna == listen && !det_en && !done,
+            "auto = 1 before a search: the pins do not pass");
+    end
+    set_in(auto, 1'b0);
 
     // the full search at the model's corner, en and cal raised together from en low
     set_in(en, 1'b0); set_in(listen, 1'b0); set_in(auto, 1'b1); clocks(10);
@@ -360,17 +369,24 @@ module lna_cal_tb;
     check(ok, "en rising with cal high: no search");
     check_codes("en rising with cal high");
 
-    // reset during a search: no unknown output, registers cleared, done low, then the pins pass
+    // reset during a search: no unknown output, the outputs cleared at once, done low; then auto = 1 passes
+    // the pins until a search starts, and a quick search starts from cleared registers
+    @(negedge clk); #2 cin_pin = 3'd5; cmid_pin = 3'd3;
     pulse_cal(); clocks(300);
     @(negedge clk); #3 rst_n = 1'b0;
     #1 check(!det_en && !az && !cmp_clk && !done && !listen_lna && cin_lna == 0 && cmid_lna == 0, "reset does not clear the outputs at once");
     clocks(3); #2 rst_n = 1'b1;
     clocks(6);
     check(!det_en && !done, "after reset: det_en or done high");
+    for (int k = 0; k < 4; k++) begin
+      set_in(listen, k % 2); clocks(4);
+      check(listen_lna == listen && cin_lna == cin_pin && cmid_lna == cmid_pin, "after reset, auto = 1 before a search: the pins do not pass");
+    end
+    set_model(1.2, 0.15);
     xf_cin = 0; xf_cmid = 0; xl_cin = 0; xl_cmid = 0;
-    check_codes("registers after reset");
+    search(1, "quick search after reset", cyc_tmp); searches++;
     set_in(auto, 1'b0); clocks(4);
-    check(cin_lna == cin_pin && cmid_lna == cmid_pin, "after reset with auto = 0 the pins do not pass");
+    check(cin_lna == cin_pin && cmid_lna == cmid_pin, "auto = 0 after a search: the pins do not pass");
     clocks(20);
 
     $display("searches = %0d", searches);
