@@ -1,14 +1,9 @@
-// lna_cal_tb: the self-checking bench of rtl/lna_cal.sv at the product's waits, run by tools/logic.tcl.
+// comparator: ideal (a win when the candidate's tone at d2 is above the one at az); out is x but from 5 ns
+// after cmp_clk rises to 1 ns after it falls, so a read outside that window shows as an unknown output.
+// found pairs against the sequence written plainly (ref_range) on the model's d2 power, on it tilted so
+// that cin climbs, and on seeded random tables; the monitor checks every clock for unknown outputs once
+// reset has been low and for the protocol of interface.md.
 //   vvp logic.vvp +params=FILE      FILE: a params.txt of model/lna_model.sv (tests/cases/lna_params_tt.txt)
-// The comparator here is ideal: a win when the candidate's tone power at d2 is above the one seen at az;
-// its out is unknown (x) but from 5 ns after cmp_clk rises to 1 ns after it falls, so a read outside that
-// window shows as an unknown output.
-// Each search's found pairs are checked against the sequence written plainly (task ref_range), on the
-// model's d2 power at the file's corner, on that power tilted so that cin climbs, and on seeded random
-// tables. A monitor checks every clock: no unknown output once reset has been low, and the protocol of
-// interface.md (az W_AZ clocks after the bias and code waits, the candidate W_CMID or W_CIN clocks before
-// cmp_clk, cmp_clk one clock, det_en high around them). Prints `name = number` figures and a last line
-// `lna_cal_tb: end`.
 `timescale 1ns/1ps
 module lna_cal_tb;
   import lna_cx::*;

@@ -1,19 +1,13 @@
-// search_run: the start-up search (rtl/lna_cal.sv at the product's waits) on the LNA model at a corner, with
-// the detector and comparator written at their budget limits. Run by tools/search.tcl from the model bench.
+// lna: model/lna_model.sv at the corner's supply and temperature, 4.4 GHz; a code moves the tone at d2 at
+// once (the bias's settling is the settle bench's).
+// detector at its budget: a square law that compresses, v = VS P / (P + PS), PS at -35 dBm at the range's
+// best pair, VS so that the slope at -45 and at -25 dBm is the floor, 3 mV/dB; first order, 1 % in 30 ns;
+// 0 V while det_en is low.
+// comparator at its budget (0.05 dB of the floor slope, 0.15 mV, no wrong decision over 16 samples): an
+// offset residue of 0.075 mV of a seeded sign a run (one die) and 0.025 mV rms of noise a decision, so
+// residue + 3 sigma = 0.15 mV; out valid from 5 ns after cmp_clk rises to 1 ns after it falls, x otherwise.
+// runs: tones -45 and -25 dBm, seeds 1..N (20): reset, en and cal together, auto = 1, to done.
 //   vvp search.vvp +params=FILE [+seeds=N]
-// The LNA: model/lna_model.sv at the file's supply and temperature, 4.4 GHz; a code change moves the tone
-// at d2 at once (the bias's own settling is the settle bench's, not modelled here).
-// The detector: square law in the tone's power P at d2 that compresses, v = VS P / (P + PS), with PS the
-// power at -35 dBm and the range's best pair, and VS so that the slope at -45 and at -25 dBm (best pair) is
-// the budget's floor, 3 mV/dB (more in between). First order, tau = 30 ns / ln 100 (1 % in 30 ns); off
-// (0 V) while det_en is low.
-// The comparator: in = v(cmp_clk rising) - v(az falling) + offset + noise; out = 1 (a win) for in > 0,
-// valid from 5 ns after cmp_clk rises until 1 ns after it falls, unknown (x) otherwise. Its budget resolves 0.05 dB of the floor slope,
-// 0.15 mV, with no wrong decision over 16 samples: written here as an offset residue of 0.075 mV of a
-// seeded sign for each run (one die) and Gaussian noise of 0.025 mV rms for each decision, so that
-// residue plus three sigma is the 0.15 mV.
-// Each run: reset, then en and cal together (auto = 1, listen = 0), to done; the found pairs read at the
-// outputs. Runs: tones -45 and -25 dBm, seeds 1..20. Prints `name = number` figures and `search_run: end`.
 `timescale 1ns/1ps
 module search_run;
   import lna_cx::*;
