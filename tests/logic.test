@@ -16,6 +16,11 @@ tcltest::test icarus-figures {name = number lines in order, other lines kept, th
     list [dict get $f failures] [dict get $f x_us] [dict get $f @other] [dict keys $f]
 } -result {0.0 8.15 {{run 1: full (0,2)} {}} {failures x_us @other}}
 
+tcltest::test icarus-figures-messages {FAIL and UNKNOWN lines are messages, = or not} -body {
+    set f [icarus::figures "FAIL at 10 ns: auto = 1 idle\nUNKNOWN at 20 ns: cin x\nfailures = 1\nbench: end" "bench: end" {failures}]
+    list [dict get $f failures] [llength [dict get $f @other]] [string match {*unparsed*} [fails {icarus::figures "FAILED = 1 2\nbench: end" "bench: end" {}}]]
+} -result {1.0 2 1}
+
 tcltest::test icarus-figures-bad {no marker, a marker not last, an unparsed line, a name twice, nan, a missing name} -body {
     list [string match {*no last line*} [fails {icarus::figures "a = 1\n" "bench: end" {}}]] \
         [string match {*no last line*} [fails {icarus::figures "bench: end\na = 1\n" "bench: end" {}}]] \

@@ -29,8 +29,9 @@ proc icarus::run {vvp plusargs log} {
 }
 
 # The figures of a bench's output: dict name -> number in the order printed, and @other the lines that
-# hold no `=`. The line marker must stand alone, last but for blank lines; a line with `=` that is not
-# `name = number`, a name twice, a value that is not a finite number or a missing name of need fails.
+# hold no `=` and the bench's messages (lines that begin with FAIL or UNKNOWN, which may hold one). The
+# marker must stand alone, last but for blank lines; any other line with `=` that is not `name = number`,
+# a name twice, a value that is not a finite number or a missing name of need fails.
 proc icarus::figures {text marker need} {
     set out [dict create]
     set other {}
@@ -39,7 +40,9 @@ proc icarus::figures {text marker need} {
     set n 0
     foreach line [lrange $lines 0 end-1] {
         incr n
-        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^(FAIL|UNKNOWN)\M} $line]} {
+            lappend other $line
+        } elseif {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "line $n: $name is '$value', not a number"
             }
