@@ -62,16 +62,13 @@ tcltest::test logic-missing-params {a missing params file fails} -body {
     string match {*no file*nosuch_params.txt*} $why
 } -result 1
 
-# the search record at tt's model: lna_cal finds the best of the 64 pairs in every run
-tcltest::test search-record {the record at tt: no shortfall, S11 and time inside their rows, 40 runs} -body {
-    set f [search::run $::root [t::tmpdir] [file join $::cases lna_params_tt.txt]]
+# the search record at tt's model (2 seeds a tone here; 20 in the model bench): lna_cal finds the best of the 64
+# pairs in every run
+tcltest::test search-record {the record at tt: no shortfall, S11 and time inside their rows, 4 runs} -body {
+    set f [search::run $::root [t::tmpdir] [file join $::cases lna_params_tt.txt] {+seeds=2}]
     list [lrange [dict keys $f] 0 2] [dict get $f search_shortfall_db] [t::near [dict get $f search_s11_db] -16.471 0.01] \
         [expr {[dict get $f search_time_us] <= 15}] [dict get $f search_runs] [dict get $f search_wrong_decisions]
-} -result {{search_shortfall_db search_s11_db search_time_us} 0.0 ok 1 40.0 0.0}
-
-tcltest::test search-seeds {fewer seeds through a plusarg} -body {
-    dict get [search::run $::root [t::tmpdir] [file join $::cases lna_params_tt.txt] {+seeds=2}] search_runs
-} -result 4.0
+} -result {{search_shortfall_db search_s11_db search_time_us} 0.0 ok 1 4.0 0.0}
 
 tcltest::test search-missing-params {a missing params file fails} -body {
     string match {*no file*} [fails {search::run $::root [t::tmpdir] [file join $::cases nosuch.txt]}]
