@@ -13,7 +13,7 @@
 //   cmp_out is read at the clock edge where cmp_clk falls.
 // clk runs whenever the LNA may be enabled: the pass-through is registered too.
 
-module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2) (
+module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2, W_DET = 10) (
   input  logic clk, rst_n,
   input  logic en,
   input  logic cal, auto, quick,
@@ -25,8 +25,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
   output logic det_en, az, cmp_clk,
   output logic done);
 
-  // every wait at least 1; det_en's own wait before the first az, 100 ns
-  localparam int unsigned W_DET = 10;
+  // every wait at least 1; W_DET: det_en's own wait before the first az, 100 ns
   localparam int unsigned M1 = W_EN > W_RANGE ? W_EN : W_RANGE;
   localparam int unsigned M2 = M1 > W_CIN ? M1 : W_CIN;
   localparam int unsigned M3 = M2 > W_CMID ? M2 : W_CMID;

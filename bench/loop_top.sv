@@ -1,0 +1,40 @@
+`timescale 1ns/1ps
+// the loop bench's digital side (bench/loop.sp): lna_cal in quick mode from a held pair, under ngspice's
+// d_cosim. The analog side starts from an operating point with the held pair applied, the bias settled and
+// the detector on, so the waits for en (W_EN) and for the detector (W_DET) are cut to one clock; az, cmid
+// and compare keep lna_cal's own counts.
+// Every output starts at 0 in ngspice's operating point, so each code bit leaves as its xor with the held
+// bit (hci, hcm) and the deck's bridge of that bit undoes it: the pins sit at the held pair from the start.
+module loop_top (
+  input  logic clk, rst_n, cmp_out,
+  input  logic hci0, hci1, hci2, hcm0, hcm1, hcm2,
+  output logic xci0, xci1, xci2, xcm0, xcm1, xcm2,
+  output logic listen, az, cmp_clk, det_en, done);
+
+  logic ready = 1'b0;
+  logic [2:0] cin, cmid, hcin, hcmid;
+  assign hcin = {hci2, hci1, hci0};
+  assign hcmid = {hcm2, hcm1, hcm0};
+
+  lna_cal #(.W_EN(1), .W_DET(1)) dut (
+    .clk(clk), .rst_n(rst_n), .en(1'b1), .cal(ready), .auto(1'b1), .quick(1'b1), .listen(1'b0),
+    .cin_pin(hcin), .cmid_pin(hcmid), .cmp_out(cmp_out),
+    .listen_lna(listen), .cin_lna(cin), .cmid_lna(cmid),
+    .det_en(det_en), .az(az), .cmp_clk(cmp_clk), .done(done));
+
+  // after the reset pulse (0.03-0.06 ns): the held pair in full range's registers and on the pins, and the
+  // start (en, cal, auto, quick high) already through the input synchronisers
+  initial begin
+    #0.1;
+    dut.cin_reg[0] = hcin;
+    dut.cmid_reg[0] = hcmid;
+    dut.cin_lna = hcin;
+    dut.cmid_lna = hcmid;
+    dut.sync1 = 5'b11110;
+    dut.sync2 = 5'b11110;
+    ready = 1'b1;
+  end
+
+  assign {xci2, xci1, xci0} = ready ? cin ^ hcin : 3'b000;
+  assign {xcm2, xcm1, xcm0} = ready ? cmid ^ hcmid : 3'b000;
+endmodule
