@@ -1,0 +1,246 @@
+// lna_cal: the start-up search for both ranges' bank codes, and the code and range mux in front of the LNA.
+//
+// One wait counter serves every counted wait. It is loaded whenever the registered outputs change, with
+// the wait of the largest change (range W_RANGE, cin W_CIN, cmid W_CMID), and held at W_EN while en is
+// low; the search waits for it to run out before az and before cmp_clk. So a pair that is already
+// applied and settled costs no wait, and a wait is never cut short by a smaller change after it.
+//
+// Decided here, beyond the sequence:
+//   a search starts when cal, en and auto are all high, at the rising edge of their and (a new edge
+//     restarts it); a full search clears both ranges' registers, a quick one keeps them;
+//   en or auto falling during a search ends it with done low; the registers keep the best pairs found
+//     so far, each of which won its compares; the search resumes only by a new start;
+//   listen changes during a search are not followed; at done the range out takes listen again;
+//   det_en rises at the start, at least W_DET clocks (100 ns) before the first az, and falls at the end.
+// clk must run whenever the LNA may be enabled: the pass-through with auto = 0 is registered too.
+
+module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, W_CMID = 5, W_AZ = 2) (
+  input  logic clk, rst_n,
+  input  logic en,
+  input  logic cal, auto, quick,
+  input  logic listen,
+  input  logic [2:0] cin_pin, cmid_pin,
+  input  logic cmp_out,
+  output logic listen_lna,
+  output logic [2:0] cin_lna, cmid_lna,
+  output logic det_en, az, cmp_clk,
+  output logic done);
+
+  // every wait at least 1; det_en's own wait before the first az, 100 ns
+  localparam int unsigned W_DET = 10;
+  localparam int unsigned M1 = W_EN > W_RANGE ? W_EN : W_RANGE;
+  localparam int unsigned M2 = M1 > W_CIN ? M1 : W_CIN;
+  localparam int unsigned M3 = M2 > W_CMID ? M2 : W_CMID;
+  localparam int unsigned M4 = M3 > W_AZ ? M3 : W_AZ;
+  localparam int unsigned W_MAX = M4 > W_DET ? M4 : W_DET;
+  localparam int unsigned TW = $clog2(W_MAX + 1);
+  // the counter holds the clocks left less one
+  localparam logic [TW-1:0] L_EN = W_EN - 1, L_RANGE = W_RANGE - 1, L_CIN = W_CIN - 1, L_CMID = W_CMID - 1,
+                            L_AZ = W_AZ - 1, L_DET = W_DET - 1;
+
+  typedef enum logic [2:0] {IDLE, SETTLE_BEST, AZ, SETTLE_CAND, COMPARE} state_t;
+  typedef enum logic {P_CMID, P_CIN} phase_t;
+
+  // input synchronisers: en, cal, auto, quick, listen
+  logic [4:0] sync1, sync2;
+  logic en_s, cal_s, auto_s, quick_s, listen_s;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin sync1 <= '0; sync2 <= '0; end
+    else begin sync1 <= {en, cal, auto, quick, listen}; sync2 <= sync1; end
+  assign {en_s, cal_s, auto_s, quick_s, listen_s} = sync2;
+
+  state_t state, state_n;
+  phase_t phase, phase_n;
+  logic range, range_n;              // 0 full, 1 listen
+  logic quick_run, quick_run_n;
+  logic second, second_n;            // the cmid pass after cin moved
+  logic moved, moved_n;              // cin won at least once in this range
+  logic [2:0] base, base_n;          // the cmid that the running pass started from
+  logic [2:0] cand, cand_n;          // the candidate code (cmid or cin, by phase)
+  logic [1:0][2:0] cin_reg, cmid_reg, cin_reg_n, cmid_reg_n;   // [range]
+  logic go_d, done_n, det_en_n, az_n, cmp_clk_n;
+  logic listen_n;
+  logic [2:0] cin_n, cmid_n;
+  logic [TW-1:0] wait_cnt, wait_n, wait_req, wait_dec;
+
+  logic go, start, range_end, win;
+  logic [2:0] cmid_full, cmid_listen;
+  assign cmid_full = cmid_reg[0];
+  assign cmid_listen = cmid_reg[1];
+  assign go = cal_s & en_s & auto_s;
+  assign start = go & ~go_d;
+  // cmp_out = 1: the candidate's tone at d2 is above the best's (sampled where cmp_clk falls)
+  assign win = cmp_out;
+
+  always_comb begin
+    state_n = state; phase_n = phase; range_n = range; quick_run_n = quick_run; second_n = second;
+    moved_n = moved; base_n = base; cand_n = cand;
+    cin_reg_n = cin_reg; cmid_reg_n = cmid_reg;
+    done_n = done; det_en_n = det_en; az_n = 1'b0; cmp_clk_n = 1'b0;
+    wait_req = '0;
+    range_end = 1'b0;
+
+    if (start) begin
+      if (!quick_s) begin
+        cin_reg_n = '0;
+        cmid_reg_n = '0;
+      end
+      quick_run_n = quick_s;
+      range_n = 1'b0;
+      phase_n = P_CMID;
+      second_n = 1'b0;
+      moved_n = 1'b0;
+      base_n = quick_s ? cmid_full : 3'd0;
+      cand_n = (quick_s ? cmid_full : 3'd0) + 3'd1;
+      done_n = 1'b0;
+      det_en_n = 1'b1;
+      state_n = SETTLE_BEST;
+      wait_req = L_DET;
+    end else if (state != IDLE && !(en_s && auto_s)) begin
+      state_n = IDLE;
+      det_en_n = 1'b0;
+    end else begin
+      case (state)
+        SETTLE_BEST:
+          if (wait_cnt == '0) begin
+            state_n = AZ;
+            az_n = 1'b1;
+            wait_req = L_AZ;
+          end
+        AZ:
+          if (wait_cnt == '0) state_n = SETTLE_CAND;
+          else az_n = 1'b1;
+        SETTLE_CAND:
+          if (wait_cnt == '0) begin
+            state_n = COMPARE;
+            cmp_clk_n = 1'b1;
+          end
+        COMPARE: begin
+          if (win) state_n = AZ;
+          else state_n = SETTLE_BEST;
+          if (phase == P_CMID) begin
+            if (win) cmid_reg_n[range] = cand;
+            cand_n = cand + 3'd1;
+            if (cand + 3'd1 == base) begin
+              if (quick_run || second) range_end = 1'b1;
+              else begin
+                phase_n = P_CIN;
+                cand_n = cin_reg[range] + 3'd1;
+              end
+            end
+          end else begin
+            if (win) begin
+              cin_reg_n[range] = cand;
+              moved_n = 1'b1;
+            end
+            cand_n = cand + 3'd1;
+            if (!win || cand == 3'd7) begin
+              if (moved || win) begin
+                phase_n = P_CMID;
+                second_n = 1'b1;
+                base_n = cmid_reg[range];
+                cand_n = cmid_reg[range] + 3'd1;
+              end else range_end = 1'b1;
+            end
+          end
+          if (range_end) begin
+            if (range == 1'b0) begin
+              range_n = 1'b1;
+              phase_n = P_CMID;
+              second_n = 1'b0;
+              moved_n = 1'b0;
+              base_n = cmid_listen;
+              cand_n = cmid_listen + 3'd1;
+              state_n = SETTLE_BEST;
+            end else begin
+              state_n = IDLE;
+              done_n = 1'b1;
+              det_en_n = 1'b0;
+            end
+          end
+          if (state_n == AZ) begin
+            az_n = 1'b1;
+            wait_req = L_AZ;
+          end
+        end
+        default: ;
+      endcase
+    end
+
+    // the outputs: the search's pair, else the range's registers (auto), else the pins
+    if (state_n != IDLE) begin
+      listen_n = range_n;
+      cin_n = cin_reg_n[range_n];
+      cmid_n = cmid_reg_n[range_n];
+      if (state_n == SETTLE_CAND || state_n == COMPARE) begin
+        if (phase_n == P_CMID) cmid_n = cand_n;
+        else cin_n = cand_n;
+      end
+    end else if (auto_s) begin
+      listen_n = listen_s;
+      cin_n = cin_reg_n[listen_s];
+      cmid_n = cmid_reg_n[listen_s];
+    end else begin
+      listen_n = listen_s;
+      cin_n = cin_pin;
+      cmid_n = cmid_pin;
+    end
+
+    // the wait counter
+    if (listen_n != listen_lna) begin
+      if (L_RANGE > wait_req) wait_req = L_RANGE;
+    end
+    if (cin_n != cin_lna) begin
+      if (L_CIN > wait_req) wait_req = L_CIN;
+    end
+    if (cmid_n != cmid_lna) begin
+      if (L_CMID > wait_req) wait_req = L_CMID;
+    end
+    wait_dec = (wait_cnt == '0) ? '0 : wait_cnt - 1'b1;
+    if (!en_s) wait_n = L_EN;
+    else wait_n = (wait_req > wait_dec) ? wait_req : wait_dec;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      phase <= P_CMID;
+      range <= 1'b0;
+      quick_run <= 1'b0;
+      second <= 1'b0;
+      moved <= 1'b0;
+      base <= '0;
+      cand <= '0;
+      cin_reg <= '0;
+      cmid_reg <= '0;
+      go_d <= 1'b0;
+      wait_cnt <= L_EN;
+      listen_lna <= 1'b0;
+      cin_lna <= '0;
+      cmid_lna <= '0;
+      det_en <= 1'b0;
+      az <= 1'b0;
+      cmp_clk <= 1'b0;
+      done <= 1'b0;
+    end else begin
+      state <= state_n;
+      phase <= phase_n;
+      range <= range_n;
+      quick_run <= quick_run_n;
+      second <= second_n;
+      moved <= moved_n;
+      base <= base_n;
+      cand <= cand_n;
+      cin_reg <= cin_reg_n;
+      cmid_reg <= cmid_reg_n;
+      go_d <= go;
+      wait_cnt <= wait_n;
+      listen_lna <= listen_n;
+      cin_lna <= cin_n;
+      cmid_lna <= cmid_n;
+      det_en <= det_en_n;
+      az <= az_n;
+      cmp_clk <= cmp_clk_n;
+      done <= done_n;
+    end
+endmodule
