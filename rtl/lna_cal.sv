@@ -1,20 +1,19 @@
-// lna_cal: the start-up search for both ranges' bank codes, and the code and range mux in front of the LNA.
+// one wait counter for every counted wait: loaded when a registered output changes, with the wait of the
+// largest change (range W_RANGE, cin W_CIN, cmid W_CMID), held at W_EN while en is low; az and cmp_clk
+// wait for it to run out, so a settled pair costs no wait and no wait is cut short by a smaller one.
 //
-// One wait counter serves every counted wait. It is loaded whenever the registered outputs change, with
-// the wait of the largest change (range W_RANGE, cin W_CIN, cmid W_CMID), and held at W_EN while en is
-// low; the search waits for it to run out before az and before cmp_clk. So a pair that is already
-// applied and settled costs no wait, and a wait is never cut short by a smaller change after it.
-//
-// Decided here, beyond the sequence:
-//   a search starts when cal, en and auto are all high, at the rising edge of their and (a new edge
-//     restarts it); a full search clears both ranges' registers, a quick one keeps them;
-//   en or auto falling during a search ends it with done low; the registers keep the best pairs found
-//     so far, each of which won its compares; the search resumes only by a new start;
-//   listen changes during a search are not followed; at done the range out takes listen again;
-//   det_en rises at the start, at least W_DET clocks (100 ns) before the first az, and falls at the end.
-// clk must run whenever the LNA may be enabled: the pass-through with auto = 0 is registered too.
+// decided beyond the sequence (architecture.md, start-up search):
+//   a search starts at the rising edge of cal & en & auto (a new edge restarts it); a full search clears
+//     both ranges' registers, a quick one keeps them;
+//   en or auto falling during a search ends it with done low, keeping the best pairs found so far (each
+//     won its compares); it resumes only by a new start;
+//   listen is not followed during a search; at done the range out takes listen again;
+//   from reset until a search starts, auto = 1 passes the pins as auto = 0 does;
+//   det_en rises at the start, W_DET clocks (100 ns) or more before the first az, and falls at the end;
+//   cmp_out is read at the clock edge where cmp_clk falls.
+// clk runs whenever the LNA may be enabled: the pass-through is registered too.
 
-module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, W_CMID = 5, W_AZ = 2) (
+module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2) (
   input  logic clk, rst_n,
   input  logic en,
   input  logic cal, auto, quick,
@@ -58,6 +57,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
   logic [2:0] base, base_n;          // the cmid that the running pass started from
   logic [2:0] cand, cand_n;          // the candidate code (cmid or cin, by phase)
   logic [1:0][2:0] cin_reg, cmid_reg, cin_reg_n, cmid_reg_n;   // [range]
+  logic found, found_n;              // a search has started since reset
   logic go_d, done_n, det_en_n, az_n, cmp_clk_n;
   logic listen_n;
   logic [2:0] cin_n, cmid_n;
@@ -75,7 +75,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
   always_comb begin
     state_n = state; phase_n = phase; range_n = range; quick_run_n = quick_run; second_n = second;
     moved_n = moved; base_n = base; cand_n = cand;
-    cin_reg_n = cin_reg; cmid_reg_n = cmid_reg;
+    cin_reg_n = cin_reg; cmid_reg_n = cmid_reg; found_n = found;
     done_n = done; det_en_n = det_en; az_n = 1'b0; cmp_clk_n = 1'b0;
     wait_req = '0;
     range_end = 1'b0;
@@ -86,6 +86,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
         cmid_reg_n = '0;
       end
       quick_run_n = quick_s;
+      found_n = 1'b1;
       range_n = 1'b0;
       phase_n = P_CMID;
       second_n = 1'b0;
@@ -167,7 +168,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
       endcase
     end
 
-    // the outputs: the search's pair, else the range's registers (auto), else the pins
+    // the outputs: the search's pair, else the range's registers (auto, once found), else the pins
     if (state_n != IDLE) begin
       listen_n = range_n;
       cin_n = cin_reg_n[range_n];
@@ -176,7 +177,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
         if (phase_n == P_CMID) cmid_n = cand_n;
         else cin_n = cand_n;
       end
-    end else if (auto_s) begin
+    end else if (auto_s && found_n) begin
       listen_n = listen_s;
       cin_n = cin_reg_n[listen_s];
       cmid_n = cmid_reg_n[listen_s];
@@ -213,6 +214,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
       cand <= '0;
       cin_reg <= '0;
       cmid_reg <= '0;
+      found <= 1'b0;
       go_d <= 1'b0;
       wait_cnt <= L_EN;
       listen_lna <= 1'b0;
@@ -233,6 +235,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 150, W_CIN = 144, 
       cand <= cand_n;
       cin_reg <= cin_reg_n;
       cmid_reg <= cmid_reg_n;
+      found <= found_n;
       go_d <= go;
       wait_cnt <= wait_n;
       listen_lna <= listen_n;

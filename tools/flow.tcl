@@ -1,10 +1,11 @@
 # flow: lna_cal from RTL to a routed layout (make -C flow), then its figures as `name = number`: the
 # detailed router's violations, the worst setup and hold slack at the slow and at the fast corner on the
-# routed layout (tools/flow_sta.tcl), the standard cells and their area (fillers and taps left out; the
-# kit has no tap cells) and the die's area. The command of bench flow (signoff/lna.toml); from the
-# project's root: tclsh tools/flow.tcl. The work folder is FLOW_WORK (default build/flow/work), emptied
-# first; the logs go to SIGNOFF_DIR, or build/flow. A failed step, a missing report or a line that its
-# reader does not know exits 1.
+# routed layout (tools/flow_sta.tcl), the standard cells and their area (fillers left out; the kit has no
+# tap cells) and the die's area. The command of bench flow (signoff/lna.toml). From the project's root:
+#   tclsh tools/flow.tcl               the flow in FLOW_WORK (default build/flow/work, emptied first), then its reports
+#   tclsh tools/flow.tcl --read DIR    the reports of an earlier run's work folder DIR
+# Logs and the timing reports go to SIGNOFF_DIR, or build/flow. A failed step, a missing report or a line
+# that its reader does not know exits 1.
 source [file join [file dirname [info script]] flowreport.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -36,13 +37,26 @@ proc figure {name value} {
 }
 
 if {[catch {
-    set work [expr {[info exists ::env(FLOW_WORK)] && $::env(FLOW_WORK) ne "" ? [file normalize $::env(FLOW_WORK)] : [file join $root build flow work]}]
     set out [expr {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne "" ? [file normalize $::env(SIGNOFF_DIR)] : [file join $root build flow]}]
     file mkdir $out
-    file delete -force $work
-    set start [clock seconds]
-    run [file join $out flow.log] "the flow" make -C [file join $root flow] FLOW_WORK=$work all
-    set flow_s [expr {[clock seconds] - $start}]
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--read"} {
+        set work [file normalize [lindex $argv 1]]
+        if {![file isdirectory $work]} { error "no work folder $work" }
+        set timed ""
+    } elseif {[llength $argv] == 0} {
+        set work [expr {[info exists ::env(FLOW_WORK)] && $::env(FLOW_WORK) ne "" ? [file normalize $::env(FLOW_WORK)] : [file join $root build flow work]}]
+        file delete -force $work
+        set timed [file join $out flow_time.txt]
+        file delete -force $timed
+        run [file join $out flow.log] "the flow" /usr/bin/time -f "%e %U %S" -o $timed make -C [file join $root flow] FLOW_WORK=$work all
+        foreach built {gds/lna_cal.gds lef/lna_cal.lef} {
+            if {![file isfile [file join $root build $built]] || [file size [file join $root build $built]] == 0} {
+                error "the flow left no build/$built"
+            }
+        }
+    } else {
+        error "usage: tclsh tools/flow.tcl ?--read WORK_FOLDER?"
+    }
 
     set base ihp-sg13g2/lna_cal/base
     set drc [flowrep::drc_count [slurp [file join $work reports $base 5_route_drc.rpt] "route violation report"]]
@@ -58,6 +72,7 @@ if {[catch {
         set ::env(FLOW_STA_SDC) [file join $root flow lna_cal.sdc]
         set ::env(FLOW_STA_RULES) [file join $platform rcx_patterns.rules]
         set ::env(FLOW_STA_OUT) $out
+        if {![file isfile $::env(FLOW_STA_ODB)]} { error "no routed database ($::env(FLOW_STA_ODB))" }
         set log [file join $out sta_$corner.log]
         run $log "timing at $corner" openroad -exit -no_init -threads 1 [file join $root tools flow_sta.tcl]
         if {[regexp -line {^.*\[ERROR.*$} [slurp $log "timing log"] line]} { error "timing at $corner: $line" }
@@ -85,7 +100,12 @@ if {[catch {
     figure cell_area_um2 [dict get $cells area_um2]
     lassign [dict get [dict get $timing slow] die_um] w h
     figure die_area_um2 [expr {$w * $h}]
-    puts "flow: $flow_s s; fillers left out of the count: [dict get $cells left_out]; GDS build/gds/lna_cal.gds, LEF build/lef/lna_cal.lef"
+    if {$timed ne ""} {
+        lassign [flowrep::flow_time [slurp $timed "the flow's time"]] wall cpu
+        figure flow_wall_s $wall
+        figure flow_cpu_s $cpu
+    }
+    puts "flow: fillers left out of the count: [dict get $cells left_out]; GDS build/gds/lna_cal.gds, LEF build/lef/lna_cal.lef"
 } why]} {
     puts stderr "flow.tcl: $why"
     exit 1

@@ -22,7 +22,8 @@ proc flowrep::number {text what} {
 }
 
 # The detailed router's violation report (detailed_route -output_drc): records of a 'violation type:' line,
-# one or more 'srcs:' lines and one 'bbox = (x, y) - (x, y) on Layer L' line. An empty file is no violation.
+# one or more 'srcs:' lines, an optional 'comment:' line and one 'bbox = (x, y) - (x, y) on Layer L' line.
+# An empty file is no violation.
 proc flowrep::drc_count {text} {
     set count 0
     set state none
@@ -37,8 +38,11 @@ proc flowrep::drc_count {text} {
         } elseif {[regexp {^\s+srcs:} $line]} {
             if {$state ni {type srcs}} { error "route report line $n: srcs outside a violation" }
             set state srcs
+        } elseif {[regexp {^\s+comment:} $line]} {
+            if {$state ne "srcs"} { error "route report line $n: a comment before its srcs" }
+            set state comment
         } elseif {[regexp {^\s+bbox = \(\s*-?[\d.]+,\s*-?[\d.]+\) - \(\s*-?[\d.]+,\s*-?[\d.]+\) on Layer \S+$} $line]} {
-            if {$state ne "srcs"} { error "route report line $n: bbox without its type and srcs" }
+            if {$state ni {srcs comment}} { error "route report line $n: bbox without its type and srcs" }
             set state bbox
         } else {
             error "route report line $n not understood: $line"
@@ -67,6 +71,7 @@ proc flowrep::cell_usage {text} {
     set area 0.0
     set left 0
     set total ""
+    set lines 0
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -89,6 +94,7 @@ proc flowrep::cell_usage {text} {
         if {$name in {Macro Pad {Input pad} {Output pad} {Input/output pad} {Power pad} {Pad spacer} Cover}} {
             error "cell report line $n: lna_cal has no $name"
         }
+        incr lines
         incr sum $count
         set sum_area [expr {$sum_area + $cellarea}]
         if {$name in $physical} {
@@ -102,7 +108,8 @@ proc flowrep::cell_usage {text} {
     if {$total eq ""} { error "the cell report has no Total line" }
     lassign $total count cellarea
     if {$count != $sum} { error "the cell report's classes add up to $sum, its total says $count" }
-    if {abs($cellarea - $sum_area) > 0.01 * [llength $classes]} {
+    # each area printed to 0.01
+    if {abs($cellarea - $sum_area) > 0.005 * ($lines + 1)} {
         error "the cell report's areas add up to $sum_area um2, its total says $cellarea"
     }
     return [dict create cells $cells area_um2 $area left_out $left]
@@ -156,4 +163,14 @@ proc flowrep::sta_report {text} {
     dict set found liberty $liberty
     dict set found rc $rc
     return $found
+}
+
+# The flow's time as /usr/bin/time -f "%e %U %S" writes it: a list of wall seconds and CPU seconds (user + sys).
+proc flowrep::flow_time {text} {
+    set lines [split [string trimright $text \n] \n]
+    if {[llength $lines] != 1 || ![regexp {^(\S+) (\S+) (\S+)$} [lindex $lines 0] -> wall user sys]} {
+        error "the flow's time not understood: [string range $text 0 200]"
+    }
+    number $wall "the flow's wall time"
+    return [list $wall [expr {[number $user "the flow's user time"] + [number $sys "the flow's system time"]}]]
 }
