@@ -11,7 +11,7 @@ proc t::work {files} {
     set base ihp-sg13g2/lna_cal/base
     file mkdir [file join $dir reports $base] [file join $dir logs $base] [file join $dir results $base]
     foreach {name case} $files {
-        set to [file join $dir [expr {[string match *.rpt $name] ? "reports" : "logs"}] $base $name]
+        set to [file join $dir [expr {[string match *.log $name] ? "logs" : "reports"}] $base $name]
         file copy [file join $::cases $case] $to
     }
     return $dir
@@ -66,6 +66,23 @@ tcltest::test flow-cells-empty {an empty report fails} -body {
     flowrep::cell_usage ""
 } -returnCodes error -match glob -result {*header is missing*}
 
+tcltest::test flow-synth-case {yosys's stat: 62 cells, 1114.961 um2} -body {
+    set s [flowrep::synth_stat [t::case flow_synth_stat.txt] lna_cal]
+    list [dict get $s cells] [t::near [dict get $s area_um2] 1114.961 1e-9]
+} -result {62 ok}
+
+tcltest::test flow-synth-cut {a stat cut before its chip area fails} -body {
+    flowrep::synth_stat [t::case flow_synth_stat_cut.txt] lna_cal
+} -returnCodes error -match glob -result {*no chip area*}
+
+tcltest::test flow-synth-sum {cell lines that do not add up to the cells line fail} -body {
+    flowrep::synth_stat [t::case flow_synth_stat_sum.txt] lna_cal
+} -returnCodes error -match glob -result {*add up to 62, its cells line says 63*}
+
+tcltest::test flow-synth-other {a stat of another module fails} -body {
+    flowrep::synth_stat [t::case flow_synth_stat.txt] lna_top
+} -returnCodes error -match glob -result {*before the module's section*}
+
 tcltest::test flow-sta-case {the slow corner's report: slacks, dummy loads, die} -body {
     set r [flowrep::sta_report [t::case flow_sta_slow.rpt]]
     list [dict get $r corner] [dict get $r liberty] [dict get $r rc] [dict get $r die_um] [dict get $r setup_ns] \
@@ -113,6 +130,12 @@ tcltest::test flow-read-cut {a cut route report fails} -body {
     list [dict get $r rc] [string match "*ends inside a violation*" [dict get $r err]] [dict get $r figures]
 } -result {1 1 {}}
 
+tcltest::test flow-read-synth-cut {a cut synthesis report fails} -body {
+    set work [t::work {5_route_drc.rpt flow_route_drc.rpt 5_2_route.log flow_route.log synth_stat.txt flow_synth_stat_cut.txt}]
+    set r [t::post flow.tcl [list SIGNOFF_DIR [t::tmpdir]] --read $work]
+    list [dict get $r rc] [string match "*no chip area*" [dict get $r err]] [dict get $r figures]
+} -result {1 1 {}}
+
 tcltest::test flow-read-disagree {a route report and log that disagree fail} -body {
     set work [t::work {5_route_drc.rpt flow_route_drc.rpt 5_2_route.log flow_route.log}]
     set log [file join $work logs ihp-sg13g2/lna_cal/base 5_2_route.log]
@@ -122,7 +145,7 @@ tcltest::test flow-read-disagree {a route report and log that disagree fail} -bo
 } -result {1 1}
 
 tcltest::test flow-read-no-layout {reports without the routed database fail} -body {
-    set work [t::work {5_route_drc.rpt flow_route_drc.rpt 5_2_route.log flow_route.log}]
+    set work [t::work {5_route_drc.rpt flow_route_drc.rpt 5_2_route.log flow_route.log synth_stat.txt flow_synth_stat.txt}]
     set r [t::post flow.tcl [list SIGNOFF_DIR [t::tmpdir]] --read $work]
     list [dict get $r rc] [string match "*no routed database*" [dict get $r err]] [dict get $r figures]
 } -result {1 1 {}}

@@ -1,7 +1,7 @@
 # flow: lna_cal from RTL to a routed layout (make -C flow), then its figures as `name = number`: the
 # detailed router's violations, the worst setup and hold slack at the slow and at the fast corner on the
-# routed layout (tools/flow_sta.tcl), the standard cells and their area (fillers left out; the kit has no
-# tap cells) and the die's area. The command of bench flow (signoff/lna.toml). From the project's root:
+# routed layout (tools/flow_sta.tcl), the cells that synthesis mapped, the standard cells of the layout and
+# their area (fillers left out; the kit has no tap cells), the die's area and the flow's wall and CPU time. The command of bench flow (signoff/lna.toml). From the project's root:
 #   tclsh tools/flow.tcl               the flow in FLOW_WORK (default build/flow/work, emptied first), then its reports
 #   tclsh tools/flow.tcl --read DIR    the reports of an earlier run's work folder DIR
 # Logs and the timing reports go to SIGNOFF_DIR, or build/flow. A failed step, a missing report or a line
@@ -63,6 +63,8 @@ if {[catch {
     set logged [flowrep::drc_logged [slurp [file join $work logs $base 5_2_route.log] "route log"]]
     if {$drc != $logged} { error "the route report holds $drc violations, its log says $logged" }
 
+    set synth [flowrep::synth_stat [slurp [file join $work reports $base synth_stat.txt] "synthesis report"] lna_cal]
+
     set timing [dict create]
     dict for {corner c} $corners {
         set ::env(FLOW_STA_CORNER) $corner
@@ -96,6 +98,7 @@ if {[catch {
         figure setup_slack_${corner}_ns [dict get $r setup_ns]
         figure hold_slack_${corner}_ns [dict get $r hold_ns]
     }
+    figure synth_cells [dict get $synth cells]
     figure cells [dict get $cells cells]
     figure cell_area_um2 [dict get $cells area_um2]
     lassign [dict get [dict get $timing slow] die_um] w h

@@ -174,3 +174,45 @@ proc flowrep::flow_time {text} {
     number $wall "the flow's wall time"
     return [list $wall [expr {[number $user "the flow's user time"] + [number $sys "the flow's system time"]}]]
 }
+
+# Yosys's stat of the mapped netlist (the flow's synth_stat.txt) for one module: a dict cells (the count on
+# its 'cells' line, which its cell lines must add up to) and area_um2 (its 'Chip area' line).
+proc flowrep::synth_stat {text module} {
+    set cells ""
+    set sum 0
+    set area ""
+    set seen 0
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trimright $line]
+        if {$line eq "" || [regexp {^\d+\. Printing statistics\.$} $line] || [regexp {^\s+[|+]} $line]} continue
+        if {$line eq "=== $module ==="} {
+            if {$seen} { error "synthesis report line $n: a second module section" }
+            set seen 1
+            continue
+        }
+        if {!$seen} { error "synthesis report line $n before the module's section: $line" }
+        if {$area ne ""} {
+            if {[regexp {^\s+of which used for sequential elements: \S+ \(\S+%\)$} $line]} continue
+            error "synthesis report line $n after the chip area: $line"
+        }
+        if {[regexp {^\s+(\d+)\s+-\s+(wires|wire bits|public wires|public wire bits|ports|port bits|memories|memory bits|processes)$} $line]} {
+            continue
+        } elseif {[regexp {^\s+(\d+)\s+\S+\s+cells$} $line -> count]} {
+            if {$cells ne ""} { error "synthesis report line $n: a second cells line" }
+            set cells $count
+        } elseif {$cells ne "" && [regexp {^\s+(\d+)\s+\S+\s+(sg13g2_\w+)$} $line -> count name]} {
+            incr sum $count
+        } elseif {[regexp "^\\s+Chip area for module '\\\\$module': (\\S+)$" $line -> chip]} {
+            set area [number $chip "the chip area"]
+        } else {
+            error "synthesis report line $n not understood: $line"
+        }
+    }
+    if {!$seen} { error "the synthesis report has no section for $module" }
+    if {$cells eq ""} { error "the synthesis report has no cells line" }
+    if {$area eq ""} { error "the synthesis report has no chip area" }
+    if {$sum != $cells} { error "the synthesis report's cells add up to $sum, its cells line says $cells" }
+    return [dict create cells $cells area_um2 $area]
+}
