@@ -83,11 +83,15 @@ tcltest::test flow-synth-other {a stat of another module fails} -body {
     flowrep::synth_stat [t::case flow_synth_stat.txt] lna_top
 } -returnCodes error -match glob -result {*before the module's section*}
 
-tcltest::test flow-sta-case {the slow corner's report: slacks, dummy loads, die} -body {
+tcltest::test flow-sta-case {the slow corner's report: slacks, dummy loads, die, one pin over its fanout} -body {
     set r [flowrep::sta_report [t::case flow_sta_slow.rpt]]
     list [dict get $r corner] [dict get $r liberty] [dict get $r rc] [dict get $r die_um] [dict get $r setup_ns] \
-        [dict get $r hold_ns] [dict get $r unannotated] [dict get $r partial]
-} -result {slow sg13g2_stdcell_slow_1p08V_125C.lib 1.11 {160.0 160.0} -0.6701 0.3817 {clkload0/Y clkload1/Y} {}}
+        [dict get $r hold_ns] [dict get $r unannotated] [dict get $r partial] [dict get $r electrical]
+} -result {slow sg13g2_stdcell_slow_1p08V_125C.lib 1.11 {160.0 160.0} -0.6701 0.3817 {clkload0/Y clkload1/Y} {} {0 0 1}}
+
+tcltest::test flow-sta-no-electrical {a report without its electrical line fails} -body {
+    flowrep::sta_report [join [lrange [split [t::case flow_sta_slow.rpt] \n] 0 end-2] \n]
+} -returnCodes error -match glob -result {*no 'electrical'*}
 
 tcltest::test flow-sta-cut {a report cut before its hold slack fails} -body {
     flowrep::sta_report [t::case flow_sta_cut.rpt]

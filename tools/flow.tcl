@@ -1,7 +1,9 @@
 # flow: lna_cal from RTL to a routed layout (make -C flow), then its figures as `name = number`: the
-# detailed router's violations, the worst setup and hold slack at the slow and at the fast corner on the
-# routed layout (tools/flow_sta.tcl), the cells that synthesis mapped, the standard cells of the layout and
-# their area (fillers left out; the kit has no tap cells), the die's area and the flow's wall and CPU time. The command of bench flow (signoff/lna.toml). From the project's root:
+# detailed router's violations; at the slow and at the fast corner on the routed layout (tools/flow_sta.tcl)
+# the worst setup and hold slack and the pins over Liberty's and the SDC's slew, capacitance and fanout
+# limits; the cells that synthesis mapped; the standard cells of the layout and their area (fillers left
+# out; the kit has no tap cells); the die's area; the flow's wall and CPU time. The command of bench flow
+# (signoff/lna.toml). From the project's root:
 #   tclsh tools/flow.tcl               the flow in FLOW_WORK (default build/flow/work, emptied first), then its reports
 #   tclsh tools/flow.tcl --read DIR    the reports of an earlier run's work folder DIR
 # Logs and the timing reports go to SIGNOFF_DIR, or build/flow. A failed step, a missing report or a line
@@ -97,6 +99,7 @@ if {[catch {
     dict for {corner r} $timing {
         figure setup_slack_${corner}_ns [dict get $r setup_ns]
         figure hold_slack_${corner}_ns [dict get $r hold_ns]
+        figure electrical_violations_${corner} [tcl::mathop::+ {*}[dict get $r electrical]]
     }
     figure synth_cells [dict get $synth cells]
     figure cells [dict get $cells cells]

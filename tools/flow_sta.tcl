@@ -2,7 +2,7 @@
 # that corner's Liberty alone, parasitics extracted afresh from the routed database and scaled by the
 # corner's factor, the SDC read after them with the tree built, derates of 5 % early and late.
 # Environment: FLOW_STA_CORNER, _LIB, _ODB, _SDC, _RULES, _RC (factor on R and C), _OUT (a folder).
-# Writes OUT/sta_CORNER.rpt and OUT/cells_CORNER.rpt (read by flowreport.tcl) and OUT/paths_CORNER.rpt
+# Writes OUT/sta_CORNER.rpt (with the pins over their slew, capacitance and fanout limits) and OUT/cells_CORNER.rpt (read by flowreport.tcl) and OUT/paths_CORNER.rpt
 # (worst paths, for reading).
 foreach name {CORNER LIB ODB SDC RULES RC OUT} {
   if {![info exists ::env(FLOW_STA_$name)] || $::env(FLOW_STA_$name) eq ""} { error "FLOW_STA_$name is not set" }
@@ -38,6 +38,10 @@ close $f
 report_parasitic_annotation -report_unannotated >> $report
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
+# Liberty's and the SDC's limits (IHP: fanout 8, on the clock tree too)
+set f [open $report a]
+puts $f "electrical slew [sta::max_slew_violation_count] cap [sta::max_capacitance_violation_count] fanout [sta::max_fanout_violation_count]"
+close $f
 
 tee -quiet -file $cells { report_cell_usage }
 

@@ -116,9 +116,10 @@ proc flowrep::cell_usage {text} {
 }
 
 # The timing report that tools/flow_sta.tcl writes at one corner: its own 'corner' line, OpenSTA's
-# report_parasitic_annotation -report_unannotated and report_worst_slack -max and -min, and its 'die'
-# line. A dict corner, liberty, rc, die_um (width, height), unannotated and partial (lists of driver pins),
-# setup_ns and hold_ns.
+# report_parasitic_annotation -report_unannotated and report_worst_slack -max and -min, its 'die' line and
+# its 'electrical' line (pins over their slew, capacitance and fanout limits). A dict corner, liberty, rc,
+# die_um (width, height), unannotated and partial (lists of driver pins), setup_ns, hold_ns and electrical
+# (slew, cap, fanout: counts).
 proc flowrep::sta_report {text} {
     set found [dict create]
     set list ""
@@ -139,6 +140,9 @@ proc flowrep::sta_report {text} {
         } elseif {[regexp {^die (\S+) (\S+)$} $line -> w h]} {
             set key die_um
             set value [list [number $w "the die's width"] [number $h "the die's height"]]
+        } elseif {[regexp {^electrical slew (\d+) cap (\d+) fanout (\d+)$} $line -> slew cap fanout]} {
+            set key electrical
+            set value [list $slew $cap $fanout]
         } elseif {[regexp {^Found (\d+) (unannotated|partially unannotated) drivers\.$} $line -> count kind]} {
             set key [expr {$kind eq "unannotated" ? "unannotated" : "partial"}]
             set list $key
@@ -155,7 +159,7 @@ proc flowrep::sta_report {text} {
         dict set found $key $value
     }
     if {$left > 0} { error "the timing report ends $left driver pins short" }
-    foreach key {corner die_um unannotated partial setup_ns hold_ns} {
+    foreach key {corner die_um unannotated partial setup_ns hold_ns electrical} {
         if {![dict exists $found $key]} { error "the timing report has no '$key'" }
     }
     lassign [dict get $found corner] corner liberty rc
