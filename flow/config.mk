@@ -25,9 +25,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
-# the tree is bound by Liberty's fanout limit of 8; no dummy loads (a 100 MHz tree needs no balancing cells)
+# the tree is bound by Liberty's fanout limit of 8; no dummy loads (a 100 MHz tree needs no balancing cells).
+# At 100 um between buffers the root drove 16 leaf buffers (58 sinks); at 50 um each level drives 8 at most
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
 	-sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
 # port budgets follow the built tree: the SDC is read again after it, then timing is repaired

@@ -38,13 +38,14 @@ close $f
 report_parasitic_annotation -report_unannotated >> $report
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
-# Liberty's and the SDC's limits (IHP: fanout 8, on the clock tree too)
-set f [open $report a]
-puts $f "electrical slew [sta::max_slew_violation_count] cap [sta::max_capacitance_violation_count] fanout [sta::max_fanout_violation_count]"
-close $f
 
 tee -quiet -file $cells { report_cell_usage }
 
 report_checks -path_delay max -group_path_count 3 -digits 4 -fields {slew cap fanout} > $paths
 report_checks -path_delay min -group_path_count 3 -digits 4 -fields {slew cap fanout} >> $paths
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $paths
+# Liberty's and the SDC's limits (IHP: fanout 8, on the clock tree too); the counts crash openroad (26Q2)
+# unless report_check_types ran first
+set f [open $report a]
+puts $f "electrical slew [sta::max_slew_violation_count] cap [sta::max_capacitance_violation_count] fanout [sta::max_fanout_violation_count]"
+close $f
