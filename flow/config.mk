@@ -26,7 +26,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # the tree is bound by Liberty's fanout limit of 8; no dummy loads (a 100 MHz tree needs no balancing cells).
-# At 100 um between buffers the root drove 16 leaf buffers (58 sinks); at 50 um each level drives 8 at most
+# lna_cal 0404b0f with cmp_out registered (58 sinks), flow runs: at 100 um between buffers the root drove 16
+# leaf buffers; at 50 um no pin was over its fanout limit
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
