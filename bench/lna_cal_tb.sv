@@ -121,8 +121,9 @@ module lna_cal_tb;
         if (!cmp_clk && p_cmp) cmp_fall = cyc;
         if (az && !p_az) begin
           naz_mon++;
-          // not before the candidate's compare has ended (az may rise at cmp_clk's fall after a win)
-          bound = imax(imax(need_chg, cmp_fall), imax(need_en, need_det));
+          // not before the candidate's compare is decided, one clock after cmp_clk's fall (az may rise then
+          // after a win)
+          bound = imax(imax(need_chg, cmp_fall + 1), imax(need_en, need_det));
           bound_en = need_en >= need_chg && need_en >= need_det;
           check(cyc >= bound, $sformatf("az %0d clocks before the bias or codes settled", bound - cyc));
           if (bound_en) az_en_slack = imax(az_en_slack, cyc - bound);

@@ -10,7 +10,7 @@
 //   listen is not followed during a search; at done the range out takes listen again;
 //   from reset until a search starts, auto = 1 passes the pins as auto = 0 does;
 //   det_en rises at the start, W_DET clocks (100 ns) or more before the first az, and falls at the end;
-//   cmp_out is read at the clock edge where cmp_clk falls.
+//   cmp_out is registered at the clock edge where cmp_clk falls and decided on one clock later.
 // clk runs whenever the LNA may be enabled: the pass-through is registered too.
 
 module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, W_CMID = 5, W_AZ = 2, W_DET = 10) (
@@ -31,13 +31,15 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
   localparam int unsigned M3 = M2 > W_CMID ? M2 : W_CMID;
   localparam int unsigned M4 = M3 > W_AZ ? M3 : W_AZ;
   localparam int unsigned W_MAX = M4 > W_DET ? M4 : W_DET;
-  localparam int unsigned TW = $clog2(W_MAX + 1);
+  localparam int unsigned TW = W_MAX > 1 ? $clog2(W_MAX) : 1;
   // the counter holds the clocks left less one
   localparam logic [TW-1:0] L_EN = W_EN - 1, L_RANGE = W_RANGE - 1, L_CIN = W_CIN - 1, L_CMID = W_CMID - 1,
                             L_AZ = W_AZ - 1, L_DET = W_DET - 1;
 
-  typedef enum logic [2:0] {IDLE, SETTLE_BEST, AZ, SETTLE_CAND, COMPARE} state_t;
-  typedef enum logic {P_CMID, P_CIN} phase_t;
+  // the search's clocks: settle the best pair, az, settle the candidate, cmp_clk high, decide
+  typedef enum logic [2:0] {IDLE, SETTLE_BEST, AZ, SETTLE_CAND, COMPARE, DECIDE} state_t;
+  // a range's passes: cmid, cin upward, cmid again once cin moved
+  typedef enum logic [1:0] {P_CMID, P_CIN, P_CMID2} phase_t;
 
   // input synchronisers: en, cal, auto, quick, listen
   logic [4:0] sync1, sync2;
@@ -51,32 +53,29 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
   phase_t phase, phase_n;
   logic range, range_n;              // 0 full, 1 listen
   logic quick_run, quick_run_n;
-  logic second, second_n;            // the cmid pass after cin moved
-  logic moved, moved_n;              // cin won at least once in this range
   logic [2:0] base, base_n;          // the cmid that the running pass started from
   logic [2:0] cand, cand_n;          // the candidate code (cmid or cin, by phase)
   logic [1:0][2:0] cin_reg, cmid_reg, cin_reg_n, cmid_reg_n;   // [range]
   logic found, found_n;              // a search has started since reset
-  logic go_d, done_n, det_en_n, az_n, cmp_clk_n;
-  logic listen_n;
+  logic go_d, win;                   // win: cmp_out registered where cmp_clk fell
+  logic done_n, det_en_n, az_n, cmp_clk_n, listen_n;
   logic [2:0] cin_n, cmid_n;
   logic [TW-1:0] wait_cnt, wait_n, wait_req, wait_dec;
 
-  logic go, start, range_end, win;
-  logic [2:0] cmid_full, cmid_listen;
-  assign cmid_full = cmid_reg[0];
-  assign cmid_listen = cmid_reg[1];
+  logic go, start, wait_0, last, next_pass, range_end, sel;
   assign go = cal_s & en_s & auto_s;
   assign start = go & ~go_d;
-  // cmp_out = 1: the candidate's tone at d2 is above the best's (sampled where cmp_clk falls)
-  assign win = cmp_out;
+  assign wait_0 = wait_cnt == '0;
+  // the pass ends with the candidate before its base
+  assign last = cand + 3'd1 == base;
 
   always_comb begin
-    state_n = state; phase_n = phase; range_n = range; quick_run_n = quick_run; second_n = second;
-    moved_n = moved; base_n = base; cand_n = cand;
+    state_n = state; phase_n = phase; range_n = range; quick_run_n = quick_run;
+    base_n = base; cand_n = cand;
     cin_reg_n = cin_reg; cmid_reg_n = cmid_reg; found_n = found;
     done_n = done; det_en_n = det_en; az_n = 1'b0; cmp_clk_n = 1'b0;
     wait_req = '0;
+    next_pass = 1'b0;
     range_end = 1'b0;
 
     if (start) begin
@@ -88,10 +87,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
       found_n = 1'b1;
       range_n = 1'b0;
       phase_n = P_CMID;
-      second_n = 1'b0;
-      moved_n = 1'b0;
-      base_n = quick_s ? cmid_full : 3'd0;
-      cand_n = (quick_s ? cmid_full : 3'd0) + 3'd1;
+      next_pass = 1'b1;
       done_n = 1'b0;
       det_en_n = 1'b1;
       state_n = SETTLE_BEST;
@@ -102,55 +98,55 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
     end else begin
       case (state)
         SETTLE_BEST:
-          if (wait_cnt == '0) begin
+          if (wait_0) begin
             state_n = AZ;
             az_n = 1'b1;
             wait_req = L_AZ;
           end
         AZ:
-          if (wait_cnt == '0) state_n = SETTLE_CAND;
+          if (wait_0) state_n = SETTLE_CAND;
           else az_n = 1'b1;
         SETTLE_CAND:
-          if (wait_cnt == '0) begin
+          if (wait_0) begin
             state_n = COMPARE;
             cmp_clk_n = 1'b1;
           end
-        COMPARE: begin
-          if (win) state_n = AZ;
-          else state_n = SETTLE_BEST;
-          if (phase == P_CMID) begin
+        COMPARE:
+          state_n = DECIDE;
+        DECIDE: begin
+          if (win) begin
+            state_n = AZ;
+            az_n = 1'b1;
+            wait_req = L_AZ;
+          end else state_n = SETTLE_BEST;
+          cand_n = cand + 3'd1;
+          if (phase != P_CIN) begin
             if (win) cmid_reg_n[range] = cand;
-            cand_n = cand + 3'd1;
-            if (cand + 3'd1 == base) begin
-              if (quick_run || second) range_end = 1'b1;
+            if (last) begin
+              if (quick_run || phase == P_CMID2) range_end = 1'b1;
               else begin
+                // cin's pass runs only in a full search, from cin 0
                 phase_n = P_CIN;
-                cand_n = cin_reg[range] + 3'd1;
+                cand_n = 3'd1;
               end
             end
           end else begin
-            if (win) begin
-              cin_reg_n[range] = cand;
-              moved_n = 1'b1;
-            end
-            cand_n = cand + 3'd1;
+            if (win) cin_reg_n[range] = cand;
             if (!win || cand == 3'd7) begin
-              if (moved || win) begin
-                phase_n = P_CMID;
-                second_n = 1'b1;
-                base_n = cmid_reg[range];
-                cand_n = cmid_reg[range] + 3'd1;
+              // cin moved when it won now or its candidate passed 1
+              if (win || cand != 3'd1) begin
+                phase_n = P_CMID2;
+                next_pass = 1'b1;
               end else range_end = 1'b1;
             end
           end
           if (range_end) begin
+            az_n = 1'b0;
+            wait_req = '0;
             if (range == 1'b0) begin
               range_n = 1'b1;
               phase_n = P_CMID;
-              second_n = 1'b0;
-              moved_n = 1'b0;
-              base_n = cmid_listen;
-              cand_n = cmid_listen + 3'd1;
+              next_pass = 1'b1;
               state_n = SETTLE_BEST;
             end else begin
               state_n = IDLE;
@@ -158,32 +154,30 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
               det_en_n = 1'b0;
             end
           end
-          if (state_n == AZ) begin
-            az_n = 1'b1;
-            wait_req = L_AZ;
-          end
         end
         default: ;
       endcase
     end
 
+    // a new cmid pass from the range's cmid (0 after a full search's clear)
+    if (next_pass) begin
+      base_n = cmid_reg_n[range_n];
+      cand_n = base_n + 3'd1;
+    end
+
     // the outputs: the search's pair, else the range's registers (auto, once found), else the pins
-    if (state_n != IDLE) begin
-      listen_n = range_n;
-      cin_n = cin_reg_n[range_n];
-      cmid_n = cmid_reg_n[range_n];
-      if (state_n == SETTLE_CAND || state_n == COMPARE) begin
-        if (phase_n == P_CMID) cmid_n = cand_n;
-        else cin_n = cand_n;
-      end
-    end else if (auto_s && found_n) begin
-      listen_n = listen_s;
-      cin_n = cin_reg_n[listen_s];
-      cmid_n = cmid_reg_n[listen_s];
+    sel = det_en_n ? range_n : listen_s;
+    listen_n = sel;
+    if (det_en_n || (auto_s && found_n)) begin
+      cin_n = cin_reg_n[sel];
+      cmid_n = cmid_reg_n[sel];
     end else begin
-      listen_n = listen_s;
       cin_n = cin_pin;
       cmid_n = cmid_pin;
+    end
+    if (state_n == SETTLE_CAND || state_n == COMPARE || state_n == DECIDE) begin
+      if (phase == P_CIN) cin_n = cand;
+      else cmid_n = cand;
     end
 
     // the wait counter
@@ -196,7 +190,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
     if (cmid_n != cmid_lna) begin
       if (L_CMID > wait_req) wait_req = L_CMID;
     end
-    wait_dec = (wait_cnt == '0) ? '0 : wait_cnt - 1'b1;
+    wait_dec = wait_0 ? '0 : wait_cnt - 1'b1;
     if (!en_s) wait_n = L_EN;
     else wait_n = (wait_req > wait_dec) ? wait_req : wait_dec;
   end
@@ -207,14 +201,13 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
       phase <= P_CMID;
       range <= 1'b0;
       quick_run <= 1'b0;
-      second <= 1'b0;
-      moved <= 1'b0;
       base <= '0;
       cand <= '0;
       cin_reg <= '0;
       cmid_reg <= '0;
       found <= 1'b0;
       go_d <= 1'b0;
+      win <= 1'b0;
       wait_cnt <= L_EN;
       listen_lna <= 1'b0;
       cin_lna <= '0;
@@ -228,14 +221,14 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
       phase <= phase_n;
       range <= range_n;
       quick_run <= quick_run_n;
-      second <= second_n;
-      moved <= moved_n;
       base <= base_n;
       cand <= cand_n;
       cin_reg <= cin_reg_n;
       cmid_reg <= cmid_reg_n;
       found <= found_n;
       go_d <= go;
+      // cmp_out = 1: the candidate's tone at d2 is above the best's
+      if (cmp_clk) win <= cmp_out;
       wait_cnt <= wait_n;
       listen_lna <= listen_n;
       cin_lna <= cin_n;
