@@ -49,8 +49,11 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
     else begin sync1 <= {en, cal, auto, quick, listen}; sync2 <= sync1; end
   assign {en_s, cal_s, auto_s, quick_s, listen_s} = sync2;
 
-  state_t state, state_n;
-  phase_t phase, phase_n;
+  // binary, not recoded one-hot by synthesis: the layout's budget is counted in cells
+  (* fsm_encoding = "none" *) state_t state;
+  (* fsm_encoding = "none" *) phase_t phase;
+  state_t state_n;
+  phase_t phase_n;
   logic range, range_n;              // 0 full, 1 listen
   logic quick_run, quick_run_n;
   logic [2:0] base, base_n;          // the cmid that the running pass started from
@@ -60,12 +63,15 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
   logic go_d, win;                   // win: cmp_out registered where cmp_clk fell
   logic done_n, det_en_n, az_n, cmp_clk_n, listen_n;
   logic [2:0] cin_n, cmid_n;
-  logic [TW-1:0] wait_cnt, wait_n, wait_req, wait_dec;
+  logic [TW-1:0] wait_cnt, wait_n, wait_req;
 
-  logic go, start, wait_0, last, next_pass, range_end, sel;
+  logic chg_l, chg_i, chg_m, load, ask_det, ask_az;
+  logic go, start, wait_0, cand_on, last, next_pass, range_end, sel;
   assign go = cal_s & en_s & auto_s;
   assign start = go & ~go_d;
   assign wait_0 = wait_cnt == '0;
+  // the candidate applied at the next clock: from az's end to the decision
+  assign cand_on = det_en & en_s & auto_s & ~start & ((state == AZ & wait_0) | state == SETTLE_CAND | state == COMPARE);
   // the pass ends with the candidate before its base
   assign last = cand + 3'd1 == base;
 
@@ -74,7 +80,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
     base_n = base; cand_n = cand;
     cin_reg_n = cin_reg; cmid_reg_n = cmid_reg; found_n = found;
     done_n = done; det_en_n = det_en; az_n = 1'b0; cmp_clk_n = 1'b0;
-    wait_req = '0;
+    wait_req = '0; ask_det = 1'b0; ask_az = 1'b0;
     next_pass = 1'b0;
     range_end = 1'b0;
 
@@ -91,7 +97,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
       done_n = 1'b0;
       det_en_n = 1'b1;
       state_n = SETTLE_BEST;
-      wait_req = L_DET;
+      wait_req = L_DET; ask_det = 1'b1;
     end else if (state != IDLE && !(en_s && auto_s)) begin
       state_n = IDLE;
       det_en_n = 1'b0;
@@ -101,7 +107,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
           if (wait_0) begin
             state_n = AZ;
             az_n = 1'b1;
-            wait_req = L_AZ;
+            wait_req = L_AZ; ask_az = 1'b1;
           end
         AZ:
           if (wait_0) state_n = SETTLE_CAND;
@@ -117,7 +123,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
           if (win) begin
             state_n = AZ;
             az_n = 1'b1;
-            wait_req = L_AZ;
+            wait_req = L_AZ; ask_az = 1'b1;
           end else state_n = SETTLE_BEST;
           cand_n = cand + 3'd1;
           if (phase != P_CIN) begin
@@ -142,7 +148,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
           end
           if (range_end) begin
             az_n = 1'b0;
-            wait_req = '0;
+            wait_req = '0; ask_az = 1'b0;
             if (range == 1'b0) begin
               range_n = 1'b1;
               phase_n = P_CMID;
@@ -175,24 +181,24 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
       cin_n = cin_pin;
       cmid_n = cmid_pin;
     end
-    if (state_n == SETTLE_CAND || state_n == COMPARE || state_n == DECIDE) begin
+    if (cand_on) begin
       if (phase == P_CIN) cin_n = cand;
       else cmid_n = cand;
     end
 
-    // the wait counter
-    if (listen_n != listen_lna) begin
-      if (L_RANGE > wait_req) wait_req = L_RANGE;
-    end
-    if (cin_n != cin_lna) begin
-      if (L_CIN > wait_req) wait_req = L_CIN;
-    end
-    if (cmid_n != cmid_lna) begin
-      if (L_CMID > wait_req) wait_req = L_CMID;
-    end
-    wait_dec = wait_0 ? '0 : wait_cnt - 1'b1;
+    // the wait counter: each change asks for its wait, loaded unless a longer one runs
+    chg_l = listen_n != listen_lna;
+    chg_i = cin_n != cin_lna;
+    chg_m = cmid_n != cmid_lna;
+    if (chg_l && L_RANGE > wait_req) wait_req = L_RANGE;
+    if (chg_i && L_CIN > wait_req) wait_req = L_CIN;
+    if (chg_m && L_CMID > wait_req) wait_req = L_CMID;
+    load = (chg_l && wait_cnt <= L_RANGE) || (chg_i && wait_cnt <= L_CIN) || (chg_m && wait_cnt <= L_CMID) ||
+           (ask_det && wait_cnt <= L_DET) || ask_az;
     if (!en_s) wait_n = L_EN;
-    else wait_n = (wait_req > wait_dec) ? wait_req : wait_dec;
+    else if (load) wait_n = wait_req;
+    else if (wait_0) wait_n = '0;
+    else wait_n = wait_cnt - 1'b1;
   end
 
   always_ff @(posedge clk or negedge rst_n)
