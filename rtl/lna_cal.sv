@@ -193,6 +193,7 @@ module lna_cal #(parameter int unsigned W_EN = 250, W_RANGE = 200, W_CIN = 100, 
     if (chg_l && L_RANGE > wait_req) wait_req = L_RANGE;
     if (chg_i && L_CIN > wait_req) wait_req = L_CIN;
     if (chg_m && L_CMID > wait_req) wait_req = L_CMID;
+    // az is asked for when the counter has run out
     load = (chg_l && wait_cnt <= L_RANGE) || (chg_i && wait_cnt <= L_CIN) || (chg_m && wait_cnt <= L_CMID) ||
            (ask_det && wait_cnt <= L_DET) || ask_az;
     if (!en_s) wait_n = L_EN;
