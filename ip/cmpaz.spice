@@ -1,0 +1,3 @@
+* placeholder
+.subckt cmpaz in out vdd vss det_en az cmp_clk
+.ends cmpaz
