@@ -1,45 +1,69 @@
 * pdet: tone power detector at d2 for the start-up search; out rises with power
-* PMOS pair in weak inversion, one gate fed from d2 through Cdet, both gates held at vss; a gain stage turns the pair's current difference into out.
-.include ctl_inv.spice
 .subckt pdet in out vdd vss det_en
 
-* ---- enable ---------------------------------------------------------------------------------------
-xi1 enb det_en vdd vss ctl_inv
-xi2 en  enb    vdd vss ctl_inv
+* ---- enable: two inverters; off, the device that blocks vdd is the least leaky kind at ff_hot (nmos at l =
+* 0.13u: 1.9 nA/um, at 1u: 12 nA/um; pmos at 0.13u: 4.3 nA/um, at 0.5u: 0.33 nA/um)
+xmi1p enb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi1n enb det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off at det_en = 0
+xmi2p en  enb    vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1    $ off at det_en = 0
+xmi2n en  enb    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* ---- bias: ib = (vdd - vsg) / rbias into the pmos diode --------------------------------------------
-xmpb  pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=4        $ reference diode, 4 units of 1u x 1u (about 2 uA a unit)
-xrbias pb nb vss rppd w=0.5u l=160u b=0                $ about 85 kOhm: ib about 8 uA at tt
-xmnsw nb en vss vss sg13_lv_nmos w=1u l=0.5u ng=1      $ bias off at det_en = 0
-xmpu  pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ holds every pmos mirror off at det_en = 0
-xcpb  pb vdd cap_cmim w=6u l=6u                        $ quiet mirror gate (54 fF)
+* ---- constant-gm reference in weak inversion: iref = n ut ln(4) / rs, so every stage's gm r is flat
+xmn1  ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1        $ diode, one unit
+xmn2a pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1        $ k = 4: four separate units
+xmn2b pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2c pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2d pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xrs   nr nf vss rppd w=0.5u l=32u b=0                  $ rs about 17 kOhm: iref about 3 uA
+xmnf  nf en vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ footer, off at det_en = 0
+xmp1  pg pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1        $ pmos unit 2u x 1u: iref
+xmp2  ng pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+* start-up: ng low leaves msd off, msu lifts x and msk pulls pg down; live, msd (two units of mn1, about
+* 2 iref) holds x near vss against msu (under 1 uA)
+xmsu  x  enb vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+xmsd  x  ng  vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmsk  pg x   ng  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* power-down: pg to vdd, ng and x to vss
+xmpo  pg en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmno  ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmxo  x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* ---- detector pair ---------------------------------------------------------------------------------
-* the gates sit at vss on and off, so Cdet's charge and the gate's bias do not move with det_en
-xcdet in g cap_cmim w=4.2u l=4.2u                      $ Cdet 27 fF (30 fF at wcs, the budget)
-xrb   g vss vss rppd w=0.5u l=20u b=0                  $ 10.5 kOhm: 13 nV/rtHz at the gate, 4 % of the tone lost
-xmt1  s pb vdd vdd sg13_lv_pmos w=3u l=1u ng=3         $ tail 6 uA, 3 uA a side: weak inversion
-xmdet dd g s s sg13_lv_pmos w=10u l=0.2u ng=2        $ detector: Cg about 15 fF against Cdet; l=0.2u matches better than 0.13u for the same ratio of swing
-xmrep dr vss s s sg13_lv_pmos w=10u l=0.2u ng=2      $ replica: same device, no tone
-xcs   s vdd cap_cmim w=10u l=10u                       $ source held at 4.4 GHz (150 fF)
-xrld  dd vss vss rppd w=0.5u l=80u b=0                 $ loads 42 kOhm: 0.13 V drop
-xrlr  dr vss vss rppd w=0.5u l=80u b=0
-xcdd  dd vss cap_cmim w=5u l=5u                        $ 38 fF: tone ripple at dd under 0.5 mV, 1.6 ns
-xcdr  dr vss cap_cmim w=5u l=5u
+* ---- detector pair: pmos in weak inversion, tone on one gate through cdet, gates biased at ng
+xcdet in g cap_cmim w=4.2u l=4.2u                      $ Cdet 27 fF
+xrb   g  ng vss rppd w=0.5u l=20u b=0                  $ 10.5 kOhm
+xrbr  gr ng vss rppd w=0.5u l=20u b=0
+xmt1a s pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1         $ tail 2 iref
+xmt1b s pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmdet dd g s s sg13_lv_pmos w=10u l=0.2u ng=2          $ detector
+xmrep dr gr s s sg13_lv_pmos w=10u l=0.2u ng=2         $ replica: same device, no tone
+xcs   s vdd cap_cmim w=10u l=10u                       $ source held at 4.4 GHz
+xml1d dd cm1 vss vss sg13_lv_nmos w=1u l=1u ng=1       $ loads, gates at the drains' mean
+xml1r dr cm1 vss vss sg13_lv_nmos w=1u l=1u ng=1
+xr1d  dd cm1 vss rppd w=0.5u l=180u b=0                $ r1 about 73 kOhm a side
+xr1r  dr cm1 vss rppd w=0.5u l=180u b=0
 
-* ---- gain stage: pmos pair into an nmos mirror, gain set by ro ---------------------------------------
-xmt2  t pb vdd vdd sg13_lv_pmos w=10u l=1u ng=10       $ tail 20 uA
-xmq1  n1 dd t t sg13_lv_pmos w=8u l=0.5u ng=2          $ 10 uA a side; 4 um2 for matching
-xmq2  o1 dr t t sg13_lv_pmos w=8u l=0.5u ng=2
-xmn1  n1 n1 vss vss sg13_lv_nmos w=4u l=1u ng=2        $ mirror
-xmn2  o1 n1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-xro   o1 n1 vss rppd w=0.5u l=95u b=0                  $ 50 kOhm: sets the gain and out's level (n1's when balanced)
+* ---- second stage: the same form
+xmt2a t2 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1        $ tail 2 iref
+xmt2b t2 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmq2d ed dr t2 t2 sg13_lv_pmos w=4u l=0.25u ng=1
+xmq2r er dd t2 t2 sg13_lv_pmos w=4u l=0.25u ng=1
+xml2d ed cm2 vss vss sg13_lv_nmos w=1u l=1u ng=1
+xml2r er cm2 vss vss sg13_lv_nmos w=1u l=1u ng=1
+xr2d  ed cm2 vss rppd w=0.5u l=180u b=0
+xr2r  er cm2 vss rppd w=0.5u l=180u b=0
 
-* ---- output filter ---------------------------------------------------------------------------------
-xrf   o1 out vss rppd w=0.5u l=20u b=0                 $ 10.5 kOhm
-xcf   out vss cap_cmim w=8u l=8u                       $ 96 fF: 1 ns with rf
+* ---- third stage: pmos pair into an nmos mirror, gain gm3 r3 / 2, out at the mirror's level
+xmt3a t3 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1        $ tail 4 iref
+xmt3b t3 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmt3c t3 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmt3d t3 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmq3d n3  ed t3 t3 sg13_lv_pmos w=4u l=0.25u ng=1
+xmq3r out er t3 t3 sg13_lv_pmos w=4u l=0.25u ng=1
+xmn3d n3  n3 vss vss sg13_lv_nmos w=2u l=1u ng=1       $ mirror
+xmn3r out n3 vss vss sg13_lv_nmos w=2u l=1u ng=1
+xr3   out n3 vss rppd w=0.5u l=180u b=0
 
-* ---- wire loads (estimated, not drawn) -------------------------------------------------------------
+* ---- wire loads (estimated, not drawn)
 xwin  in  vss cparasitic c=5f                          $ d2 to Cdet, about 40 um
 xwg   g   vss cparasitic c=2f
 xwo   out vss cparasitic c=5f                          $ to cmpaz
