@@ -1,3 +1,152 @@
-* placeholder
+* cmpaz: auto-zeroed comparator of the detector's output; out = 1 when in is higher than at az
+* in is held on cr from az rising until cmp_clk rises (its kT/C and charge are frozen before the offsets are
+* stored, so they cancel); three preamplifier stages, each stage's offset stored on the next stage's coupling
+* capacitors while az is high (released in order: stage 2's inputs at az falling, stage 3's 2 ns later); a
+* pmos-input strongarm latch clocked by cmp_clk into a nor latch.
 .subckt cmpaz in out vdd vss det_en az cmp_clk
+
+* ---- enable: two inverters; off, the device that blocks vdd is the least leaky kind at ff_hot
+xmi1p enb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi1n enb det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2p en  enb    vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xmi2n en  enb    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- constant-gm reference in weak inversion (as in pdet): iref about 3 uA
+xmn1  ng ng vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2a pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2b pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2c pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xmn2d pg ng nr  vss sg13_lv_nmos w=4u l=1u ng=1
+xrs   nr nf vss rppd w=0.5u l=32u b=0
+xmnf  nf en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp1  pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmp2  ng pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmsu  x  enb vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+xmsd  x  ng  vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmsk  pg x   ng  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmpo  pg en  vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmno  ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmxo  x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* common level of the stored stage inputs: a diode at iref
+xmpv  vc pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmnv  vc vc vss vss sg13_lv_nmos w=4u l=1u ng=1
+xcvc  vc vss cap_cmim w=10u l=10u                      $ 150 fF: the switches' charge barely moves it
+
+* ---- header: the logic and the latch run from vdl, cut off at det_en = 0 (their off devices would leak
+* some 20 nA at ff_hot); cdl carries the latch's charge
+xmhd  vdl enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xcdl  vdl vss cap_cmim w=20u l=20u                     $ 600 fF
+
+* ---- timing: hold (set by az, cleared by cmp_clk or det_en low), trk = tracking; the stage inputs are held at vc
+* while az or trk is high (a2), stage 3's 2 ns longer (a3): azb = nor(az, trk)
+xmb1p azt az vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmb1q azb trk azt vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmb1n azb az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb1m azb trk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb2p a2 azb vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
+xmb2n a2 azb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmd1p d1 azb vdl vdl sg13_lv_pmos w=0.3u l=1u ng=1     $ slow inverter into cd: the delay
+xmd1n d1 azb vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xcd   d1 vss cap_cmim w=4u l=4u
+xmd2p d2 d1 vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
+xmd2n d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* a3 = nand(azb, d2): high while a2 or its delayed copy is high
+xmo1a a3 azb vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
+xmo1b a3 d2  vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
+xmo1c a3 azb o3s vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmo1d o3s d2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* nor latch: hold = nor(cmp_clk, enb, trk), trk = nor(az, hold)
+xmh1a h1 cmp_clk vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmh1b h2 enb h1 vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmh1c hold trk h2 vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmh1d hold cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmh1e hold enb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmh1f hold trk   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmh2a h3 az vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmh2b trk hold h3 vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmh2c trk az   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmh2d trk hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- held reference of in
+xsr   in trk vr vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ tracks while trk is high; small for its charge
+xsrd  vr hold vr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ dummy, half the switch, takes the charge back
+xcr   vr vss cap_cmim w=11.5u l=11.5u                  $ cr 200 fF
+
+* ---- stage 1: pmos pair (in, vr) into resistors, gain gm r1 about 7
+xmt1a s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 8 iref, for noise; 12 drew 110 uA at ff_hot
+xmt1b s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt1c s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt1d s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt1e s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt1f s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt1g s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt1h s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xm1a  o1a in s1 s1 sg13_lv_pmos w=20u l=0.2u ng=4      $ weak inversion: gm/id high for noise
+xm1b  o1b vr s1 s1 sg13_lv_pmos w=20u l=0.2u ng=4
+xr1a  o1a vss vss rppd w=0.5u l=26u b=0                $ r1 about 14 kOhm: 0.25 V
+xr1b  o1b vss vss rppd w=0.5u l=26u b=0
+xcl1a o1a vss cap_cmim w=12u l=12u                     $ 220 fF: stage 1's band, about 6 ns, for noise
+xcl1b o1b vss cap_cmim w=12u l=12u
+
+* ---- stage 2: inputs c2a, c2b through c2, held at vc while a2 is high
+xc2a  o1a c2a cap_cmim w=10u l=10u                     $ 150 fF
+xc2b  o1b c2b cap_cmim w=10u l=10u
+xs2a  c2a a2 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs2b  c2b a2 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmt2a s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 2 iref
+xmt2b s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.25u ng=1
+xm2b  o2b c2b s2 s2 sg13_lv_pmos w=4u l=0.25u ng=1
+xml2a o2a c2m vss vss sg13_lv_nmos w=1u l=1u ng=1
+xml2b o2b c2m vss vss sg13_lv_nmos w=1u l=1u ng=1
+xr2a  o2a c2m vss rppd w=0.5u l=180u b=0               $ about 94 kOhm a side
+xr2b  o2b c2m vss rppd w=0.5u l=180u b=0
+
+* ---- stage 3: inputs c3a, c3b through c3, held at vc while a3 is high
+xc3a  o2a c3a cap_cmim w=7u l=7u                       $ 75 fF
+xc3b  o2b c3b cap_cmim w=7u l=7u
+xs3a  c3a a3 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs3b  c3b a3 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmt3a s3 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xmt3b s3 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xm3a  o3a c3a s3 s3 sg13_lv_pmos w=4u l=0.25u ng=1
+xm3b  o3b c3b s3 s3 sg13_lv_pmos w=4u l=0.25u ng=1
+xml3a o3a c3m vss vss sg13_lv_nmos w=1u l=1u ng=1
+xml3b o3b c3m vss vss sg13_lv_nmos w=1u l=1u ng=1
+xr3a  o3a c3m vss rppd w=0.5u l=180u b=0
+xr3b  o3b c3m vss rppd w=0.5u l=180u b=0
+
+* ---- latch: pmos-input strongarm, on while cmp_clk is high; qa rises when o3a is below o3b
+xmk1p ckb cmp_clk vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
+xmk1n ckb cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmlt tl ckb vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1
+xmlia xa o3a tl vdl sg13_lv_pmos w=4u l=0.25u ng=2
+xmlib xb o3b tl vdl sg13_lv_pmos w=4u l=0.25u ng=2
+xmlca qa qb xa vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmlcb qb qa xb vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmlna qa qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmlnb qb qa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmlra qa ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmlrb qb ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmlxa xa ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmlxb xb ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* nor latch: q = nor(qb, qn, enb), qn = nor(qa, q); out = nor(qn, enb) from vdd, low at det_en = 0
+xmq1a q1 qb vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmq1b q2 qn q1 vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmq1c q  enb q2 vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmq1d q  qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmq1e q  qn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmq1f q  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmq2a q3 qa vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmq2b qn q  q3 vdl sg13_lv_pmos w=2u l=0.13u ng=1
+xmq2c qn qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmq2d qn q  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmoa  o4  enb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1    $ off at det_en = 0
+xmob  out qn  o4  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmoc  out qn  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmod  out enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- wire loads (estimated, not drawn)
+xwin  in  vss cparasitic c=5f
+xwo   out vss cparasitic c=5f                          $ to lna_cal
 .ends cmpaz

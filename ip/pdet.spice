@@ -59,8 +59,8 @@ xmt3c t3 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmt3d t3 pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmq3d n3  ed t3 t3 sg13_lv_pmos w=4u l=0.25u ng=1
 xmq3r out er t3 t3 sg13_lv_pmos w=4u l=0.25u ng=1
-xmn3d n3  n3 vss vss sg13_lv_nmos w=2u l=1u ng=1       $ mirror
-xmn3r out n3 vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmn3d n3  n3 vss vss sg13_lv_nmos w=8u l=1u ng=2       $ mirror, weak inversion: out rests low, in cmpaz's input range
+xmn3r out n3 vss vss sg13_lv_nmos w=8u l=1u ng=2
 xr3   out n3 vss rppd w=0.5u l=180u b=0
 
 * ---- wire loads (estimated, not drawn)
