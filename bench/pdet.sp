@@ -1,11 +1,12 @@
 Provant pdet alone: slope, settling, input capacitance and currents, both ranges, the corner's d2
 * Each range's pdet is fed from d2's Thevenin source at this corner (bench/pdet_port.spice): its DC level, the
-* open-circuit swing of the tone and d2's impedance at 4.4 GHz as a series R and L. det_en rises at 2 ns (0.2 ns
-* edge, 1 kOhm). The tone is -46 dBm to 160 ns, -44 dBm to 230 ns, -46 dBm to 300 ns (1 ns amplitude ramps).
+* open-circuit swing of the tone and d2's impedance at 4.4 GHz as a series R and L. det_en is high from the start
+* (1 kOhm); out at 30 fF, the held comparator's input. The tone is -46 dBm to 60 ns, -44 dBm to 130 ns, -46 dBm to 200 ns (1 ns amplitude ramps).
 * tools/post_pdet.tcl reads out of both (pdet.txt): slope = half the change between the two levels (each the mean
 * over 88 whole periods before a step), settle_ns = the latest time, rise or fall, either range, after which out
 * stays within 1 % of that change of its final level. Cin from AC at 4.4 GHz on two more copies, det_en high and
-* low; currents from the transient.
+* low; noise_mv, out's noise from 100 kHz to 10 GHz (.noise on the copy that is on; the comparator's az removes
+* what is slower); currents from the transient.
 .include ../ip/pdet.spice
 .include pdet_port.spice
 .param vdd=1.2
@@ -15,8 +16,8 @@ Provant pdet alone: slope, settling, input capacitance and currents, both ranges
 .param cload = 30f
 
 * ---- tone amplitude, relative to -45 dBm
-vam am 0 pwl(0 {lo} 160n {lo} 161n {hi} 230n {hi} 231n {lo})
-ven en_s 0 pwl(0 0 2n 0 2.2n {vdd})
+vam am 0 pwl(0 {lo} 60n {lo} 61n {hi} 130n {hi} 131n {lo})
+ven en_s 0 {vdd}
 
 * ---- full range
 vddf vddf 0 {vdd}
@@ -40,24 +41,31 @@ cll outl 0 {cload}
 vddn vddn 0 {vdd}
 vinn inn 0 dc {d2dc_full} ac 1
 xn inn outn vddn 0 vddn pdet
+cln outn 0 {cload}
 vddo vddo 0 {vdd}
 vino ino 0 dc {d2dc_full} ac 1
 xo ino outo vddo 0 0 pdet
 
 .control
-save v(outf) v(outl) i(vddf) i(vddo) i(vddn) i(vinn) i(vino)
 ac lin 1 4.4e9 4.4e9
 let a = 1e15 * imag(-i(vinn)) / (2*pi*4.4e9)
 set cin_on = "$&a"
 let a = 1e15 * imag(-i(vino)) / (2*pi*4.4e9)
 set cin_off = "$&a"
-tran 2p 300n 0 5p
-meas tran ion avg i(vddf) from=210n to=230n
-meas tran ioff avg i(vddo) from=210n to=230n
+noise v(outn) vinn dec 10 1e5 1e10
+setplot noise2
+let a = 1e3 * onoise_total
+set noise_mv = "$&a"
+setplot ac1
+save v(outf) v(outl) i(vddf) i(vddo)
+tran 2p 200n 0 5p
+meas tran ion avg i(vddf) from=110n to=130n
+meas tran ioff avg i(vddo) from=110n to=130n
 let i_on_ua = -1e6 * ion
 let i_off_na = -1e9 * ioff
 echo "cin_on_ff = $cin_on"
 echo "cin_off_ff = $cin_off"
+echo "noise_mv = $noise_mv"
 let cin_delta_ff = abs($cin_on - $cin_off)
 print cin_delta_ff i_on_ua i_off_na
 set wr_singlescale

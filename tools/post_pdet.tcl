@@ -5,7 +5,8 @@
 #   the time-weighted mean of out over the WINDOW before the next step (or T_END).
 # Prints slope_full_mv_db and slope_listen_mv_db (half the change between the levels: mV a dB, positive when out
 # rises with power), slope_min_mv_db (the lesser, signed), settle_ns (the latest, both steps and both ranges,
-# of the time from a step until out stays within 1 % of the change of its final level).
+# of the time from a step until out stays within 1 % of the change of its final level; an out that never does
+# reads the whole span to the next step).
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval pdet {}
@@ -31,8 +32,8 @@ proc pdet::mean {ts vs t0 t1} {
     return [expr {$area / ($t1 - $t0)}]
 }
 
-# Time from tstep until vs stays within band of final, judged on the samples in [tstep, tend]; the last sample
-# before tend must lie inside the band, else the output never settled.
+# Time from tstep until vs stays within band of final, judged on the samples in [tstep, tend]. An output that is
+# outside the band at tend (or a band of zero: out did not move) never settled: the whole span tend - tstep.
 proc pdet::settle {ts vs tstep tend final band} {
     set last $tstep
     set n 0
@@ -40,11 +41,14 @@ proc pdet::settle {ts vs tstep tend final band} {
     foreach t $ts v $vs {
         if {$t < $tstep || $t > $tend} continue
         incr n
-        set inside [expr {abs($v - $final) <= $band}]
+        set inside [expr {abs($v - $final) <= $band && $band > 0}]
         if {!$inside} { set last $t }
     }
     if {$n < 2} { error "no samples between $tstep and $tend s" }
-    if {!$inside} { error "out is not within the band at $tend s: it never settled" }
+    if {!$inside} {
+        puts stderr [format "out never settled between %.4g and %.4g s" $tstep $tend]
+        return [expr {$tend - $tstep}]
+    }
     return [expr {$last - $tstep}]
 }
 
@@ -59,7 +63,6 @@ proc pdet::post {path tup tdown tend win} {
         set hi [mean $ts $vs [expr {$tdown - $win}] $tdown]
         set lo2 [mean $ts $vs [expr {$tend - $win}] $tend]
         set band [expr {0.01 * abs($hi - $lo1)}]
-        if {$band == 0} { error "out of the $range copy does not move with the tone" }
         set up [settle $ts $vs $tup $tdown $hi $band]
         set down [settle $ts $vs $tdown $tend $lo2 $band]
         puts stderr [format "%s: levels %.6g %.6g %.6g V, settle up %.3g ns, down %.3g ns" $range $lo1 $hi $lo2 [expr {1e9 * $up}] [expr {1e9 * $down}]]
