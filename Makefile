@@ -11,6 +11,8 @@
 #   make datasheet            doc/datasheet.md and doc/ds_*.png from a signoff output folder (DS_RUN, default
 #                             the sign-off run build/signoff/lna) and make trim's run (DS_TRIMRUN, default
 #                             build/trim/run), and build/datasheet/s2p/*.s2p
+#   make quick                the start-up search's full quick mode on transistors at tt (bench quick, an hour or
+#                             more of one core): its record doc/quick_mode.md (tools/quick_record.tcl)
 #   make sweep                the model over all 64 code pairs of both ranges at every corner and at supplies and
 #                             temperatures between them, checked against the transistors (make trim's run and the
 #                             model bench at the between points): build/sweep/ (tools/sweep.tcl), read by make datasheet
@@ -24,7 +26,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # the CPU affinity, so CI's two-core run gets 2; review D7). JOBS=N overrides it.
 JOBS ?= $(shell nproc)
 
-.PHONY: setup main sim tests layout trim trim-save signoff test pending datasheet
+.PHONY: setup main sim tests layout trim trim-save signoff test pending datasheet quick
 
 setup:
 	bash scripts/setup.sh
@@ -53,6 +55,11 @@ trim:
 
 trim-save:
 	cp build/trim/table.csv build/trim/codes.spice trim/
+
+quick: layout
+	rm -rf build/quick
+	signoff sim signoff/lna.toml quick --corner tt --out build/quick
+	tclsh tools/quick_record.tcl build/quick/spec/quick/tt/run.log doc/quick_mode.md
 
 pending:
 	@echo "== signoff/pending: every figure not yet met and every part not built yet"

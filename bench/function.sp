@@ -18,10 +18,11 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 ven en_s 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_s en 1k
 xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={code_in} code_mid={code_mid}
+xoff det_en az cmp_clk 0 search_off
 vsrc emf 0 dc 0 sin(0 {vemf} 4.4e9 4u)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50

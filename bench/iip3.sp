@@ -12,7 +12,7 @@ vsrc emf1 0 dc 0 sin(0 {vtone} 4.39e9)
 vsrc2 emf emf1 dc 0 sin(0 {vtone} 4.41e9)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50

@@ -24,10 +24,11 @@ Provant LNA: internal stability, the response of rfout to a kick
 vdd vdd 0 pwl(0 {vdd} 1n {vdd} 1.02n {vdd+0.02})
 ren vdd en 1k
 xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}
+xoff det_en az cmp_clk 0 search_off
 vsrc emf 0 pwl(0 0 1n 0 1.02n 10m)
 rsrc emf rfin 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50

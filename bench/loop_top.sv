@@ -9,7 +9,8 @@ module loop_top (
   input  logic clk, rst_n, cmp_out,
   input  logic hci0, hci1, hci2, hcm0, hcm1, hcm2,
   output logic xci0, xci1, xci2, xcm0, xcm1, xcm2,
-  output logic listen, az, cmp_clk, det_en, done);
+  output logic listen, az, cmp_clk, det_en, done, tone_on,
+  output logic kf0, kf1, kf2, kl0, kl1, kl2);
 
   logic ready = 1'b0;
   logic [2:0] cin, cmid, hcin, hcmid;
@@ -22,12 +23,14 @@ module loop_top (
     .listen_lna(listen), .cin_lna(cin), .cmid_lna(cmid),
     .det_en(det_en), .az(az), .cmp_clk(cmp_clk), .done(done));
 
-  // after the reset pulse (0.03-0.06 ns): the held pair in full range's registers and on the pins, and the
+  // after the reset pulse (0.03-0.06 ns): the held pair in both ranges' registers and on the pins, and the
   // start (en, cal, auto, quick high) already through the input synchronisers
   initial begin
     #0.1;
     dut.cin_reg[0] = hcin;
     dut.cmid_reg[0] = hcmid;
+    dut.cin_reg[1] = hcin;
+    dut.cmid_reg[1] = hcmid;
     dut.cin_lna = hcin;
     dut.cmid_lna = hcmid;
     dut.sync1 = 5'b11110;
@@ -35,6 +38,13 @@ module loop_top (
     ready = 1'b1;
   end
 
+  // the deck gates its tone off while more than 150 ns of a counted wait remain (a range change's 2 us): the
+  // tone is back for the detector 120 ns before the wait ends, and is on at every az and compare
+  assign tone_on = !(ready && dut.wait_cnt > 15);
+
   assign {xci2, xci1, xci0} = ready ? cin ^ hcin : 3'b000;
   assign {xcm2, xcm1, xcm0} = ready ? cmid ^ hcmid : 3'b000;
+  // the kept cmid of each range, read by the deck
+  assign {kf2, kf1, kf0} = dut.cmid_reg[0];
+  assign {kl2, kl1, kl0} = dut.cmid_reg[1];
 endmodule

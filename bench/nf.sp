@@ -10,7 +10,7 @@ Provant LNA: noise figure at 4.4 GHz, full range, the corner's trim codes
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50 noisy=0

@@ -16,7 +16,7 @@
 .param cmid = {lsn > 0.5 ? cmid_listen : cmid_full}
 
 vdd  vdd 0 {vdd}
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 vs   src 0 0
 rs   src rfin 50
@@ -26,6 +26,7 @@ rl   rfout 0 50
 ven  en_s 0 {vdd * enon}
 ren  en_s en 1k
 xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={lsn} code_in={cin} code_mid={cmid}
+xoff det_en az cmp_clk 0 search_off
 
 .control
 * ---- full range

@@ -9,6 +9,7 @@
 *           through Cbyp to vss and so crosses both grounds' wires (doc/failures.md); eight (62 pH) hold K >= 1.3
 *   vss_in  two pads, two wires (n=2): the input loop's return (Ls, bank_gs's side, the input pad's ground)
 *           to the board's ground, as in every bench (counted into Ls)
+*   det_en, az, cmp_clk: held low on the die (lna_cal once done), search_off to vss_die
 *   rfin, rfout, en, listen and the six code pins: on the board's nets as they are (the RF pads' 100 fF
 *           and the ports are the bench's, on node 0)
 * Ports: rfin rfout vdd (the board's supply) en listen cin0 cin1 cin2 cmid0 cmid1 cmid2. The deck includes
@@ -17,5 +18,6 @@
 xbwvdd vdd vdd_die bondwire n=1 lw=1n rw=0.1
 xbwvss vss_die 0 bondwire n=8
 xbwin vss_in 0 bondwire n=2
-xlna rfin rfout vdd_die vss_die vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xlna rfin rfout vdd_die vss_die vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
+xoff det_en az cmp_clk vss_die search_off
 .ends lna_package

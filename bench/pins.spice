@@ -20,3 +20,10 @@ rcmid1 nm1 cmid1 1k
 bcmid2 nm2 0 v = {bit2(code_mid)} * v(vsup)
 rcmid2 nm2 cmid2 1k
 .ends lna_pins
+* search_off: the start-up search's control pins (det_en, az, cmp_clk) held low through 1 kOhm to gnd, as lna_cal
+* leaves them once done; the benches that run no search use it.
+.subckt search_off det_en az cmp_clk gnd
+rdet det_en gnd 1k
+raz az gnd 1k
+rclk cmp_clk gnd 1k
+.ends search_off

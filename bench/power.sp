@@ -14,16 +14,18 @@ ren en_s en 1k
 ren2 en_s enl 1k
 * codes: full range on the first LNA, listen codes on the second, levels following their supplies
 xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={cin_full} code_mid={cmid_full}
+xoff det_en az cmp_clk 0 search_off
 xpinsl vddl listenl lcin0 lcin1 lcin2 lcmid0 lcmid1 lcmid2 lna_pins listen_on=1 code_in={cin_listen} code_mid={cmid_listen}
+xoffl det_enl azl cmp_clkl 0 search_off
 rsrc rfin 0 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 rload rfout 0 50
 rsrcl rfinl 0 50
 cpad1l rfinl 0 100f
-xdutl rfinl rfoutl vddl 0 vss_inl enl listenl lcin0 lcin1 lcin2 lcmid0 lcmid1 lcmid2 lna
+xdutl rfinl rfoutl vddl 0 vss_inl enl listenl lcin0 lcin1 lcin2 lcmid0 lcmid1 lcmid2 det_enl azl cmp_clkl cmp_outl lna
 xbwinl vss_inl 0 bondwire n=2
 cpad2l rfoutl 0 100f
 rloadl rfoutl 0 50

@@ -29,7 +29,10 @@ rcm1  cm1_s cmid1 1k
 vcm2  cm2_s 0 pwl(0 {lvl(bit2(cm))} {t_cmid} {lvl(bit2(cm))} {t_cmid + 1n} {lvl(1 - bit2(cm))})
 rcm2  cm2_s cmid2 1k
 
-xdut  rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+rdet  vdd det_en 1k                 $ the detector on, as during a search
+raz   az 0 1k
+rclk  cmp_clk 0 1k
+xdut  rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 vstk  vss_in vss_bw 0
 xbwin vss_bw 0 bondwire n=2
 rs    rfin 0 50

@@ -9,7 +9,7 @@ Provant LNA: stability factors from 0.1 to 20 GHz, both ranges, chosen and extre
 .include fixture.spice
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 cpad1 rfin 0 100f
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 cpad2 rfout 0 100f
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -12,7 +12,7 @@
 .include pins.spice
 
 vdd  vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna
+xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
 xbwin vss_in 0 bondwire n=2          $ the input loop's two ground bondwires, counted into Ls
 vs   src 0 0
 rs   src rfin 50
@@ -22,6 +22,7 @@ rl   rfout 0 50
 ven  en_s 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd} 10u {vdd} 10.001u 0 12u 0 12.001u {vdd})
 ren  en_s en 1k
 xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on=0 code_in={cin_full} code_mid={cmid_full}
+xoff det_en az cmp_clk 0 search_off
 
 * Trapezoidal integration in this deck: with a reference stuck at zero (the case this bench must
 * catch), the stack's off nodes (sh, d1) float while vg2 falls after en goes low, and gear integration

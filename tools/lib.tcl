@@ -22,6 +22,12 @@ proc ::provant::figure {name value} {
     }
     puts [format "%s = %.6g" $name $value]
 }
+# The start-up search's schematic cells that ip/lna.spice places at d2: include lines for a command bench's
+# deck, whose SIGNOFF_NETLIST holds lna_core alone (its cell).
+proc ::provant::search_cells {} {
+    set ip [file join [file dirname $::provant::tools] ip]
+    list ".include [file join $ip pdet.spice]" ".include [file join $ip cmpaz.spice]"
+}
 proc ::provant::main {script body} {
     if {[catch {uplevel #0 $body} message]} {
         puts stderr "[file tail $script]: $message"

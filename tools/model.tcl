@@ -267,6 +267,7 @@ proc model::block_head {title temp ind} {
     if {$temp ne ""} { append text "* the temperature step: this deck's own .temp after the header's\n.temp $temp\n" }
     append text [join [list \
         ".include [provant::env SIGNOFF_NETLIST]" \
+        {*}[provant::search_cells] \
         ".include [file join $root models inductor_q10.spice]" \
         ".include [file join $root bench pins.spice]" \
         ".param listen_on=0 code_in=0 code_mid=0" \
@@ -279,6 +280,9 @@ proc model::block_head {title temp ind} {
         "xlint d1 sh ind_q10 l=[dict get $ind lint]" \
         "xlout vdd d2 ind_q10 l=[dict get $ind lout]" \
         "xcore rfg s1 d1 sh d2 rfout vdd 0 en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_core" \
+        "* the search's detector loads d2 as in ip/lna.spice, held off" \
+        "xpdet d2 vdet vdd 0 det_en pdet" \
+        "xoff det_en az cmp_clk 0 search_off" \
         "* the circuit's temperature as a voltage, read back after each operating point" \
         "btemp ntemp 0 v = temper" \
         "rtemp ntemp 0 1k" \
@@ -386,6 +390,7 @@ proc model::tr_head {title lines} {
         "* Written by tools/model.tcl for corner [provant::env SIGNOFF_CORNER]: the whole lna (ip/lna.spice's subcircuit lines)." \
         ".include [provant::env SIGNOFF_HEADER]" \
         ".include [provant::env SIGNOFF_NETLIST]" \
+        {*}[provant::search_cells] \
         ".include [file join $root models inductor_q10.spice]" \
         ".include [file join $root bench pins.spice]" \
         ".include [file join $root bench bondwire.spice]" \
@@ -395,7 +400,8 @@ proc model::tr_head {title lines} {
         "ren vdd en 1k" \
         "xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}" \
         "cpad1 rfin 0 $cpad" \
-        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna" \
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna" \
+        "xoff det_en az cmp_clk 0 search_off" \
         "xbwin vss_in 0 bondwire n=[dict get $model::bw_in n]" \
         "cpad2 rfout 0 $cpad" \
         ] \n]\n"

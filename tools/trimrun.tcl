@@ -42,6 +42,7 @@ proc trimrun::head {title netlist} {
         "* Written by tools/[file tail $::argv0] for corner [provant::env SIGNOFF_CORNER]." \
         ".include [provant::env SIGNOFF_HEADER]" \
         ".include $netlist" \
+        {*}[provant::search_cells] \
         ".include [file join $root models inductor_q10.spice]" \
         ".include [file join $root bench pins.spice]" \
         ".include [file join $root bench bondwire.spice]" \
@@ -50,6 +51,7 @@ proc trimrun::head {title netlist} {
         "vdd vdd 0 {vdd}" \
         "ren vdd en 1k" \
         "xpins vdd listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna_pins listen_on={listen_on} code_in={code_in} code_mid={code_mid}" \
+        "xoff det_en az cmp_clk 0 search_off" \
         ] \n
 }
 
@@ -94,7 +96,7 @@ proc trimrun::sweep_deck {dir netlist} {
     set codes {0 1 2 3 4 5 6 7}
     set text [head "Provant LNA trim search: S-parameters at 4.4 GHz and a stability sweep, both ranges, all 64 code pairs" $netlist]
     append text \n [sp_ports {
-        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna"
         "xbwin vss_in 0 bondwire n=2"
     }] \n "foreach r 0 1"
     append text \n "  foreach ci $codes" \n "    foreach cm $codes" \n [join {
@@ -123,7 +125,7 @@ proc trimrun::nf_deck {dir netlist cases} {
         "vsrc src 0 dc 0 ac 1"
         "rsrc src rfin 50 noisy=0"
         "cpad1 rfin 0 100f"
-        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 lna"
+        "xdut rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna"
         "xbwin vss_in 0 bondwire n=2"
         "cpad2 rfout 0 100f"
         "rload rfout 0 50 noisy=0"
