@@ -400,3 +400,39 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix: the loop's own variable, a test that the view's name survives; K printed to 0.001 and |Delta| to
   0.0001.
 - Run: tools/datasheet.tcl on build/dscomp (ds branch), 2026-12-24.
+
+## lna_cal flow: the comparator's decision did not fit the clock, and too many cells
+
+- What failed: the flow bench on the first lna_cal (5baf813 and its successors to 0404b0f) routed clean but
+  missed setup by 0.985 ns at slow and placed 745 cells against the 500 of the architecture.
+- Cause: cmp_out, valid 6.5 ns after the clock edge (the comparator's 5 ns after cmp_clk plus its budget),
+  went straight through about 17 logic levels into the wait counter and cmp_clk; the flow's repair buffers
+  and a one-hot recoding of the state machine made up the count.
+- Fix: cmp_out is registered at the edge where cmp_clk falls and acted on one clock later (state DECIDE);
+  state and phase kept binary; the wait counter loads by comparisons against constants; two registers
+  derived instead of stored. 400 cells after synthesis, 467 routed, setup slack 0.90 ns at slow, hold
+  0.052 ns at fast.
+- Run: signoff sim signoff/lna.toml flow at 234b6af (h-cal), and at 0404b0f before.
+
+## Command benches: the search cells missing from the trim decks
+
+- What failed: make trim stopped at every corner with "unknown subckt: xdut.xpdet" once ip/lna.spice
+  placed pdet and cmpaz at d2.
+- Cause: a command bench with cell = "lna_core" gets that cell alone in SIGNOFF_NETLIST; the decks that copy
+  the lna subcircuit (tools/trimrun.tcl, tools/model.tcl) had no pdet or cmpaz.
+- Fix: provant::search_cells (tools/lib.tcl) gives the include lines of the two schematic cells, and every
+  deck that copies the lna subcircuit takes them.
+- Run: make trim JOBS=2 at 52d38bd.
+
+## Loop bench: an operating point before the transient stopped the co-simulation
+
+- What failed: a trial deck with lna_cal under d_cosim that ran `op` before `tran` left every digital output
+  at 0 for the whole transient; the first loop deck also showed no az at all.
+- Cause: after an `op` in the same control block the d_cosim instance took no events (trial at /tmp, ngspice
+  45 with ivlng); and lna_cal's reset is asynchronous on a falling edge, which a reset input low from t = 0
+  never gives.
+- Fix: the loop decks run `tran` alone and drive the reset high, low at 0.03 ns, high at 0.06 ns; every
+  d_cosim output is 0 in the transient's operating point, so each code bit leaves lna_cal as its xor with
+  the held bit and the bridge of that bit undoes it (bench/loop_top.sv, bench/loop_circuit.spice).
+- Run: signoff sim signoff/lna.toml loop --corner tt at 66d52fc's deck (no az); toy decks in Icarus and
+  ngspice.
