@@ -39,8 +39,9 @@ module loop_top (
   end
 
   // the deck gates its tone off while more than 150 ns of a counted wait remain (a range change's 2 us): the
-  // tone is back for the detector 120 ns before the wait ends, and is on at every az and compare
-  assign tone_on = !(ready && dut.wait_cnt > 15);
+  // tone is back for the detector 120 ns before the wait ends, and is on at every az and compare; it rises
+  // once the held pair is in (at 0.1 ns): d_cosim passes an output on only when it changes
+  assign tone_on = ready && !(dut.wait_cnt > 15);
 
   assign {xci2, xci1, xci0} = ready ? cin ^ hcin : 3'b000;
   assign {xcm2, xcm1, xcm0} = ready ? cmid ^ hcmid : 3'b000;

@@ -2,7 +2,8 @@ Provant LNA: the start-up search's detector on the whole LNA (full range), tone 
 * One 150 ns run at the chosen pair (cin, cmid) and its cmid neighbours, the detector on throughout:
 *   0-30 ns -35 dBm, 30-60 ns -45 dBm, 60-90 ns -25 dBm at (cin, cmid); 90-120 ns -35 dBm at cmid - 1;
 *   120-150 ns -35 dBm at cmid + 1.
-* vdet is averaged over the last 5 ns of each step (the detector settles in 30 ns). Before it, S21 at
+* vdet is averaged over the last 5 ns of each step (the detector settles in 30 ns); its level with no tone is
+* the transient's first point (the operating point, before the tone). Before it, S21 at
 * 4.4 GHz with det_en on and off at the chosen pair, and on at both neighbours, from the same port.
 .include ../ip/lna.spice
 .include bondwire.spice
@@ -77,6 +78,7 @@ meas tran v25 avg v(xdut.vdet) from=85n to=90n
 meas tran vlo avg v(xdut.vdet) from=115n to=120n
 meas tran vhi avg v(xdut.vdet) from=145n to=150n
 meas tran idd_a avg i(vdd) from=25n to=30n
+let pdet_lna_v0_mv = v(xdut.vdet)[0]*1000
 let pdet_lna_v45_mv = v45*1000
 let pdet_lna_v35_mv = v35*1000
 let pdet_lna_v25_mv = v25*1000
@@ -92,7 +94,7 @@ let pdet_lna_s21_onoff_db = abs($s_on - $s_off)
 let pdet_lna_s21_lo_db = $s_lo - $s_on
 let pdet_lna_s21_hi_db = $s_hi - $s_on
 let pdet_lna_idd_ma = -idd_a*1000
-print pdet_lna_v45_mv pdet_lna_v35_mv pdet_lna_v25_mv pdet_lna_slope_45_35_mv_db pdet_lna_slope_35_25_mv_db
+print pdet_lna_v0_mv pdet_lna_v45_mv pdet_lna_v35_mv pdet_lna_v25_mv pdet_lna_slope_45_35_mv_db pdet_lna_slope_35_25_mv_db
 print pdet_lna_step_lo_mv pdet_lna_step_hi_mv pdet_lna_pair_margin_mv pdet_lna_s21_on_db pdet_lna_s21_onoff_db pdet_lna_s21_lo_db pdet_lna_s21_hi_db pdet_lna_idd_ma
 .endc
 .end
