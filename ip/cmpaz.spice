@@ -1,8 +1,8 @@
 * cmpaz: auto-zeroed comparator of the detector's output; out = 1 when in is higher than at az
 * in is held on cr from az rising until cmp_clk rises (its kT/C and charge are frozen before the offsets are
-* stored, so they cancel); three preamplifier stages, each stage's offset stored on the next stage's coupling
-* capacitors while az is high (released in order: stage 2's inputs at az falling, stage 3's 2 ns later); a
-* pmos-input strongarm latch clocked by cmp_clk into a nor latch.
+* stored, so they cancel); three preamplifier stages, each stage's offset stored on the next coupling capacitors
+* (stage 3's on the latch's) while az is high (released in order: stage 2's inputs at az falling, stage 3's and
+* the latch's 2 ns later); a pmos-input strongarm latch clocked by cmp_clk into a nor latch.
 .subckt cmpaz in out vdd vss det_en az cmp_clk
 
 * ---- enable: two inverters; off, the device that blocks vdd is the least leaky kind at ff_hot
@@ -69,10 +69,11 @@ xmh2d trk hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- held reference of in
 xsr   in trk vr vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ tracks while trk is high; small for its charge
-xsrd  vr hold vr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ dummy, half the switch, takes the charge back
-xcr   vr vss cap_cmim w=11.5u l=11.5u                  $ cr 200 fF
+xsrd  vr hold vr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ dummies, half the switch each side, take its charge back
+xsri  in hold in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ (in's kick otherwise lasts pdet's 41 kOhm into the az)
+xcr   vr vss cap_cmim w=14u l=14u                      $ cr 300 fF: m1b's gate leaks 8.5 pA at ff_hot, 45 uV in 1.6 us
 
-* ---- stage 1: pmos pair (in, vr) into resistors, gain gm r1 about 7
+* ---- stage 1: pmos pair (in, vr) into resistors, gain gm r1 about 6
 xmt1a s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 8 iref, for noise; 12 drew 110 uA at ff_hot
 xmt1b s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1c s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -81,51 +82,57 @@ xmt1e s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1f s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1g s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1h s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm1a  o1a in s1 s1 sg13_lv_pmos w=20u l=0.2u ng=4      $ weak inversion: gm/id high for noise
-xm1b  o1b vr s1 s1 sg13_lv_pmos w=20u l=0.2u ng=4
-xr1a  o1a vss vss rppd w=0.5u l=26u b=0                $ r1 about 14 kOhm: 0.25 V
-xr1b  o1b vss vss rppd w=0.5u l=26u b=0
-xcl1a o1a vss cap_cmim w=12u l=12u                     $ 220 fF: stage 1's band, about 6 ns, for noise
-xcl1b o1b vss cap_cmim w=12u l=12u
+xm1a  o1a in s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2     $ weak inversion: gm/id high for noise; small gate for leakage
+xm1b  o1b vr s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2
+xr1a  o1a vss vss rppd w=0.5u l=37u b=0                $ r1 about 20 kOhm: 0.3 V
+xr1b  o1b vss vss rppd w=0.5u l=37u b=0
+xcl1a o1a vss cap_cmim w=8u l=8u                       $ 100 fF: stage 1's band, about 6 ns, for noise
+xcl1b o1b vss cap_cmim w=8u l=8u
 
 * ---- stage 2: inputs c2a, c2b through c2, held at vc while a2 is high
-xc2a  o1a c2a cap_cmim w=10u l=10u                     $ 150 fF
-xc2b  o1b c2b cap_cmim w=10u l=10u
-xs2a  c2a a2 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2b  c2b a2 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc2a  o1a c2a cap_cmim w=11.5u l=11.5u                 $ 200 fF
+xc2b  o1b c2b cap_cmim w=11.5u l=11.5u
+xs2a  c2a a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ small: their charges' mismatch over c2 stays under 10 uV at in
+xs2b  c2b a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmt2a s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 2 iref
 xmt2b s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.25u ng=1
-xm2b  o2b c2b s2 s2 sg13_lv_pmos w=4u l=0.25u ng=1
-xml2a o2a c2m vss vss sg13_lv_nmos w=1u l=1u ng=1
-xml2b o2b c2m vss vss sg13_lv_nmos w=1u l=1u ng=1
+xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1       $ l = 0.5u for ro: at 0.25u the stage gave 3.8 at ff_hot
+xm2b  o2b c2b s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1
+xml2a o2a c2m vss vss sg13_lv_nmos w=1u l=2u ng=1
+xml2b o2b c2m vss vss sg13_lv_nmos w=1u l=2u ng=1
 xr2a  o2a c2m vss rppd w=0.5u l=180u b=0               $ about 94 kOhm a side
 xr2b  o2b c2m vss rppd w=0.5u l=180u b=0
 
 * ---- stage 3: inputs c3a, c3b through c3, held at vc while a3 is high
-xc3a  o2a c3a cap_cmim w=7u l=7u                       $ 75 fF
-xc3b  o2b c3b cap_cmim w=7u l=7u
-xs3a  c3a a3 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs3b  c3b a3 vc vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc3a  o2a c3a cap_cmim w=8u l=8u                       $ 100 fF
+xc3b  o2b c3b cap_cmim w=8u l=8u
+xs3a  c3a a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xs3b  c3b a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmt3a s3 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt3b s3 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm3a  o3a c3a s3 s3 sg13_lv_pmos w=4u l=0.25u ng=1
-xm3b  o3b c3b s3 s3 sg13_lv_pmos w=4u l=0.25u ng=1
-xml3a o3a c3m vss vss sg13_lv_nmos w=1u l=1u ng=1
-xml3b o3b c3m vss vss sg13_lv_nmos w=1u l=1u ng=1
+xm3a  o3a c3a s3 s3 sg13_lv_pmos w=4u l=0.5u ng=1
+xm3b  o3b c3b s3 s3 sg13_lv_pmos w=4u l=0.5u ng=1
+xml3a o3a c3m vss vss sg13_lv_nmos w=1u l=2u ng=1
+xml3b o3b c3m vss vss sg13_lv_nmos w=1u l=2u ng=1
 xr3a  o3a c3m vss rppd w=0.5u l=180u b=0
 xr3b  o3b c3m vss rppd w=0.5u l=180u b=0
 
-* ---- latch: pmos-input strongarm, on while cmp_clk is high; qa rises when o3a is below o3b
+* ---- latch inputs la, lb through c4, held at vc while a3 is high: stage 3's own offset is stored too
+xc4a  o3a la cap_cmim w=8u l=8u                        $ 100 fF
+xc4b  o3b lb cap_cmim w=8u l=8u
+xs4a  la a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xs4b  lb a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* ---- latch: pmos-input strongarm, on while cmp_clk is high; qa rises when la is below lb
 xmk1p ckb cmp_clk vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
 xmk1n ckb cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmlt tl ckb vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1
-xmlia xa o3a tl vdl sg13_lv_pmos w=4u l=0.25u ng=2
-xmlib xb o3b tl vdl sg13_lv_pmos w=4u l=0.25u ng=2
-xmlca qa qb xa vdl sg13_lv_pmos w=2u l=0.13u ng=1
-xmlcb qb qa xb vdl sg13_lv_pmos w=2u l=0.13u ng=1
-xmlna qa qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmlnb qb qa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmlia xa la tl vdl sg13_lv_pmos w=8u l=0.5u ng=2      $ 4 um2: its offset over the three gains is about 10 uV
+xmlib xb lb tl vdl sg13_lv_pmos w=8u l=0.5u ng=2
+xmlca qa qb xa vdl sg13_lv_pmos w=4u l=0.5u ng=1      $ cross pairs at 0.5u: the latch's own offset (not stored) under 5 mV
+xmlcb qb qa xb vdl sg13_lv_pmos w=4u l=0.5u ng=1
+xmlna qa qb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmlnb qb qa vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmlra qa ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmlrb qb ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmlxa xa ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
