@@ -1,8 +1,10 @@
 * cmpaz: auto-zeroed comparator of the detector's output; out = 1 when in is higher than at az
-* in is held on cr from az rising until cmp_clk rises (its kT/C and charge are frozen before the offsets are
-* stored, so they cancel); three preamplifier stages, each stage's offset stored on the next coupling capacitors
-* (stage 3's on the latch's) while az is high (released in order: stage 2's inputs at az falling, stage 3's and
-* the latch's 2 ns later); a pmos-input strongarm latch clocked by cmp_clk into a nor latch.
+* in reaches stage 1's gate through cin, and both gates sit at vc while trk is high; from az rising they float, so
+* stage 1 sees in's change since then at vc whatever in's level (0.2-1 V over tone and corner); their kT/C and
+* charge are frozen before the offsets are stored, so they cancel. Three preamplifier stages, each stage's offset
+* stored on the next coupling capacitors (stage 3's on the latch's) while az is high (released in order: stage
+* 2's inputs at az falling, stage 3's and the latch's 2 ns later); a pmos-input strongarm latch clocked by
+* cmp_clk into a nor latch.
 .subckt cmpaz in out vdd vss det_en az cmp_clk
 
 * ---- enable: two inverters; off, the device that blocks vdd is the least leaky kind at ff_hot
@@ -67,13 +69,15 @@ xmh2b trk hold h3 vdl sg13_lv_pmos w=2u l=0.13u ng=1
 xmh2c trk az   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmh2d trk hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* ---- held reference of in
-xsr   in trk vr vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ tracks while trk is high; small for its charge
-xsrd  vr hold vr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ dummies, half the switch each side, take its charge back
-xsri  in hold in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ (in's kick otherwise lasts pdet's 41 kOhm into the az)
-xcr   vr vss cap_cmim w=14u l=14u                      $ cr 300 fF: m1b's gate leaks 8.5 pA at ff_hot, 45 uV in 1.6 us
+* ---- input: both of stage 1's gates held at vc while trk is high, floating from az rising to cmp_clk
+xcin  in g1a cap_cmim w=10u l=10u                      $ cin 150 fF: 0.9 of in's change reaches g1a past m1a's gate
+xcinb g1b vss cap_cmim w=10u l=10u                     $ the same on g1b, so the two gates hold alike
+xsra  g1a trk vc vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ at vc (about 0.45 V) an nmos switch is on at every corner
+xsrb  g1b trk vc vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsda  g1a hold g1a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ dummies, half the switch, take its charge back
+xsdb  g1b hold g1b vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* ---- stage 1: pmos pair (in, vr) into resistors, gain gm r1 about 6
+* ---- stage 1: pmos pair (g1a, g1b) into resistors, gain gm r1 about 6
 xmt1a s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 8 iref, for noise; 12 drew 110 uA at ff_hot
 xmt1b s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1c s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -82,8 +86,8 @@ xmt1e s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1f s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1g s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1h s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm1a  o1a in s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2     $ weak inversion: gm/id high for noise; small gate for leakage
-xm1b  o1b vr s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2
+xm1a  o1a g1a s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2     $ weak inversion: gm/id high for noise; small gate for leakage
+xm1b  o1b g1b s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2
 xr1a  o1a vss vss rppd w=0.5u l=37u b=0                $ r1 about 20 kOhm: 0.3 V
 xr1b  o1b vss vss rppd w=0.5u l=37u b=0
 xcl1a o1a vss cap_cmim w=8u l=8u                       $ 100 fF: stage 1's band, about 6 ns, for noise

@@ -102,6 +102,11 @@ tcltest::test model-log {a log at 37 C passes at 37 C and fails at 27 C} -body {
     list [model::check_log $log 37] [string match {*at 37.000000 C, not 27 C*} [fails {model::check_log $log 27}]]
 } -result {2 1}
 
+tcltest::test model-log-notes {ngspice's gmin notes inside the temperature line: the number after them is read} -body {
+    set log "Doing analysis at TEMP = Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n37.000000 and TNOM = 27.000000\n"
+    list [model::check_log $log 37] [string match {*at 37.000000 C, not 27 C*} [fails {model::check_log $log 27}]]
+} -result {1 1}
+
 tcltest::test model-log-bad {an error line, a stalled step, a transient op or no analysis fails} -body {
     set log [t::slurp [file join $::cases model_bench_log_ok.txt]]
     list [string match {*Error: no such vector*} [fails {model::check_log "$log\nError: no such vector x\n" 37}]] \

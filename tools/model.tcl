@@ -180,7 +180,8 @@ proc model::check_log {text temp} {
     foreach pattern {{[Ee]rror} {[Tt]imestep too small} {source stepping failed} {[Aa]borted} {[Tt]ransient op}} {
         if {[regexp -line -- "^.*${pattern}.*\$" $text line]} { error "ngspice: $line" }
     }
-    set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
+    # ngspice's notes on stderr (gmin stepping) may land inside the line, before its number
+    set temps [regexp -all -inline -line {^Doing analysis at TEMP = (?:Note:[^\n]*\n)*(\S+)} $text]
     if {[llength $temps] == 0} { error "ngspice: the log names no analysis temperature" }
     foreach {- t} $temps {
         if {![string is double -strict $t] || abs($t - $temp) > 1e-6} { error "ngspice: an analysis ran at $t C, not $temp C" }
