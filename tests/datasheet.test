@@ -429,7 +429,9 @@ tcltest::test datasheet-run-model {the model bench's figures at each corner wher
     set run [mkrun]
     foreach {c text} {tt "s21_err_db = 0.21\nmodel_s21_db = 20.1\nmodel_s21_db = 14.2\n" ss_hot "s21_err_db = 0.345\n"} {
         file mkdir [file join $run spec model $c]
-        t::write [file join $run spec model $c command.log] "model: 12 block runs\n$text"
+        set search [t::slurp [file join $::cases datasheet_startup model $c command.log]]
+        set search [join [lsearch -all -inline -regexp [split $search \n] {^search_}] \n]
+        t::write [file join $run spec model $c command.log] "model: 12 block runs\n$text$search\n"
         t::write [file join $run spec model $c cells.spice] "* The cells of bench model\n* lna_core\n"
     }
     set r [gen $run]
@@ -439,6 +441,160 @@ tcltest::test datasheet-run-model {the model bench's figures at each corner wher
     list [has $m "| Figure | tt | ss_hot |"] [has $m "| s21_err_db | 0.21 | 0.345 |"] [has $m "| model_s21_db | 20.1 / 14.2 | not printed |"] \
         [has $m "the model beside the\ntransistors of the schematic"] [string match "*from $run (schematic)" [string trim [dict get $r out]]]
 } -result {ok ok ok ok 1}
+
+# ---- the start-up search (tests/cases/datasheet_startup: each bench's printed output, typed in)
+
+# The start-up search's bench folders into a run made by mkrun: model, pdet (tt and ss_hot), pdet_lna, cmpaz
+# (tt with two mismatch samples, ss_hot), loop, flow, logic. The pdet decks hold d2's source as
+# bench/pdet_port.spice gives it, as signoff writes it into run.sp.
+proc addstartup {run} {
+    set from [file join $::cases datasheet_startup]
+    foreach bench [glob -types d -directory $from -tails *] {
+        foreach dir [glob -types d -directory [file join $from $bench] -tails *] {
+            file mkdir [file join $run spec $bench]
+            file copy [file join $from $bench $dir] [file join $run spec $bench $dir]
+        }
+    }
+    set params [lsearch -all -inline -regexp [split [t::slurp [file join $::root bench pdet_port.spice]] \n] {^\.param}]
+    foreach c {tt ss_hot} cond {{tt, 1.2 V, 27 C} {ss, 1.08 V, 85 C}} {
+        t::write [file join $run spec pdet $c run.sp] "* run at $cond\n.param vdd=1.2\n.include cells.spice\n[join $params \n]\n.end\n"
+    }
+    return $run
+}
+
+tcltest::test datasheet-startup-samples {sample folders of a corner in sample order; another corner's are not its} -body {
+    set run [t::tmpdir]
+    foreach d {tt_sample_2 tt_sample_10 tt_sample_1 ss_hot_sample_1 tt_x tt} { file mkdir [file join $run spec cmpaz $d] }
+    list [lmap d [ds::sample_dirs $run cmpaz tt] {file tail $d}] [lmap d [ds::sample_dirs $run cmpaz ss_hot] {file tail $d}] \
+        [ds::sample_dirs $run cmpaz ff_cold]
+} -result {{tt_sample_1 tt_sample_2 tt_sample_10} ss_hot_sample_1 {}}
+
+tcltest::test datasheet-startup-num {a whole number as one, else four digits; a span} -body {
+    list [ds::num 59453] [ds::num 0.0] [ds::num 9.09628] [ds::num -1.25] [ds::span {1.6461 1.6809 1.6288}] [ds::span {2 2}]
+} -result {59453 0 9.096 -1.25 {1.629 to 1.681} 2}
+
+tcltest::test datasheet-run-startup {every part of the start-up search: its tables, what it simulated, the detector's curve} -body {
+    set run [addstartup [mkrun]]
+    set r [gen $run]
+    if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
+    set m [md $run]
+    set out {}
+    foreach line {
+        "## Start-up search"
+        "### Search record (model)"
+        "From the model, not transistors"
+        "block simulations of the schematic at the corner"
+        "| Figure | tt | ss_hot |"
+        "| Shortfall from the best pair (dB) | 0.031 | 0.118 |"
+        "| S11 at the found pair, listen range (dB) | -10.9 | -10.1 |"
+        "| Compares | 1760 | 1822 |"
+        "| Wrong decisions | 0 | 2 |"
+        "| Spread of d2's level (dB) | 1.75 | 2.5 |"
+        "### Detector, pdet (schematic)"
+        "d2's source at the corner (`bench/pdet_port.spice`, from the d2port bench's run on the extraction)"
+        "| Slope, full range (mV/dB) | 29.05 | 21.5 |"
+        "| Settling (ns) | 22.86 | 27.75 |"
+        "| Cin, on less off (fF) | 1.137 | 1.11 |"
+        "| Supply current, off (nA) | 0.1726 | 2.4 |"
+        "the schematic of lna_core with the pdet and\ncmpaz schematics at d2"
+        "| none | 390 |"
+        "| -45 dBm | 402 |"
+        "| -25 dBm | 505 |"
+        "| Pair margin, the lesser fall (mV) | 1.25 |"
+        "| S21 at cmid + 1 less the chosen (dB) | -0.25 |"
+        "| Supply current (mA) | 5.12 |"
+        "![Detector on the whole LNA](ds_pdet.png)"
+        "| tt | nominal | 0 | 59.92 | 1.629 | 14.82 |"
+        "| tt | 2 mismatch samples | 2 (1 of 2 samples) | 56.79 to 62.06 | 1.646 to 1.681 | 14.74 to 14.99 |"
+        "| ss_hot | nominal | 0 | 48.25 | 7.5 | 16.5 |"
+        "### Loop at tt (lna_core's schematic, the search cells' schematics, lna_cal's RTL)"
+        "| First compare, cmid (1 = win) | 1 |"
+        "| Second compare, cmid + 1 (1 = win) | 0 |"
+        "| Kept cmid | 4 |"
+        "| Second decision (ns) | 161 |"
+        "| Figure | routed, extracted |"
+        "| Standard cells | 467 |"
+        "| Hold slack, fast (ns) | 0.052 |"
+        "| Routing DRC violations | 0 |"
+        "| Figure | RTL, model |"
+        "| failures | 0 |"
+        "| en_wait_slack_cycles | 1 |"
+        "| checks | 59453 |"
+    } { lappend out [has $m $line] }
+    lappend out [string first "Not run at" $m] [string first "holds no run of the pdet" $m]
+    lappend out [file exists [file join $run doc ds_pdet.png]] [t::slurp [file join $run work pdet.dat]]
+} -result [list {*}[lrepeat 40 ok] -1 -1 1 "# tone_dbm vdet_mv no_tone (pdet_lna at tt; no tone drawn at -50)\n-50 390 1\n-45 402 0\n-35 421 0\n-25 505 0\n"]
+
+tcltest::test datasheet-run-startup-absent {no folder of a part: one plain line each, no detector curve, no failure} -body {
+    set run [mkrun]
+    file mkdir [file join $run doc]
+    t::write [file join $run doc ds_pdet.png] "a stale curve"
+    set r [gen $run]
+    if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
+    set m [md $run]
+    set out {}
+    foreach line {
+        "The run holds no run of the model bench (`RUN/spec/model/`): no search record."
+        "The run holds no run of the pdet bench (`RUN/spec/pdet/`)."
+        "The run holds no run of the pdet_lna bench (`RUN/spec/pdet_lna/tt`): no detector on the whole LNA."
+        "The run holds no run of the cmpaz bench (`RUN/spec/cmpaz/`)."
+        "The run holds no run of the loop bench (`RUN/spec/loop/tt`)."
+        "The run holds no run of the flow bench (`RUN/spec/flow/tt`)."
+        "The run holds no run of the logic bench (`RUN/spec/logic/tt`)."
+    } { lappend out [has $m [string map [list RUN $run] $line]] }
+    lappend out [file exists [file join $run doc ds_pdet.png]]
+} -result {ok ok ok ok ok ok ok 0}
+
+tcltest::test datasheet-run-startup-some {parts at some corners: the others said not run; no v0: no row of it} -body {
+    set run [addstartup [mkrun]]
+    file delete -force [file join $run spec pdet ss_hot] [file join $run spec cmpaz ss_hot] [file join $run spec cmpaz tt]
+    set log [file join $run spec pdet_lna tt run.log]
+    t::write $log [join [lsearch -all -inline -not -glob [split [t::slurp $log] \n] pdet_lna_v0_mv*] \n]
+    set r [gen $run]
+    if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
+    set m [md $run]
+    list [has $m "| Slope, full range (mV/dB) | 29.05 |\n"] [has $m "| tt | nominal | not run | | | |"] \
+        [has $m "| tt | 2 mismatch samples |"] [regexp -all {Not run at: ss_hot\.} $m] [string first "| none |" $m] \
+        [has $m "step. The steps"] [file exists [file join $run doc ds_pdet.png]] \
+        [t::slurp [file join $run work pdet.dat]]
+} -result [list ok ok ok 2 -1 ok 1 "# tone_dbm vdet_mv no_tone (pdet_lna at tt; no tone drawn at -50)\n-45 402 0\n-35 421 0\n-25 505 0\n"]
+
+tcltest::test datasheet-run-startup-d2port {pdet's deck with another d2 source than bench/pdet_port.spice: its origin not known} -body {
+    set run [addstartup [mkrun]]
+    set deck [file join $run spec pdet ss_hot run.sp]
+    t::write $deck [regsub {(\.param d2dc_full\s*=\s*\{trim_row == 1 \? )[0-9.]+} [t::slurp $deck] {\11.5}]
+    set r [gen $run]
+    if {[dict get $r rc]} { return "exit [dict get $r rc]: [dict get $r err]" }
+    has [md $run] "d2's source of the run differs from `bench/pdet_port.spice` at ss_hot: its origin is not known"
+} -result ok
+
+# A folder of a part that is there with a figure missing, printed twice with two values, or not a number:
+# exit 1 naming it, no datasheet.
+foreach {name file from to why} {
+    search      model/ss_hot/command.log  "search_d2_spread_db = 2.5"     ""                             "*model/ss_hot: the run printed no search_d2_spread_db*"
+    search-twice model/tt/command.log     "search_runs = 80"              "search_runs = 80\nsearch_runs = 79" "*model/tt prints search_runs 2 times with different values (80, 79)*"
+    pdet        pdet/ss_hot/post.log      "settle_ns = 27.75"             ""                             "*pdet/ss_hot: the run printed no settle_ns (post.log ends: slope_min_mv_db = 6.25)*"
+    pdet-nan    pdet/tt/run.log           "cin_delta_ff = 1.1370000000e+00" "cin_delta_ff = nan"         "*pdet/tt: cin_delta_ff is 'nan', not a number*"
+    pdet-garbled pdet/tt/run.log          "i_on_ua = 4.2791080000e+01"    "i_on_ua = 4.27x1e+01"         "*pdet/tt: the run printed no i_on_ua*"
+    pdet_lna    pdet_lna/tt/run.log       "pdet_lna_idd_ma = 5.1200000000e+00" ""                         "*pdet_lna/tt: the run printed no pdet_lna_idd_ma*"
+    pdet_lna-v0 pdet_lna/tt/run.log       "pdet_lna_v0_mv = 3.9000000000e+02" "pdet_lna_v0_mv = 390\npdet_lna_v0_mv = 391" "*pdet_lna/tt prints pdet_lna_v0_mv 2 times*"
+    cmpaz       cmpaz/tt_sample_2/post.log "wrong_decisions = 0"          ""                             "*cmpaz/tt_sample_2: the run printed no wrong_decisions*"
+    cmpaz-nominal cmpaz/ss_hot/run.log    "i_off_na = 7.5"                ""                             "*cmpaz/ss_hot: the run printed no i_off_na*"
+    loop        loop/tt/run.log           "loop_t_dec2_ns = 1.6100000000e+02" ""                         "*loop/tt: the run printed no loop_t_dec2_ns*"
+    flow        flow/tt/command.log       "hold_slack_fast_ns = 0.052"    ""                             "*flow/tt: the run printed no hold_slack_fast_ns (command.log ends: flow: fillers*"
+    logic       logic/tt/command.log      "unknowns = 0"                  ""                             "*logic/tt: the run printed no unknowns (command.log ends: logic: 2.6 s)*"
+    logic-other logic/tt/command.log      "en_wait_slack_cycles = 1"      "en_wait_slack_cycles = 1\nen_wait_slack_cycles = 2" "*logic/tt prints en_wait_slack_cycles 2 times*"
+} {
+    tcltest::test datasheet-run-startup-bad-$name "$file: '$from' made '$to': exit 1 naming it, no datasheet" -body {
+        set run [addstartup [mkrun]]
+        set path [file join $run spec $file]
+        set text [t::slurp $path]
+        if {[string first $from $text] < 0} { error "$path holds no '$from'" }
+        t::write $path [string map [list $from [subst -nocommands -novariables $to]] $text]
+        set r [gen $run]
+        list [dict get $r rc] [expr {[string match $why [dict get $r err]] ? 1 : [dict get $r err]}] [file exists [file join $run doc datasheet.md]]
+    } -result {1 1 0}
+}
 
 # Each input taken away: exit 1, its name in the message, no datasheet written.
 foreach {name take why} {

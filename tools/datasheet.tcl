@@ -437,16 +437,21 @@ proc ds::sweep_map {sweep corner vdd temp} {
 # The figures names of bench at corner, each printed once as a finite number: a dict name -> value, and
 # dir -> the bench's folder. A missing folder, a figure not printed (a garbled line is not one) or printed
 # twice with two values, or a nan or inf, is an error.
-proc ds::bench_figures {run bench corner names} {
-    set dir [ds::rundir $run $bench $corner]
+proc ds::bench_figures {run bench corner names {optional {}}} {
+    ds::dir_figures [ds::rundir $run $bench $corner] $names $optional
+}
+
+# The same of one run folder dir; a name of optional may be left out, but printed it is held to the same.
+proc ds::dir_figures {dir names {optional {}}} {
     set pr [ds::printed $dir]
     set out [dict create dir $dir]
-    foreach n $names {
+    foreach n [list {*}$names {*}$optional] {
+        if {$n in $optional && $n ni $names && ![dict exists $pr $n]} continue
         if {[catch {ds::figure $pr $n $dir} v]} {
             # say why where a log says it: the last line of the post script's or the command's log
             foreach log {post.log command.log} {
                 set path [file join $dir $log]
-                if {[file isfile $path] && [set last [lindex [lsearch -all -inline -not [split [ds::slurp $path $log] \n] {}] end]] ne ""} {
+                if {![catch {ds::slurp $path $log} text] && [set last [lindex [lsearch -all -inline -not [split $text \n] {}] end]] ne ""} {
                     append v " ($log ends: $last)"
                 }
             }
@@ -593,6 +598,355 @@ proc ds::bank_says {e} {
 }
 
 # ---------------------------------------------------------------------------------------------------
+# The start-up search (architecture.md, Start-up search): the model's search record, the detector, the
+# comparator, the loop and the logic. A part whose bench folder the run does not hold is said absent; a
+# folder that is there must print each figure once, as a number.
+
+namespace eval ds {
+    # the benches' figures: required, then those taken where printed
+    variable su_pdet {slope_full_mv_db slope_listen_mv_db slope_min_mv_db settle_ns cin_on_ff cin_off_ff cin_delta_ff noise_mv i_on_ua i_off_na}
+    variable su_pdet_lna {pdet_lna_v45_mv pdet_lna_v35_mv pdet_lna_v25_mv pdet_lna_slope_45_35_mv_db pdet_lna_slope_35_25_mv_db
+        pdet_lna_step_lo_mv pdet_lna_step_hi_mv pdet_lna_pair_margin_mv pdet_lna_s21_on_db pdet_lna_s21_onoff_db pdet_lna_idd_ma}
+    variable su_pdet_lna_opt {pdet_lna_v0_mv pdet_lna_s21_lo_db pdet_lna_s21_hi_db}
+    variable su_cmpaz {wrong_decisions i_on_ua i_off_na en_nv}
+    variable su_loop {loop_win1 loop_win2 loop_kept_cmid loop_kept_error loop_step_win_mv loop_step_loss_mv loop_t_dec2_ns}
+    variable su_loop_opt {loop_t_az1_ns loop_t_dec1_ns loop_t_az2_ns}
+    variable su_flow {cells synth_cells cell_area_um2 die_area_um2 setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns
+        hold_slack_fast_ns flow_drc_violations}
+    variable su_flow_opt {electrical_violations_slow electrical_violations_fast flow_wall_s flow_cpu_s}
+}
+
+# The names that the search record (tools/search.tcl) and the logic bench (tools/logic.tcl) must print.
+proc ds::su_names {which} {
+    variable tools
+    switch -- $which {
+        search { uplevel #0 [list source [file join $tools search.tcl]]; return $::search::need }
+        logic { uplevel #0 [list source [file join $tools logic.tcl]]; return $::logic::need }
+    }
+    error "no list of names $which"
+}
+
+# A bench at each corner where its folder is there: a dict figures (corner -> the figures of dir_figures)
+# and missing (the corners without a folder).
+proc ds::su_corners {run bench corners names {optional {}}} {
+    set out [dict create figures [dict create] missing {}]
+    foreach c $corners {
+        set dir [file join $run spec $bench $c]
+        if {[file isdirectory $dir]} {
+            dict set out figures $c [ds::dir_figures $dir $names $optional]
+        } else {
+            dict lappend out missing $c
+        }
+    }
+    return $out
+}
+
+# A bench at one corner, or "" when its folder is not there.
+proc ds::su_one {run bench corner names {optional {}}} {
+    set dir [file join $run spec $bench $corner]
+    if {![file isdirectory $dir]} { return "" }
+    ds::dir_figures $dir $names $optional
+}
+
+# Every figure that a folder printed, each once as a number, those of need among them: a dict name -> value
+# in the order of need, then the others by name.
+proc ds::su_all {dir need} {
+    set pr [ds::printed $dir]
+    set others [lsort [lmap n [dict keys $pr] {expr {$n in $need ? [continue] : $n}}]]
+    ds::dir_figures $dir [list {*}$need {*}$others]
+}
+
+# The mismatch sample folders of a bench at a corner (signoff's <corner>_sample_<n>), in sample order.
+proc ds::sample_dirs {run bench corner} {
+    set dirs {}
+    foreach d [glob -nocomplain -types d -directory [file join $run spec $bench] *] {
+        if {[regexp "^[string map {. \\.} $corner]_sample_(\\d+)\$" [file tail $d] -> k]} { lappend dirs [list $k $d] }
+    }
+    lmap p [lsort -integer -index 0 $dirs] {lindex $p 1}
+}
+
+# The comparator at each corner: nominal (the figures, or "" when that folder is not there) and samples
+# (a list of the figures of each sample folder); a corner with neither is missing.
+proc ds::su_cmpaz {run corners} {
+    variable su_cmpaz
+    set out [dict create figures [dict create] missing {}]
+    foreach c $corners {
+        set nominal [ds::su_one $run cmpaz $c $su_cmpaz]
+        set samples [lmap d [ds::sample_dirs $run cmpaz $c] {ds::dir_figures $d $su_cmpaz}]
+        if {$nominal eq "" && [llength $samples] == 0} {
+            dict lappend out missing $c
+        } else {
+            dict set out figures $c [dict create nominal $nominal samples $samples]
+        }
+    }
+    return $out
+}
+
+# Where the detector bench's d2 source came from: bench/pdet_port.spice's own statement of its run, checked
+# against the deck that the run simulated at each corner given (each .param line of the file in its run.sp).
+# A dict view (extraction, schematic or unknown) and text.
+proc ds::su_d2port {path dirs} {
+    set text [ds::slurp $path "d2's source for the detector"]
+    set params [lsearch -all -inline -regexp [split $text \n] {^\s*\.param\s}]
+    if {![llength $params]} { error "$path holds no .param line" }
+    if {[regexp -nocase {on the extraction} $text]} {
+        set view extraction
+    } elseif {[regexp -nocase {on the schematic} $text]} {
+        set view schematic
+    } else {
+        set view unknown
+    }
+    set differ {}
+    foreach dir $dirs {
+        set deck [split [ds::slurp [file join $dir run.sp] "deck"] \n]
+        foreach p $params {
+            if {[string trim $p] ni [lmap l $deck {string trim $l}]} { lappend differ [file tail $dir]; break }
+        }
+    }
+    if {[llength $differ]} {
+        return [dict create view unknown text "d2's source of the run differs from \`$path\` at [join $differ {, }]: its origin is not known"]
+    }
+    set from [expr {$view eq "unknown" ? "a run that the file does not name" : "the d2port bench's run on the $view"}]
+    dict create view $view text "d2's source at the corner (\`$path\`, from $from)"
+}
+
+# All the start-up search's parts of a run. A dict search, pdet, cmpaz (as su_corners), d2port (su_d2port,
+# or "" without a pdet run), pdet_lna, loop, flow, logic (figures, or "" when not there).
+proc ds::startup {run corners} {
+    variable su_pdet
+    variable su_pdet_lna
+    variable su_pdet_lna_opt
+    variable su_loop
+    variable su_loop_opt
+    variable su_flow
+    variable su_flow_opt
+    set out [dict create]
+    dict set out search [ds::su_corners $run model $corners [ds::su_names search]]
+    dict set out pdet [ds::su_corners $run pdet $corners $su_pdet]
+    set dirs [lmap c [dict keys [dict get $out pdet figures]] {dict get $out pdet figures $c dir}]
+    dict set out d2port [expr {[llength $dirs] ? [ds::su_d2port bench/pdet_port.spice $dirs] : ""}]
+    dict set out pdet_lna [ds::su_one $run pdet_lna tt $su_pdet_lna $su_pdet_lna_opt]
+    dict set out cmpaz [ds::su_cmpaz $run $corners]
+    dict set out loop [ds::su_one $run loop tt $su_loop $su_loop_opt]
+    dict set out flow [ds::su_one $run flow tt $su_flow $su_flow_opt]
+    set dir [file join $run spec logic tt]
+    dict set out logic [expr {[file isdirectory $dir] ? [ds::su_all $dir [ds::su_names logic]] : ""}]
+    return $out
+}
+
+# A figure for a table: a whole number as one, else four significant digits.
+proc ds::num {v} {
+    if {$v == round($v) && abs($v) < 1e9} { return [format %.0f $v] }
+    format %.4g $v
+}
+
+# The least and the largest of values, as "a" or "a to b".
+proc ds::span {values} {
+    set lo [tcl::mathfunc::min {*}$values]
+    set hi [tcl::mathfunc::max {*}$values]
+    expr {$lo == $hi ? [ds::num $lo] : "[ds::num $lo] to [ds::num $hi]"}
+}
+
+# A table of figures of several columns (corners): rows {label name ...}; a cell without its figure "not printed".
+proc ds::su_table {head cols figs rows} {
+    set md [list "| $head | [join $cols { | }] |" "|---|[string repeat ---| [llength $cols]]"]
+    foreach {label name} $rows {
+        set cells {}
+        foreach c $cols {
+            lappend cells [expr {[dict exists $figs $c $name] ? [ds::num [dict get $figs $c $name]] : "not printed"}]
+        }
+        lappend md "| $label | [join $cells { | }] |"
+    }
+    return $md
+}
+
+# The section's lines. data: ds::startup's; view: the run's view of lna_core.
+proc ds::startup_md {data run view} {
+    set md [list "## Start-up search" ""]
+    lappend md "At start-up a 4.4 GHz tone at rfin lets lna_cal (rtl/lna_cal.sv) find each range's code pair with the"
+    lappend md "detector pdet and the comparator cmpaz at d2 (architecture.md, Start-up search). Each part names its"
+    lappend md "bench, its folders \`$run/spec/<bench>/<corner>\` and what it simulated: the model, schematics or the"
+    lappend md "extraction. pdet and cmpaz are schematic cells outside the drawn core."
+    lappend md ""
+
+    lappend md "### Search record (model)" ""
+    set s [dict get $data search]
+    set cs [dict keys [dict get $s figures]]
+    if {![llength $cs]} {
+        lappend md "The run holds no run of the model bench (\`$run/spec/model/\`): no search record." ""
+    } else {
+        lappend md "From the model, not transistors: the model bench's search record (tools/search.tcl, in"
+        lappend md "\`model/<corner>/command.log\`): lna_cal in Icarus around model/lna_model.sv, whose parameters come from the"
+        lappend md "bench's block simulations of the $view at the corner, with the detector and comparator at their budget"
+        lappend md "limits and seeded noise; tones -45 and -25 dBm, both ranges, 20 seeds. Shortfall: the found pair's S21"
+        lappend md "below the best of the 64 pairs, the largest."
+        lappend md ""
+        lappend md {*}[ds::su_table Figure $cs [dict get $s figures] {
+            "Shortfall from the best pair (dB)" search_shortfall_db
+            "S11 at the found pair, full range (dB)" search_s11_db
+            "S11 at the found pair, listen range (dB)" search_s11_listen_db
+            "Longest search, en and cal to done (us)" search_time_us
+            "Searches" search_runs
+            "Compares" search_compares
+            "Wrong decisions" search_wrong_decisions
+            "Least S21 step between compared pairs (dB)" search_least_step_db
+            "Spread of d2's level (dB)" search_d2_spread_db
+        }]
+        if {[llength [dict get $s missing]]} { lappend md "" "Not run at: [join [dict get $s missing] {, }]." }
+        lappend md ""
+    }
+
+    lappend md "### Detector, pdet (schematic)" ""
+    set p [dict get $data pdet]
+    set cs [dict keys [dict get $p figures]]
+    if {![llength $cs]} {
+        lappend md "The run holds no run of the pdet bench (\`$run/spec/pdet/\`)." ""
+    } else {
+        lappend md "Alone at each corner, schematic (ip/pdet.spice, bench/pdet.sp): each range's copy fed from"
+        lappend md "[dict get $data d2port text]: DC level, a tone's swing and d2's impedance; the tone steps"
+        lappend md "from 1 dB under -45 dBm to 1 dB over it and back. Slope: mV a dB; settling: to 1 % of the step; Cin at"
+        lappend md "4.4 GHz with det_en high and low; noise: out's from 100 kHz to 10 GHz."
+        lappend md ""
+        lappend md {*}[ds::su_table Figure $cs [dict get $p figures] {
+            "Slope, full range (mV/dB)" slope_full_mv_db
+            "Slope, listen range (mV/dB)" slope_listen_mv_db
+            "Slope, least (mV/dB)" slope_min_mv_db
+            "Settling (ns)" settle_ns
+            "Cin, det_en on (fF)" cin_on_ff
+            "Cin, det_en off (fF)" cin_off_ff
+            "Cin, on less off (fF)" cin_delta_ff
+            "Output noise (mV rms)" noise_mv
+            "Supply current, on (uA)" i_on_ua
+            "Supply current, off (nA)" i_off_na
+        }]
+        if {[llength [dict get $p missing]]} { lappend md "" "Not run at: [join [dict get $p missing] {, }]." }
+        lappend md ""
+    }
+    set l [dict get $data pdet_lna]
+    if {$l eq ""} {
+        lappend md "The run holds no run of the pdet_lna bench (\`$run/spec/pdet_lna/tt\`): no detector on the whole LNA." ""
+    } else {
+        lappend md "On the whole LNA at tt (bench pdet_lna, bench/pdet_lna.sp): the $view of lna_core with the pdet and"
+        lappend md "cmpaz schematics at d2, full range at the chosen pair, a tone at rfin; vdet over the last 5 ns of each"
+        lappend md "step[expr {[dict exists $l pdet_lna_v0_mv] ? "; with no tone, the operating point" : ""}]. The steps: vdet at -35 dBm with cmid one code under and over the chosen pair's."
+        lappend md "" "| Tone at rfin | vdet (mV) |" "|---|---|"
+        if {[dict exists $l pdet_lna_v0_mv]} { lappend md "| none | [ds::num [dict get $l pdet_lna_v0_mv]] |" }
+        foreach dbm {45 35 25} { lappend md "| -$dbm dBm | [ds::num [dict get $l pdet_lna_v${dbm}_mv]] |" }
+        set rows {
+            "Slope, -45 to -35 dBm (mV/dB)" pdet_lna_slope_45_35_mv_db
+            "Slope, -35 to -25 dBm (mV/dB)" pdet_lna_slope_35_25_mv_db
+            "Step to cmid - 1 (mV)" pdet_lna_step_lo_mv
+            "Step to cmid + 1 (mV)" pdet_lna_step_hi_mv
+            "Pair margin, the lesser fall (mV)" pdet_lna_pair_margin_mv
+            "S21, det_en on (dB)" pdet_lna_s21_on_db
+            "S21, det_en on less off, magnitude (dB)" pdet_lna_s21_onoff_db
+            "S21 at cmid - 1 less the chosen (dB)" pdet_lna_s21_lo_db
+            "S21 at cmid + 1 less the chosen (dB)" pdet_lna_s21_hi_db
+            "Supply current (mA)" pdet_lna_idd_ma
+        }
+        set rows [concat {*}[lmap {a n} $rows {expr {[dict exists $l $n] ? [list $a $n] : [continue]}}]]
+        lappend md "" {*}[ds::su_table Figure tt [dict create tt $l] $rows]
+        lappend md "" {![Detector on the whole LNA](ds_pdet.png)} ""
+    }
+
+    lappend md "### Comparator, cmpaz (schematic)" ""
+    set m [dict get $data cmpaz]
+    set cs [dict keys [dict get $m figures]]
+    if {![llength $cs]} {
+        lappend md "The run holds no run of the cmpaz bench (\`$run/spec/cmpaz/\`)." ""
+    } else {
+        lappend md "Alone at each corner, schematic (ip/cmpaz.spice, bench/cmpaz.sp): in from pdet's output as a source"
+        lappend md "(0.40 V, 41 kOhm, 30 fF); steps of +0.15 and -0.15 mV (0.05 dB at 3 mV/dB) compared at once and after a"
+        lappend md "1.6 us hold, with its own noise, 4 decisions a run; nominal and the mismatch samples"
+        lappend md "(\`cmpaz/<corner>_sample_<n>\`): wrong decisions summed, the others' least to largest."
+        lappend md ""
+        lappend md "| Corner | Runs | Wrong decisions | Supply current, on (uA) | Supply current, off (nA) | Input noise at 10 MHz (nV/rtHz) |"
+        lappend md "|---|---|---|---|---|---|"
+        foreach c $cs {
+            set n [dict get $m figures $c nominal]
+            if {$n eq ""} {
+                lappend md "| $c | nominal | not run | | | |"
+            } else {
+                lappend md "| $c | nominal | [join [lmap k {wrong_decisions i_on_ua i_off_na en_nv} {ds::num [dict get $n $k]}] { | }] |"
+            }
+            set ss [dict get $m figures $c samples]
+            if {[llength $ss]} {
+                set w [lmap f $ss {dict get $f wrong_decisions}]
+                set bad [llength [lmap v $w {expr {$v > 0 ? $v : [continue]}}]]
+                lappend md "| $c | [llength $ss] mismatch samples | [ds::num [tcl::mathop::+ {*}$w]] ($bad of [llength $ss] samples) | [join [lmap k {i_on_ua i_off_na en_nv} {ds::span [lmap f $ss {dict get $f $k}]}] { | }] |"
+            }
+        }
+        if {[llength [dict get $m missing]]} { lappend md "" "Not run at: [join [dict get $m missing] {, }]." }
+        lappend md ""
+    }
+
+    lappend md "### Loop at tt (lna_core's $view, the search cells' schematics, lna_cal's RTL)" ""
+    set o [dict get $data loop]
+    if {$o eq ""} {
+        lappend md "The run holds no run of the loop bench (\`$run/spec/loop/tt\`)." ""
+    } else {
+        lappend md "ngspice with rtl/lna_cal.sv in Icarus under d_cosim driving the $view of lna_core with the pdet and"
+        lappend md "cmpaz schematics (bench/loop.sp), -35 dBm at rfin: quick mode from the held pair (cin, cmid - 1), at"
+        lappend md "lna_cal's own waits; the candidate cmid should win (1), cmid + 1 lose (0), and cmid be kept."
+        lappend md ""
+        lappend md {*}[ds::su_table Figure tt [dict create tt $o] {
+            "First compare, cmid (1 = win)" loop_win1
+            "Second compare, cmid + 1 (1 = win)" loop_win2
+            "Kept cmid" loop_kept_cmid
+            "Kept cmid less the chosen, magnitude" loop_kept_error
+            "vdet from az to compare, first (mV)" loop_step_win_mv
+            "vdet from az to compare, second (mV)" loop_step_loss_mv
+            "Second decision (ns)" loop_t_dec2_ns
+        }]
+        lappend md ""
+    }
+
+    lappend md "### Logic: lna_cal's layout (extraction) and its RTL around the model" ""
+    set f [dict get $data flow]
+    if {$f eq ""} {
+        lappend md "The run holds no run of the flow bench (\`$run/spec/flow/tt\`)." ""
+    } else {
+        lappend md "lna_cal's layout (bench flow, tools/flow.tcl): the kit's OpenROAD flow from the RTL; timing on the routed"
+        lappend md "layout with the flow's extracted parasitics, at the slow and the fast Liberty corner; cells without fillers."
+        lappend md ""
+        set rows {
+            "Standard cells" cells
+            "Cells after synthesis" synth_cells
+            "Cell area (um2)" cell_area_um2
+            "Die area (um2)" die_area_um2
+            "Setup slack, slow (ns)" setup_slack_slow_ns
+            "Hold slack, slow (ns)" hold_slack_slow_ns
+            "Setup slack, fast (ns)" setup_slack_fast_ns
+            "Hold slack, fast (ns)" hold_slack_fast_ns
+            "Electrical violations, slow" electrical_violations_slow
+            "Electrical violations, fast" electrical_violations_fast
+            "Routing DRC violations" flow_drc_violations
+        }
+        set rows [concat {*}[lmap {a n} $rows {expr {[dict exists $f $n] ? [list $a $n] : [continue]}}]]
+        lappend md {*}[ds::su_table Figure {{routed, extracted}} [dict create {routed, extracted} $f] $rows] ""
+    }
+    set g [dict get $data logic]
+    if {$g eq ""} {
+        lappend md "The run holds no run of the logic bench (\`$run/spec/logic/tt\`)." ""
+    } else {
+        lappend md "lna_cal's RTL in its self-checking Icarus bench around the model at tt's parameters"
+        lappend md "(bench logic, tools/logic.tcl, bench/lna_cal_tb.sv, tests/cases/lna_params_tt.txt): every figure it printed."
+        lappend md ""
+        set rows [concat {*}[lmap n [dict keys $g] {expr {$n eq "dir" ? [continue] : [list $n $n]}}]]
+        lappend md {*}[ds::su_table Figure {{RTL, model}} [dict create {RTL, model} $g] $rows] ""
+    }
+    return $md
+}
+
+# The detector curve's data: tone power (dBm, the no-tone level at -50) and vdet (mV); "" without pdet_lna.
+proc ds::pdet_points {l} {
+    set rows ""
+    if {[dict exists $l pdet_lna_v0_mv]} { append rows [format "-50 %.6g 1\n" [dict get $l pdet_lna_v0_mv]] }
+    foreach dbm {45 35 25} { append rows [format "-%d %.6g 0\n" $dbm [dict get $l pdet_lna_v${dbm}_mv]] }
+    return $rows
+}
+
+# ---------------------------------------------------------------------------------------------------
 # Output helpers
 
 proc ds::write {path text} {
@@ -710,6 +1064,11 @@ proc ds::main {argv} {
             lappend modelc $c
         }
     }
+    # the start-up search's parts, where the run holds them; the whole-LNA benches count in the view
+    set su [ds::startup $run $corners]
+    foreach part {pdet_lna loop} {
+        if {[dict get $su $part] ne ""} { lappend dirs [dict get $su $part dir] }
+    }
     # IIP3 at the typical corner is a (stretch) row of the specification: it must be there
     set typ [expr {"tt" in $corners ? "tt" : [lindex $corners 0]}]
     if {![dict exists $data $typ iip3]} { error "no run of bench iip3 at corner $typ: [file join $run spec iip3 $typ] is missing" }
@@ -789,6 +1148,12 @@ proc ds::main {argv} {
         ds::write [file join $work map.dat] "# cin cmid s21_db s11_db\n$rows"
         ds::gnuplot plot_map.gp [file join $work ds_sweep_map.png] [file join $work map.dat] \
             "model sweep, full range: [dict get $w corner] at [dict get $w vdd] V, [dict get $w temp] C" "the model, ${-sweep}"
+    }
+
+    if {[dict get $su pdet_lna] ne ""} {
+        ds::write [file join $work pdet.dat] "# tone_dbm vdet_mv no_tone (pdet_lna at tt; no tone drawn at -50)\n[ds::pdet_points [dict get $su pdet_lna]]"
+        ds::gnuplot plot_pdet.gp [file join $work ds_pdet.png] [file join $work pdet.dat] \
+            "Detector on the whole LNA: vdet against the tone at rfin, tt, full range, chosen pair" "$view of lna_core, run $run (bench pdet_lna)"
     }
 
     # -- the document
@@ -1109,8 +1474,11 @@ proc ds::main {argv} {
     }
     lappend md ""
 
-    # -- everything was made: the plots and the datasheet go to doc together (no map without a sweep)
-    file delete [file join $doc ds_sweep_map.png]
+    lappend md {*}[ds::startup_md $su $run $view]
+
+    # -- everything was made: the plots and the datasheet go to doc together (no map without a sweep, no
+    # detector curve without pdet_lna)
+    file delete [file join $doc ds_sweep_map.png] [file join $doc ds_pdet.png]
     foreach png [glob -directory $work ds_*.png] { file copy -force $png $doc }
     ds::write [file join $doc datasheet.md] [join $md \n]\n
     puts "datasheet: [file join $doc datasheet.md], [llength [glob -directory $doc ds_*.png]] plots in $doc, [llength $s2p] Touchstone files in ${-s2p}, from $run ($view)"

@@ -1,0 +1,2 @@
+* The cells of bench loop
+* lna_core

@@ -1,0 +1,2 @@
+* The cells of bench pdet_lna
+* lna_core
