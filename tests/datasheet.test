@@ -489,7 +489,7 @@ tcltest::test datasheet-run-startup {every part of the start-up search: its tabl
         "| S11 at the found pair, listen range (dB) | -10.9 | -10.1 |"
         "| Compares | 1760 | 1822 |"
         "| Wrong decisions | 0 | 2 |"
-        "| Spread of d2's level (dB) | 1.75 | 2.5 |"
+        "| d2's power less S21 over the pairs, largest departure (dB) | 1.75 | 2.5 |"
         "### Detector, pdet (schematic)"
         "d2's source at the corner (`bench/pdet_port.spice`, from the d2port bench's run on the extraction)"
         "| Slope, full range (mV/dB) | 29.05 | 21.5 |"

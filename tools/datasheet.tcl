@@ -19,7 +19,9 @@
 # or its post script printed (run.log, post.log). S-parameters, flatness, K and Delta are taken from the
 # wrdata tables with the measurement library (tools/pick.tcl, tools/sparam.tcl) and must agree with what
 # the run's post scripts printed. From the trim bench's run (-trimrun) spec/trim/<corner>/: pairs.csv (every
-# code pair's S21 and S11 at 4.4 GHz) and trim.csv (the chosen pair), for each bank's effect.
+# code pair's S21 and S11 at 4.4 GHz) and trim.csv (the chosen pair), for each bank's effect. The start-up
+# search's benches where the run holds them (a missing one is said so): model's search record and pdet, cmpaz
+# (with its <corner>_sample_<n> folders) at each corner; pdet_lna, loop, flow and logic at tt.
 # Every missing input that the datasheet needs is an error naming it: exit 1, nothing half-written.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -765,8 +767,8 @@ proc ds::startup_md {data run view} {
     set md [list "## Start-up search" ""]
     lappend md "At start-up a 4.4 GHz tone at rfin lets lna_cal (rtl/lna_cal.sv) find each range's code pair with the"
     lappend md "detector pdet and the comparator cmpaz at d2 (architecture.md, Start-up search). Each part names its"
-    lappend md "bench, its folders \`$run/spec/<bench>/<corner>\` and what it simulated: the model, schematics or the"
-    lappend md "extraction. pdet and cmpaz are schematic cells outside the drawn core."
+    lappend md "bench, its folders in \`$run/spec/\` and what it simulated: the model, schematics or the extraction."
+    lappend md "pdet and cmpaz are schematic cells outside the drawn core."
     lappend md ""
 
     lappend md "### Search record (model)" ""
@@ -786,11 +788,11 @@ proc ds::startup_md {data run view} {
             "S11 at the found pair, full range (dB)" search_s11_db
             "S11 at the found pair, listen range (dB)" search_s11_listen_db
             "Longest search, en and cal to done (us)" search_time_us
-            "Searches" search_runs
+            "Runs (tones x seeds)" search_runs
             "Compares" search_compares
             "Wrong decisions" search_wrong_decisions
-            "Least S21 step between compared pairs (dB)" search_least_step_db
-            "Spread of d2's level (dB)" search_d2_spread_db
+            "Least change of d2's power in a compare (dB)" search_least_step_db
+            "d2's power less S21 over the pairs, largest departure (dB)" search_d2_spread_db
         }]
         if {[llength [dict get $s missing]]} { lappend md "" "Not run at: [join [dict get $s missing] {, }]." }
         lappend md ""
@@ -803,9 +805,10 @@ proc ds::startup_md {data run view} {
         lappend md "The run holds no run of the pdet bench (\`$run/spec/pdet/\`)." ""
     } else {
         lappend md "Alone at each corner, schematic (ip/pdet.spice, bench/pdet.sp): each range's copy fed from"
-        lappend md "[dict get $data d2port text]: DC level, a tone's swing and d2's impedance; the tone steps"
-        lappend md "from 1 dB under -45 dBm to 1 dB over it and back. Slope: mV a dB; settling: to 1 % of the step; Cin at"
-        lappend md "4.4 GHz with det_en high and low; noise: out's from 100 kHz to 10 GHz."
+        lappend md "[dict get $data d2port text]:"
+        lappend md "DC level, a tone's swing and d2's impedance; the tone steps from 1 dB under -45 dBm to 1 dB over it and"
+        lappend md "back. Slope: mV a dB; settling: to 1 % of the step; Cin at 4.4 GHz with det_en high and low; noise:"
+        lappend md "out's from 100 kHz to 10 GHz."
         lappend md ""
         lappend md {*}[ds::su_table Figure $cs [dict get $p figures] {
             "Slope, full range (mV/dB)" slope_full_mv_db
@@ -828,7 +831,8 @@ proc ds::startup_md {data run view} {
     } else {
         lappend md "On the whole LNA at tt (bench pdet_lna, bench/pdet_lna.sp): the $view of lna_core with the pdet and"
         lappend md "cmpaz schematics at d2, full range at the chosen pair, a tone at rfin; vdet over the last 5 ns of each"
-        lappend md "step[expr {[dict exists $l pdet_lna_v0_mv] ? "; with no tone, the operating point" : ""}]. The steps: vdet at -35 dBm with cmid one code under and over the chosen pair's."
+        lappend md "step[expr {[dict exists $l pdet_lna_v0_mv] ? "; with no tone, the operating point" : ""}]. The steps: vdet at -35 dBm with cmid one code under and"
+        lappend md "over the chosen pair's, less vdet at the chosen pair."
         lappend md "" "| Tone at rfin | vdet (mV) |" "|---|---|"
         if {[dict exists $l pdet_lna_v0_mv]} { lappend md "| none | [ds::num [dict get $l pdet_lna_v0_mv]] |" }
         foreach dbm {45 35 25} { lappend md "| -$dbm dBm | [ds::num [dict get $l pdet_lna_v${dbm}_mv]] |" }
@@ -855,10 +859,10 @@ proc ds::startup_md {data run view} {
     if {![llength $cs]} {
         lappend md "The run holds no run of the cmpaz bench (\`$run/spec/cmpaz/\`)." ""
     } else {
-        lappend md "Alone at each corner, schematic (ip/cmpaz.spice, bench/cmpaz.sp): in from pdet's output as a source"
-        lappend md "(0.40 V, 41 kOhm, 30 fF); steps of +0.15 and -0.15 mV (0.05 dB at 3 mV/dB) compared at once and after a"
-        lappend md "1.6 us hold, with its own noise, 4 decisions a run; nominal and the mismatch samples"
-        lappend md "(\`cmpaz/<corner>_sample_<n>\`): wrong decisions summed, the others' least to largest."
+        lappend md "Alone at each corner, schematic (ip/cmpaz.spice, bench/cmpaz.sp): in from a source with pdet's output"
+        lappend md "resistance; steps of 0.05 dB at the weakest detector slope (3 mV/dB), both signs, compared at once and"
+        lappend md "after a 1.6 us hold, with its own noise. Nominal and the mismatch samples (\`cmpaz/<corner>_sample_<n>\`):"
+        lappend md "wrong decisions summed over the samples, the others least to largest."
         lappend md ""
         lappend md "| Corner | Runs | Wrong decisions | Supply current, on (uA) | Supply current, off (nA) | Input noise at 10 MHz (nV/rtHz) |"
         lappend md "|---|---|---|---|---|---|"
