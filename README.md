@@ -36,7 +36,8 @@ is divided by the first stage's gain, so Rg could be cut from 40 ohm (doc/failur
 
 | Block | File |
 |---|---|
-| top: core plus the four lumped inductors; pins rfin rfout vdd vss vss_in en listen cin0-2 cmid0-2 | `ip/lna.spice`, `models/inductor_q10.spice` |
+| top: core plus the four lumped inductors and the search's detector and comparator at d2; pins rfin rfout vdd vss vss_in en listen cin0-2 cmid0-2 det_en az cmp_clk cmp_out | `ip/lna.spice`, `models/inductor_q10.spice` |
+| start-up search: detector, comparator, logic and its flow (section Start-up search) | `ip/pdet.spice`, `ip/cmpaz.spice`, `rtl/lna_cal.sv`, `flow/` |
 | core: both stages, Rg, Rg2, Cblk, Cex, Cc, Cbyp, taps, Rb1, Rb2, de-Q resistors, the 23 pF decoupling, the blocks below | `ip/lna_core.spice`; drawn by `layout/lna_core.py` |
 | input trim bank, g1 to s1 | `ip/capbank_gs.spice` |
 | interstage trim bank, d1 to vss | `ip/capbank_mid.spice` |
@@ -220,6 +221,73 @@ package is the architecture's bondwire figures, not a package model. The input t
 corner under the trim rule (S21 falls with cin by 1.05-1.61 dB from code 0 to 7; datasheet, each bank's
 effect), and bank_mid's peak sits at codes 1-3 after its widening for the crossings (doc/crossings.md).
 
+## Start-up search
+
+At start-up a calibration tone at rfin (-45 to -25 dBm, 4.4 GHz, from the transceiver's loopback) lets each
+die find both ranges' bank codes itself. The objective is the highest tone power at d2, which is the highest
+S21: on the trim bench's 64 pairs it is the trim table's choice at every corner and range.
+
+| Block | File | What it is |
+|---|---|---|
+| pdet | `ip/pdet.spice` | tone power detector at d2: Cdet into a weak-inversion pmos pair and its replica, three gain stages, an RC output filter; det_en switches its current only, so d2's load is the same on and off |
+| cmpaz | `ip/cmpaz.spice` | auto-zeroed comparator of pdet's output: in reaches stage 1 through a capacitor whose far side is held at a bias while tracking; three preamplifier stages store their offsets during az (the best pair applied), a strongarm latch decides on cmp_clk (the candidate applied) |
+| lna_cal | `rtl/lna_cal.sv` | the search's logic, synthesisable SystemVerilog at 100 MHz; its own OpenROAD flow in `flow/` |
+
+pdet and cmpaz are schematic cells that `ip/lna.spice` places at d2, outside the drawn core (a row of
+signoff/pending); lna_cal's GDS and LEF come from its flow into build/, not yet placed beside the core
+(another row). The LNA's pins gain det_en, az, cmp_clk (in) and cmp_out (out), which lna_cal drives and
+reads; every bench without a search holds them low (search_off, bench/pins.spice).
+
+lna_cal's pins: clk, rst_n (asynchronous), en, cal, auto, quick, listen, cin_pin[2:0], cmid_pin[2:0] and
+cmp_out in; listen, cin[2:0], cmid[2:0] to the LNA, det_en, az, cmp_clk and done out. auto = 0 passes the code
+pins (registered); a search starts at the rising edge of cal & en & auto; both ranges' code registers are kept
+across en and cleared by reset or a new cal; the product's listen waits for done during a search, since
+lna_cal drives the range.
+
+Sequence, full range then listen: wait for the bias; cmid 0 to 7 at cin 0, the best kept; cin upward from 0
+while the candidate wins, stopping at its first loss; cmid again only if cin moved. A candidate: apply the
+best pair, wait, az (2 clocks); apply the candidate, wait, cmp_clk (1 clock); cmp_out is registered where
+cmp_clk falls and acted on a clock later; the candidate is kept only on a win. quick = 1 re-centres cmid
+alone at the held cin (candidates held + 1, + 2, ... mod 8). Every wait is a counted number of clocks, from the
+settle bench on the extraction (bench/settle.sp, no tone; the time until g1 is within 1 mV, d1 within 2 mV and
+the stack current within 0.5 % of final, plus the detector's 30 ns; worst corner of five, run at 59b9982):
+
+| Wait | Clocks | Settle bench, worst corner |
+|---|---|---|
+| after en rises (W_EN) | 250 (2.5 us) | 2.17 us (ss_cold) |
+| after a range change (W_RANGE) | 200 | 1.72 us (ss_hot) |
+| after a cin step (W_CIN) | 100 | 0.78 us |
+| after a cmid step (W_CMID) | 5 | 44 ns |
+| det_en before the first az (W_DET) | 10 | detector 30 ns budget |
+
+Time: 8.30 us for both ranges at tt on the model (cin does not move at any corner: one cin compare a range),
+against 15 us (row search_time; model bench at 234b6af). Logic: 400 cells after synthesis, 467 in the routed
+layout, 6543 um2 of cells on a 160 um square die, setup slack 0.90 ns at slow and hold slack 0.052 ns at fast
+with the 5 % derate (flow bench at 234b6af).
+
+Rows of the search (project rows in signoff/lna.toml):
+
+| Row | Limit | Bench | View |
+|---|---|---|---|
+| search_shortfall: found pair's S21 below the best of 64, both ranges, tones -45 and -25 dBm, 20 seeds | at most 0.2 dB | model (lna_cal in Icarus with model/lna_model.sv, detector and comparator at their budget limits) | model, every corner |
+| search_s11: S11 at the found full-range pair | at most -8 dB | model | model, every corner |
+| search_time: en and cal to done | at most 15 us | model | model, every corner |
+| logic_failures, logic_unknowns | 0 | logic (bench/lna_cal_tb.sv around the model) | RTL |
+| flow_*: route violations, setup and hold slack at slow and fast, cells | 0, at least 0, at most 500 | flow | routed layout |
+| pdet_slope_full, pdet_slope_listen, pdet settling, currents | at least 3 mV/dB at -45 dBm, ... | pdet (fed from d2's source of each corner) | schematic of pdet |
+| cmpaz_wrong, cmpaz currents | 0 wrong decisions over 16 samples | cmpaz | schematic of cmpaz |
+| settle_share | at most 1 | settle | extraction |
+| pdet_s21_onoff, pdet_pair_margin | at most 0.05 dB; at least 0.15 mV | pdet_lna (tt) | extraction with pdet and cmpaz as schematics |
+| loop_kept, loop_win | 0; 1 | loop (tt) | extraction with pdet and cmpaz as schematics |
+
+The loop bench (bench/loop.sp, bench/loop_circuit.spice, bench/loop_top.sv) runs lna_cal in Icarus under
+ngspice's d_cosim with the whole LNA at a -35 dBm tone: quick mode from the held pair (cin, cmid - 1) of the
+trim table, one winning and one losing candidate at lna_cal's own az, cmid and compare counts, in 200 ns; the
+operating point holds the held pair, the settled bias and the detector on, so the waits for en and the
+detector are cut to one clock there. `make quick` runs the whole quick mode of both ranges the same way (about
+3.6 us of transient, the tone gated off during the range change's wait) and writes its record to
+doc/quick_mode.md.
+
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (installed on this machine, with ngspice 45 and the IHP SG13G2
@@ -228,7 +296,9 @@ effect), and bank_mid's peak sits at codes 1-3 after its widening for the crossi
   is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - Tcl 8.6 with tcllib (tcltest) for the measurement code; GNU make. `scripts/setup.sh` installs them from
   Debian's packages where they are missing.
-- Icarus Verilog (`iverilog`, `vvp`) for the model, and gnuplot (Debian's gnuplot-nox, installed by
+- Icarus Verilog (`iverilog`, `vvp`) for the model and the search's logic, with ngspice's d_cosim bridge to it
+  (ivlng) for the loop bench; OpenROAD-flow-scripts with its ihp-sg13g2 platform (`$FLOW_HOME`) for lna_cal's
+  flow; and gnuplot (Debian's gnuplot-nox, installed by
   `scripts/setup.sh`) for the datasheet's plots.
 - KLayout's Python module with the kit's PCells (`$PYTHON_EXE`, on this machine /opt/eda/bin/python3) for
   the layout scripts; `scripts/setup.sh` checks that it loads.
