@@ -1,7 +1,8 @@
 Provant LNA: the start-up search's detector on the whole LNA (full range), tone and code steps at 4.4 GHz
 * One 150 ns run at the chosen pair (cin, cmid) and its cmid neighbours, the detector on throughout:
-*   0-30 ns -35 dBm, 30-60 ns -45 dBm, 60-90 ns -25 dBm at (cin, cmid); 90-120 ns -35 dBm at cmid - 1;
-*   120-150 ns -35 dBm at cmid + 1.
+*   0-30 ns -45 dBm, 30-60 ns -25 dBm at (cin, cmid); then at -35 dBm: 60-90 ns cmid - 1, 90-120 ns cmid,
+*   120-150 ns cmid + 1, so that each pair is read after a step of one code (the fall from -25 dBm settles
+*   in the first, and what is left of it reads cmid - 1 high: against the margin, not for it).
 * vdet is averaged over the last 5 ns of each step (the detector settles in 30 ns); its level with no tone is
 * the transient's first point (the operating point, before the tone). Before it, S21 at
 * 4.4 GHz with det_en on and off at the chosen pair, and on at both neighbours, from the same port.
@@ -31,16 +32,16 @@ rci1  ci1_s cin1 1k
 vci2  ci2_s 0 {lvl(bit2(cin))}
 rci2  ci2_s cin2 1k
 * cmid: the S-parameters' code as dc, the steps for the transient
-vcm0  cm0_s 0 dc {lvl(bit0(cmsp))} pwl(0 {lvl(bit0(cm))} 90n {lvl(bit0(cm))} 90.2n {lvl(bit0(cmlo))} 120n {lvl(bit0(cmlo))} 120.2n {lvl(bit0(cmhi))})
+vcm0  cm0_s 0 dc {lvl(bit0(cmsp))} pwl(0 {lvl(bit0(cm))} 60n {lvl(bit0(cm))} 60.2n {lvl(bit0(cmlo))} 90n {lvl(bit0(cmlo))} 90.2n {lvl(bit0(cm))} 120n {lvl(bit0(cm))} 120.2n {lvl(bit0(cmhi))})
 rcm0  cm0_s cmid0 1k
-vcm1  cm1_s 0 dc {lvl(bit1(cmsp))} pwl(0 {lvl(bit1(cm))} 90n {lvl(bit1(cm))} 90.2n {lvl(bit1(cmlo))} 120n {lvl(bit1(cmlo))} 120.2n {lvl(bit1(cmhi))})
+vcm1  cm1_s 0 dc {lvl(bit1(cmsp))} pwl(0 {lvl(bit1(cm))} 60n {lvl(bit1(cm))} 60.2n {lvl(bit1(cmlo))} 90n {lvl(bit1(cmlo))} 90.2n {lvl(bit1(cm))} 120n {lvl(bit1(cm))} 120.2n {lvl(bit1(cmhi))})
 rcm1  cm1_s cmid1 1k
-vcm2  cm2_s 0 dc {lvl(bit2(cmsp))} pwl(0 {lvl(bit2(cm))} 90n {lvl(bit2(cm))} 90.2n {lvl(bit2(cmlo))} 120n {lvl(bit2(cmlo))} 120.2n {lvl(bit2(cmhi))})
+vcm2  cm2_s 0 dc {lvl(bit2(cmsp))} pwl(0 {lvl(bit2(cm))} 60n {lvl(bit2(cm))} 60.2n {lvl(bit2(cmlo))} 90n {lvl(bit2(cmlo))} 90.2n {lvl(bit2(cm))} 120n {lvl(bit2(cm))} 120.2n {lvl(bit2(cmhi))})
 rcm2  cm2_s cmid2 1k
 
 * port 1 holds the source's 50 ohm in every analysis; btone adds the stepped tone in series (zero in AC)
 vp1   emf 0 dc 0 ac 1 portnum 1 z0 50
-btone rfin_s emf v = (time < 30n ? a35 : time < 60n ? a45 : time < 90n ? a25 : a35) * sin(2*pi*4.4e9*time)
+btone rfin_s emf v = (time < 30n ? a45 : time < 60n ? a25 : a35) * sin(2*pi*4.4e9*time)
 rser  rfin_s rfin 1m
 cpi   rfin 0 100f
 xdut  rfin rfout vdd 0 vss_in en listen cin0 cin1 cin2 cmid0 cmid1 cmid2 det_en az cmp_clk cmp_out lna
@@ -72,12 +73,12 @@ alterparam dcm = 0
 reset
 save v(xdut.vdet) i(vdd)
 tran 10p 150n
-meas tran v35 avg v(xdut.vdet) from=25n to=30n
-meas tran v45 avg v(xdut.vdet) from=55n to=60n
-meas tran v25 avg v(xdut.vdet) from=85n to=90n
-meas tran vlo avg v(xdut.vdet) from=115n to=120n
+meas tran v45 avg v(xdut.vdet) from=25n to=30n
+meas tran v25 avg v(xdut.vdet) from=55n to=60n
+meas tran vlo avg v(xdut.vdet) from=85n to=90n
+meas tran v35 avg v(xdut.vdet) from=115n to=120n
 meas tran vhi avg v(xdut.vdet) from=145n to=150n
-meas tran idd_a avg i(vdd) from=25n to=30n
+meas tran idd_a avg i(vdd) from=115n to=120n
 let pdet_lna_v0_mv = v(xdut.vdet)[0]*1000
 let pdet_lna_v45_mv = v45*1000
 let pdet_lna_v35_mv = v35*1000
