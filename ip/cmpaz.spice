@@ -96,16 +96,16 @@ xs2a  c2a a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ small: their charges' mi
 xs2b  c2b a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmt2a s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 2 iref
 xmt2b s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1       $ l = 0.5u for ro: at 0.25u the stage gave 3.8 at ff_hot
+xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1       $ l = 0.5u for ro; small gate against c2, c3 (their ratio is the stage's loss)
 xm2b  o2b c2b s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1
 xml2a o2a c2m vss vss sg13_lv_nmos w=1u l=2u ng=1
 xml2b o2b c2m vss vss sg13_lv_nmos w=1u l=2u ng=1
-xr2a  o2a c2m vss rppd w=0.5u l=180u b=0               $ about 94 kOhm a side
-xr2b  o2b c2m vss rppd w=0.5u l=180u b=0
+xr2a  o2a c2m vss rppd w=0.5u l=285u b=0               $ about 150 kOhm a side: gain about 7
+xr2b  o2b c2m vss rppd w=0.5u l=285u b=0
 
 * ---- stage 3: inputs c3a, c3b through c3, held at vc while a3 is high
-xc3a  o2a c3a cap_cmim w=8u l=8u                       $ 100 fF
-xc3b  o2b c3b cap_cmim w=8u l=8u
+xc3a  o2a c3a cap_cmim w=11.5u l=11.5u                 $ 200 fF
+xc3b  o2b c3b cap_cmim w=11.5u l=11.5u
 xs3a  c3a a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xs3b  c3b a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmt3a s3 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -114,12 +114,12 @@ xm3a  o3a c3a s3 s3 sg13_lv_pmos w=4u l=0.5u ng=1
 xm3b  o3b c3b s3 s3 sg13_lv_pmos w=4u l=0.5u ng=1
 xml3a o3a c3m vss vss sg13_lv_nmos w=1u l=2u ng=1
 xml3b o3b c3m vss vss sg13_lv_nmos w=1u l=2u ng=1
-xr3a  o3a c3m vss rppd w=0.5u l=180u b=0
-xr3b  o3b c3m vss rppd w=0.5u l=180u b=0
+xr3a  o3a c3m vss rppd w=0.5u l=285u b=0
+xr3b  o3b c3m vss rppd w=0.5u l=285u b=0
 
 * ---- latch inputs la, lb through c4, held at vc while a3 is high: stage 3's own offset is stored too
-xc4a  o3a la cap_cmim w=8u l=8u                        $ 100 fF
-xc4b  o3b lb cap_cmim w=8u l=8u
+xc4a  o3a la cap_cmim w=10u l=10u                      $ 150 fF
+xc4b  o3b lb cap_cmim w=10u l=10u
 xs4a  la a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xs4b  lb a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
@@ -127,8 +127,10 @@ xs4b  lb a3 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmk1p ckb cmp_clk vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1
 xmk1n ckb cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmlt tl ckb vdl vdl sg13_lv_pmos w=4u l=0.13u ng=1
-xmlia xa la tl vdl sg13_lv_pmos w=8u l=0.5u ng=2      $ 4 um2: its offset over the three gains is about 10 uV
-xmlib xb lb tl vdl sg13_lv_pmos w=8u l=0.5u ng=2
+xmlia ya la tl vdl sg13_lv_pmos w=4u l=0.5u ng=1      $ 2 um2 for its offset; the cascodes keep xa, xb's swing off la, lb
+xmlib yb lb tl vdl sg13_lv_pmos w=4u l=0.5u ng=1
+xmlka xa vss ya vdl sg13_lv_pmos w=4u l=0.13u ng=1     $ cascodes, gates at vss
+xmlkb xb vss yb vdl sg13_lv_pmos w=4u l=0.13u ng=1
 xmlca qa qb xa vdl sg13_lv_pmos w=4u l=0.5u ng=1      $ cross pairs at 0.5u: the latch's own offset (not stored) under 5 mV
 xmlcb qb qa xb vdl sg13_lv_pmos w=4u l=0.5u ng=1
 xmlna qa qb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
