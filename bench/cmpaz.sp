@@ -1,15 +1,16 @@
 Provant cmpaz alone: wrong decisions for +-0.15 mV steps at once and after a 1.6 us hold, with noise; currents
-* in is the detector's output as a Thevenin source: the rest level vlev (pdet's out at -45 dBm lies between
-* 0.25 and 0.6 V over the corners), 41 kOhm (pdet's output resistance at tt) and 30 fF. Four tests on a 10 ns
+* in is the detector's output as a Thevenin source: the rest level vlev (pdet's out at -45 dBm, bench pdet on the
+* schematic: 0.28 to 0.51 V from -46 to -44 dBm over the corners and ranges), 41 kOhm (its output resistance at tt, schematic) and 30 fF. Four tests on a 10 ns
 * clock (az 2 clocks, cmp_clk 1 clock; pins through 1 kOhm, 1 ns edges): a step of +dv, then -dv, 5 ns after az
 * falls, compared 60 ns after az falls (a cmid wait) and then 1.6 us after it (the longest gap); in returns to
 * vlev 5 ns after each compare. dv = 0.05 dB at 3 mV/dB.
 * Noise: the comparator's own noise referred to in, from .noise on a second copy held in az (xq, its held
 * reference tied to its input through 10 MOhm), as white noise at in: a pwl of gaussian values (sgauss, seeded
-* by the run's seed) every ts = 0.5 ns, sigma = e_n / sqrt(2 ts), e_n the input-referred density at 10 MHz, in
-* the 50 ns before each az and compare ends (stage 1 forgets in about 30 ns).
+* by the run's seed) every ts = 0.5 ns, sigma = e_n / sqrt(2 ts), e_n the input-referred density at 10 MHz, from
+* 40 ns before each end of az and each compare to 10 ns after it (zero elsewhere, where no decision is made).
+* The detector's own noise at out (bench pdet's noise_mv) is not in this bench.
 * (trrandom broke the transient after a .noise analysis in the same run: timestep too small at the first edge.)
-* tools/post_cmpaz.tcl reads out at 5 ns after each cmp_clk rise and just before its fall.
+* tools/post_cmpaz.tcl reads out 6 ns after each cmp_clk rise starts (5 ns after its edge) and as it falls.
 .include ../ip/cmpaz.spice
 .param vdd=1.2
 .param vlev = 0.40

@@ -71,10 +71,10 @@ xmh2d trk hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsr   in trk vr vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ tracks while trk is high; small for its charge
 xsrd  vr hold vr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ dummies, half the switch each side, take its charge back
 xsri  in hold in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ (in's kick otherwise lasts pdet's 41 kOhm into the az)
-xcr   vr vss cap_cmim w=14u l=14u                      $ cr 300 fF: m1b's gate leaks 8.5 pA at ff_hot, 45 uV in 1.6 us
+xcr   vr vss cap_cmim w=14u l=14u                      $ cr 300 fF: m1b's gate leakage droops vr over the 1.6 us hold
 
-* ---- stage 1: pmos pair (in, vr) into resistors, gain gm r1 about 6
-xmt1a s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 8 iref, for noise; 12 drew 110 uA at ff_hot
+* ---- stage 1: pmos pair (in, vr) into resistors, gain gm r1
+xmt1a s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 8 iref, for noise; 12 exceeded 100 uA at ff_hot
 xmt1b s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1c s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt1d s1 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -86,21 +86,21 @@ xm1a  o1a in s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2     $ weak inversion: gm/id h
 xm1b  o1b vr s1 s1 sg13_lv_pmos w=10u l=0.13u ng=2
 xr1a  o1a vss vss rppd w=0.5u l=37u b=0                $ r1 about 20 kOhm: 0.3 V
 xr1b  o1b vss vss rppd w=0.5u l=37u b=0
-xcl1a o1a vss cap_cmim w=8u l=8u                       $ 100 fF: stage 1's band, about 6 ns, for noise
+xcl1a o1a vss cap_cmim w=8u l=8u                       $ 100 fF: stage 1's band, for noise
 xcl1b o1b vss cap_cmim w=8u l=8u
 
 * ---- stage 2: inputs c2a, c2b through c2, held at vc while a2 is high
 xc2a  o1a c2a cap_cmim w=11.5u l=11.5u                 $ 200 fF
 xc2b  o1b c2b cap_cmim w=11.5u l=11.5u
-xs2a  c2a a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ small: their charges' mismatch over c2 stays under 10 uV at in
+xs2a  c2a a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ small against c2: their charges' mismatch is what stays
 xs2b  c2b a2 vc vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xmt2a s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1        $ tail 2 iref
 xmt2b s2 pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1       $ l = 0.5u for ro; small gate against c2, c3 (their ratio is the stage's loss)
+xm2a  o2a c2a s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1       $ l = 0.5u for ro; a small gate against c2: their ratio is the stage's loss
 xm2b  o2b c2b s2 s2 sg13_lv_pmos w=4u l=0.5u ng=1
 xml2a o2a c2m vss vss sg13_lv_nmos w=1u l=2u ng=1
 xml2b o2b c2m vss vss sg13_lv_nmos w=1u l=2u ng=1
-xr2a  o2a c2m vss rppd w=0.5u l=285u b=0               $ about 150 kOhm a side: gain about 7
+xr2a  o2a c2m vss rppd w=0.5u l=285u b=0               $ about 150 kOhm a side
 xr2b  o2b c2m vss rppd w=0.5u l=285u b=0
 
 * ---- stage 3: inputs c3a, c3b through c3, held at vc while a3 is high

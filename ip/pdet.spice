@@ -1,8 +1,8 @@
 * pdet: tone power detector at d2 for the start-up search; out rises with power
 .subckt pdet in out vdd vss det_en
 
-* ---- enable: two inverters; off, the device that blocks vdd is the least leaky kind at ff_hot (nmos at l =
-* 0.13u: 1.9 nA/um, at 1u: 12 nA/um; pmos at 0.13u: 4.3 nA/um, at 0.5u: 0.33 nA/um)
+* ---- enable: two inverters; off, the device that blocks vdd is the least leaky kind at ff_hot (one device at
+* 1.32 V, operating point: nmos at l = 0.13u 1.9 nA/um, at 1u 12 nA/um; pmos at 0.13u 4.3 nA/um, at 0.5u 0.33)
 xmi1p enb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi1n enb det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off at det_en = 0
 xmi2p en  enb    vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1    $ off at det_en = 0
@@ -39,7 +39,7 @@ xmrep dr gr s s sg13_lv_pmos w=10u l=0.2u ng=2         $ replica: same device, n
 xcs   s vdd cap_cmim w=10u l=10u                       $ source held at 4.4 GHz
 xml1d dd cm1 vss vss sg13_lv_nmos w=1u l=1u ng=1       $ loads, gates at the drains' mean
 xml1r dr cm1 vss vss sg13_lv_nmos w=1u l=1u ng=1
-xr1d  dd cm1 vss rppd w=0.5u l=180u b=0                $ r1 about 73 kOhm a side
+xr1d  dd cm1 vss rppd w=0.5u l=180u b=0                $ r1 about 94 kOhm a side
 xr1r  dr cm1 vss rppd w=0.5u l=180u b=0
 
 * ---- second stage: the same form
