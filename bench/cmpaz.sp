@@ -2,8 +2,8 @@ Provant cmpaz alone: wrong decisions for +-0.15 mV steps at once and after a 1.6
 * in is the detector's output as a Thevenin source: the rest level vlev (pdet's out, bench pdet on the schematic:
 * 0.28 to 0.51 V from -46 to -44 dBm over the corners and ranges), 41 kOhm (its output resistance at tt,
 * schematic) and 30 fF. Four tests on a 10 ns clock (az 2 clocks, cmp_clk 1 clock; pins through 1 kOhm, 1 ns
-* edges): a step of +dv, then -dv, 5 ns after az falls, compared 60 ns after az falls (a cmid wait) and then 1.6 us after it (the longest gap); in returns to
-* vlev 5 ns after each compare. dv = 0.05 dB at 3 mV/dB.
+* edges): a step of +dv, then -dv, 5 ns after az falls, compared 60 ns after az falls (a cmid wait) and then
+* 1.6 us after it (the longest gap); in returns to vlev 5 ns after each compare. dv = 0.05 dB at 3 mV/dB.
 * Noise: the comparator's own noise referred to in, from .noise on a second copy held in az (xq, its held
 * reference tied to its input through 10 MOhm), as white noise at in: a pwl of gaussian values (sgauss, seeded
 * by the run's seed) every ts = 0.5 ns, sigma = e_n / sqrt(2 ts), e_n the input-referred density at 10 MHz, from
