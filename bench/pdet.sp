@@ -1,7 +1,8 @@
 Provant pdet alone: slope, settling, input capacitance and currents, both ranges, the corner's d2
 * Each range's pdet is fed from d2's Thevenin source at this corner (bench/pdet_port.spice): its DC level, the
 * open-circuit swing of the tone and d2's impedance at 4.4 GHz as a series R and L. det_en is high from the start
-* (1 kOhm); out at 30 fF, the held comparator's input. The tone is -46 dBm to 60 ns, -44 dBm to 130 ns, -46 dBm to 200 ns (1 ns amplitude ramps).
+* (1 kOhm); out at 30 fF, the held comparator's input. The tone is -46 dBm to 60 ns, -44 dBm to 130 ns, -46 dBm
+* to 200 ns (1 ns amplitude ramps).
 * tools/post_pdet.tcl reads out of both (pdet.txt): slope = half the change between the two levels (each the mean
 * over 88 whole periods before a step), settle_ns = the latest time, rise or fall, either range, after which out
 * stays within 1 % of that change of its final level. Cin from AC at 4.4 GHz on two more copies, det_en high and

@@ -131,7 +131,7 @@ xmlia ya la tl vdl sg13_lv_pmos w=4u l=0.5u ng=1      $ 2 um2 for its offset; th
 xmlib yb lb tl vdl sg13_lv_pmos w=4u l=0.5u ng=1
 xmlka xa vss ya vdl sg13_lv_pmos w=4u l=0.13u ng=1     $ cascodes, gates at vss
 xmlkb xb vss yb vdl sg13_lv_pmos w=4u l=0.13u ng=1
-xmlca qa qb xa vdl sg13_lv_pmos w=4u l=0.5u ng=1      $ cross pairs at 0.5u: the latch's own offset (not stored) under 5 mV
+xmlca qa qb xa vdl sg13_lv_pmos w=4u l=0.5u ng=1      $ cross pairs at 0.5u, for the latch's own offset (not stored)
 xmlcb qb qa xb vdl sg13_lv_pmos w=4u l=0.5u ng=1
 xmlna qa qb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmlnb qb qa vss vss sg13_lv_nmos w=2u l=0.5u ng=1
