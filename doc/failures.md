@@ -436,3 +436,39 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   the held bit and the bridge of that bit undoes it (bench/loop_top.sv, bench/loop_circuit.spice).
 - Run: signoff sim signoff/lna.toml loop --corner tt at 66d52fc's deck (no az); toy decks in Icarus and
   ngspice.
+
+## pdet: the detector pair's source and bulk swapped
+
+- What failed: pdet's first cut gave 1.92 mV/dB (full) and 0.59 mV/dB (listen) at tt against 3.
+- Cause: the detector pmos and its replica had source and bulk on each other's nodes.
+- Fix: the pair's source on the tail, bulk with it; then three gain stages on a weak-inversion constant-gm
+  bias so each stage's gm r is flat over corners: slope 5.41 (ss_hot, listen) to 40.8 mV/dB.
+- Run: signoff sim signoff/lna.toml pdet at d49af23, then at 5e4c3f8 and d4bf05b (schematic of pdet fed from
+  the extraction's d2 source).
+
+## cmpaz: wrong decisions on 0.05 dB at the weakest slope (three attempts and a fourth)
+
+- What failed: the row cmpaz_wrong (no wrong decision on +-0.15 mV, at once and after a 1.6 us hold, with the
+  comparator's own noise; schematic of cmpaz).
+- Attempt 1 (da4758c): held reference of in on a 200 fF capacitor, three preamplifier stages storing their
+  offsets on the next stage's couplings, a strongarm latch: no wrong decision without noise at the five
+  corners, 1-2 of 4 wrong with its own noise (e_n 13-17 nV/rtHz).
+- Attempt 2 (0bd7e0b): stage 3's offset stored on the latch's inputs, smaller stage switches on larger
+  couplings, the reference on 300 fF (m1b's thin-oxide gate leaked 26 pA at ff_hot as 20u x 0.2u and drooped
+  it): without noise over 8 mismatch samples, ff_hot 5 of 8 wrong (the latch's offset over a preamplifier gain
+  of about 40).
+- Attempt 3 (70c2ed6): wider stage inputs on 200 fF couplings, pmos cascodes before the latch's inputs (its
+  kick on the floating inputs flipped decisions at ff_hot): without noise at ff_hot 5 of 8 samples right;
+  with noise (signoff sim cmpaz, 16 samples, five corners) 9-14 of 64 decisions wrong at each corner.
+- Attempt 4 (this merge): in through a 150 fF capacitor into stage 1, both gates held at the bias while
+  tracking, since the detector's level at -35 dBm (0.84 V, tt) left the nmos reference switch of attempts 1-3
+  open (the held reference sat at 0.51-0.65 V); the loop then decides right on the extraction (bench loop at
+  tt: a win then a loss, cmid 2 kept). With noise at tt: 2 of 4 wrong nominal, 9 of 16 samples with a wrong
+  decision (signoff sim cmpaz --corner tt).
+- Cause: the comparator's input noise (16-20 nV/rtHz) over its first stage's band (about 26 MHz) is about
+  0.1 mV rms against a 0.15 mV step, and the latch's offset is left at some tens of uV after the stored
+  stages. Behind it, the detector's own output noise (18-26 mV rms from 100 kHz to 10 GHz, pdet bench) is
+  larger still against its 5.4-40.8 mV/dB: the decision on 0.05 dB is noise-limited at the detector, so the
+  fix is in the search's plan (a stronger calibration tone, several compares a candidate, a narrower detector
+  band with a longer cmid wait), not in the comparator alone.
+- Status: cmpaz_wrong and cmpaz_wrong_mismatch stay in signoff/pending with their best figures.
