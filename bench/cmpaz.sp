@@ -4,8 +4,8 @@ Provant cmpaz alone: wrong decisions for +-0.15 mV steps at once and after a 1.6
 * schematic) and 30 fF. Four tests on a 10 ns clock (az 2 clocks, cmp_clk 1 clock; pins through 1 kOhm, 1 ns
 * edges): a step of +dv, then -dv, 5 ns after az falls, compared 60 ns after az falls (a cmid wait) and then
 * 1.6 us after it (the longest gap); in returns to vlev 5 ns after each compare. dv = 0.05 dB at 3 mV/dB.
-* Noise: the comparator's own noise referred to in, from .noise on a second copy held in az (xq, its held
-* reference tied to its input through 10 MOhm), as white noise at in: a pwl of gaussian values (sgauss, seeded
+* Noise: the comparator's own noise referred to in, from .noise on a second copy held in az (xq, stage 1's
+* gates tied to their bias through 10 MOhm), as white noise at in: a pwl of gaussian values (sgauss, seeded
 * by the run's seed) every ts = 0.5 ns, sigma = e_n / sqrt(2 ts), e_n the input-referred density at 10 MHz, from
 * 40 ns before each end of az and each compare to 10 ns after it (zero elsewhere, where no decision is made).
 * The detector's own noise at out (bench pdet's noise_mv) is not in this bench.
@@ -49,7 +49,9 @@ vino ino 0 {vlev}
 vddq vddq 0 {vdd}
 vinq inq 0 dc {vlev} ac 1
 xq inq outq vddq 0 vddq vddq 0 cmpaz
-rvr inq xq.vr 10meg
+* in az both of stage 1's gates float: 10 MOhm to the bias gives them their level (corner 0.1 MHz against cin)
+rvra xq.g1a xq.vc 10meg
+rvrb xq.g1b xq.vc 10meg
 
 .control
 noise v(xq.o1a, xq.o1b) vinq dec 10 1e6 1e8

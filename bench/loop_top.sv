@@ -13,6 +13,7 @@ module loop_top (
   output logic kf0, kf1, kf2, kl0, kl1, kl2);
 
   logic ready = 1'b0;
+  logic cal_clk, init_clk = 1'b0;
   logic [2:0] cin, cmid, hcin, hcmid;
   assign hcin = {hci2, hci1, hci0};
   assign hcmid = {hcm2, hcm1, hcm0};
@@ -21,7 +22,7 @@ module loop_top (
     .clk(clk), .rst_n(rst_n), .en(1'b1), .cal(ready), .auto(1'b1), .quick(1'b1), .listen(1'b0),
     .cin_pin(hcin), .cmid_pin(hcmid), .cmp_out(cmp_out),
     .listen_lna(listen), .cin_lna(cin), .cmid_lna(cmid),
-    .det_en(det_en), .az(az), .cmp_clk(cmp_clk), .done(done));
+    .det_en(det_en), .az(az), .cmp_clk(cal_clk), .done(done));
 
   // after the reset pulse (0.03-0.06 ns): the held pair in both ranges' registers and on the pins, and the
   // start (en, cal, auto, quick high) already through the input synchronisers
@@ -42,6 +43,14 @@ module loop_top (
   // tone is back for the detector 120 ns before the wait ends, and is on at every az and compare; it rises
   // once the held pair is in (at 0.1 ns): d_cosim passes an output on only when it changes
   assign tone_on = ready && !(dut.wait_cnt > 15);
+
+  // one cmp_clk pulse at 0.2-2.2 ns clears cmpaz's hold latch, which the operating point leaves either way
+  // with det_en already high (in the product det_en low clears it before the search)
+  initial begin
+    #0.2 init_clk = 1'b1;
+    #2 init_clk = 1'b0;
+  end
+  assign cmp_clk = cal_clk | init_clk;
 
   assign {xci2, xci1, xci0} = ready ? cin ^ hcin : 3'b000;
   assign {xcm2, xcm1, xcm0} = ready ? cmid ^ hcmid : 3'b000;

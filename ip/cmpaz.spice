@@ -33,6 +33,17 @@ xmxo  x  enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmpv  vc pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmnv  vc vc vss vss sg13_lv_nmos w=4u l=1u ng=1
 xcvc  vc vss cap_cmim w=10u l=10u                      $ 150 fF: the switches' charge barely moves it
+* off (det_en = 0) the logic's supply is cut, so every node that its switches hold is clamped to vss: a
+* node left on leakage alone gives no operating point without gmin stepping (ss_cold, whole LNA); pairs match
+xkvc  vc  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkg1a g1a enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkg1b g1b enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkc2a c2a enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkc2b c2b enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkc3a c3a enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkc3b c3b enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkla  la  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xklb  lb  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ---- header: the logic and the latch run from vdl, cut off at det_en = 0 (their off devices would leak
 * some 20 nA at ff_hot); cdl carries the latch's charge
