@@ -472,3 +472,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   fix is in the search's plan (a stronger calibration tone, several compares a candidate, a narrower detector
   band with a longer cmid wait), not in the comparator alone.
 - Status: cmpaz_wrong and cmpaz_wrong_mismatch stay in signoff/pending with their best figures.
+
+## Operating point: the search's comparator off stalled the trim search at ss_cold
+
+- What failed: make trim at 52d38bd ran past signoff's 30 minutes at ss_cold (the four other corners took
+  about 12 minutes each, against some 3 before the search's cells).
+- Cause: off (det_en = 0), cmpaz's logic supply is cut, so its switches' gates, the nodes they hold and its
+  input were left on leakage alone; every operating point of the whole LNA fell to gmin stepping, and at
+  ss_cold to source stepping and a transient operating point. With those nodes clamped (cmpaz, off) the
+  whole LNA still took more than ngspice's default 100 Newton steps at ss_cold.
+- Fix: off, vdl, trk, a2, a3, the held nodes, vc and in are clamped to vss by small nmos (8.5 nA off at
+  ff_hot, within 10 nA); [spice] itl1=1000 in both configurations. One operating point of the trim deck at
+  ss_cold: 1.3 s, no stepping (about 10 s before).
+- Run: the trim deck of signoff sim signoff/lna.toml trim --corner ss_cold, its operating point alone at /tmp.
