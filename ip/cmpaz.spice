@@ -49,13 +49,18 @@ xklb  lb  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * some 20 nA at ff_hot); cdl carries the latch's charge
 xmhd  vdl enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xcdl  vdl vss cap_cmim w=20u l=20u                     $ 600 fF
-* off, vdl, the switches' gates (trk, a2, a3) and in clamped to vss as well: with them the operating point needs
-* no gmin stepping
+* off, vdl, the switches' gates (trk, a2, a3) and in clamped to vss as well, and the bias's own nodes below:
+* with them the operating point needs no gmin stepping
 xkdl  vdl enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xktr  trk enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xka2  a2  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xka3  a3  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xkin  in  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ and in, which only cin meets: pdet's out is off too
+* and the loads' common modes, which only the bias defines (not the reference's resistor: nr at vss would leak
+* 0.2 uA through mn2 at ff_hot)
+xkc2m c2m enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkc3m c3m enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xks1  s1  enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ and stage 1's tail (its pair's gates are at vss too)
 
 * ---- timing: hold (set by az, cleared by cmp_clk or det_en low), trk = tracking; the stage inputs are held at vc
 * while az or trk is high (a2), stage 3's 2 ns longer (a3): azb = nor(az, trk)

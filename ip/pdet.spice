@@ -63,6 +63,11 @@ xmn3d n3  n3 vss vss sg13_lv_nmos w=8u l=1u ng=2       $ mirror, weak inversion:
 xmn3r out n3 vss vss sg13_lv_nmos w=8u l=1u ng=2
 xr3   out n3 vss rppd w=0.5u l=180u b=0
 
+* ---- off: the loads' common modes, which only the bias defines, clamped to vss (an operating point needs no
+* gmin stepping); the reference's resistor stays free, since nr at vss would leak 0.2 uA through mn2 at ff_hot
+xkc1  cm1 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkc2  cm2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * ---- wire loads (estimated, not drawn)
 xwin  in  vss cparasitic c=5f                          $ d2 to Cdet, about 40 um
 xwg   g   vss cparasitic c=2f

@@ -481,7 +481,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   input were left on leakage alone; every operating point of the whole LNA fell to gmin stepping, and at
   ss_cold to source stepping and a transient operating point. With those nodes clamped (cmpaz, off) the
   whole LNA still took more than ngspice's default 100 Newton steps at ss_cold.
-- Fix: off, vdl, trk, a2, a3, the held nodes, vc and in are clamped to vss by small nmos (8.5 nA off at
-  ff_hot, within 10 nA); [spice] itl1=1000 in both configurations. One operating point of the trim deck at
-  ss_cold: 1.3 s, no stepping (about 10 s before).
-- Run: the trim deck of signoff sim signoff/lna.toml trim --corner ss_cold, its operating point alone at /tmp.
+- Fix: off, vdl, trk, a2, a3, the held nodes, vc and in are clamped to vss by small nmos; [spice] itl1=1000
+  in both configurations. One operating point of the trim deck at ss_cold: 1.3 s, no stepping (about 10 s
+  before). At tt and ff_cold every operating point still took dynamic gmin stepping (the CI run at 94d9457:
+  330 notes in tt's trim deck, about 4 s an operating point): the loads' common modes (pdet cm1, cm2;
+  cmpaz c2m, c3m) and cmpaz's stage 1 tail are clamped too. Clamping the references' resistor node (nf)
+  was tried and dropped: nr at vss leaks about 0.2 uA through mn2 at ff_hot (216-239 nA off against 10).
+  Off at ff_hot: pdet 6.8 nA, cmpaz 8.6 nA; the trim deck's operating point at all five corners with no
+  stepping; pdet and cmpaz at tt on as before (slope 29.05 and 9.10 mV/dB, 42.8 and 60.1 uA).
+- Run: the trim decks of signoff sim signoff/lna.toml trim (CI run at 94d9457), their operating points alone
+  at /tmp; signoff sim pdet and cmpaz at tt.
