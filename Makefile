@@ -59,7 +59,7 @@ trim-save:
 quick: layout
 	rm -rf build/quick
 	signoff sim signoff/lna.toml quick --corner tt --out build/quick
-	tclsh tools/quick_record.tcl build/quick/spec/quick/tt/run.log doc/quick_mode.md
+	tclsh tools/quick_record.tcl build/quick/spec/quick/tt/run.log doc/quick_mode.md $$(git rev-parse --short HEAD)
 
 pending:
 	@echo "== signoff/pending: every figure not yet met and every part not built yet"

@@ -19,6 +19,10 @@ tcltest::test quick-page {the page's tables} -body {
     list [regexp {\| full \| 2 \| 2 \|} $p] [regexp {\| 2 \| full \| 0 \| \+1\.250 \| win \| 0\.211 \|} $p] [regexp {\| 3 \| listen \| 7 \| -0\.500 \| loss} $p]
 } -result {1 1 1}
 
+tcltest::test quick-commit {the commit named on the page} -body {
+    regexp {from `make quick` at abc1234 \(bench} [quick::page [quick::read [caselog]] abc1234]
+} -result 1
+
 tcltest::test quick-missing-figure {a missing figure fails} -body {
     quick::read [string map {"quick_done_us = 3.430950e+00" ""} [caselog]]
 } -returnCodes error -result {no figure quick_done_us in the log}
