@@ -20,7 +20,7 @@ shell iverilog -g2012 -o loop_top $ROOT/rtl/lna_cal.sv $ROOT/bench/loop_top.sv
 save v(vdd) v(cmx) v(xdut.vdet) v(cmp_out) v(az) v(cmp_clk) v(kf0) v(kf1) v(kf2)
 tran 10p 200n
 let vh = v(vdd)[0]/2
-let cmexp = v(cmx)[0]
+let cmexp = floor(v(cmx)[0] + 0.5)
 set vh = "$&vh"
 meas tran t_az1 when v(az)=$vh fall=1
 meas tran t_clk1 when v(cmp_clk)=$vh rise=1

@@ -25,7 +25,7 @@ vhci2 hci2 0 {lvl(bit2(cin))}
 vhcm0 hcm0 0 {lvl(bit0(hcm))}
 vhcm1 hcm1 0 {lvl(bit1(hcm))}
 vhcm2 hcm2 0 {lvl(bit2(hcm))}
-* the trim table's cmid, read back in the control block
+* the trim table's cmid, read back in the control block (rounded there: the source reads 2.000000000002)
 vcmx  cmx 0 {cm}
 rcmx  cmx 0 1meg
 ain   [clk rst cmp_out hci0 hci1 hci2 hcm0 hcm1 hcm2] [dclk drst dcmp dhci0 dhci1 dhci2 dhcm0 dhcm1 dhcm2] tod

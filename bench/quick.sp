@@ -25,9 +25,9 @@ save v(vdd) v(cmx) v(cml) v(hld) v(xdut.vdet) v(cmp_out) v(az) v(cmp_clk) v(done
 tran 10p 3.9u
 let vh = v(vdd)[0]/2
 set vh = "$&vh"
-let quick_held_cmid = v(hld)[0]
-let quick_trim_full = v(cmx)[0]
-let quick_trim_listen = v(cml)[0]
+let quick_held_cmid = floor(v(hld)[0] + 0.5)
+let quick_trim_full = floor(v(cmx)[0] + 0.5)
+let quick_trim_listen = floor(v(cml)[0] + 0.5)
 meas tran t_done when v(done)=$vh rise=1
 let td = t_done + 1n
 meas tran f0 find v(kf0) at=$&td

@@ -491,3 +491,12 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   stepping; pdet and cmpaz at tt on as before (slope 29.05 and 9.10 mV/dB, 42.8 and 60.1 uA).
 - Run: the trim decks of signoff sim signoff/lna.toml trim (CI run at 94d9457), their operating points alone
   at /tmp; signoff sim pdet and cmpaz at tt.
+
+## Loop bench: the kept code compared with a source's reading
+
+- What failed: row loop_kept read 2.000178e-12 (at most 0) in the CI run at 5552e39, with the kept cmid 2
+  right.
+- Cause: the trim table's cmid came back into the control block as a source's node voltage, 2.000000000002.
+- Fix: rounded to the nearest code in bench/loop.sp (and bench/quick.sp's three codes).
+- Run: .ci/run at 5552e39 under taskset -c 0,1 (spec check: 58 of 61 items, loop_kept and the two pending
+  cmpaz rows failed).
