@@ -315,32 +315,42 @@ On a fresh machine, from the repository's root:
 `make sim BENCH=nf CORNER=ss_hot` runs one bench at one corner while designing. `make sweep` (after
 `make test` or `make trim`) runs the model over every code pair at every corner into build/sweep/;
 `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run (build/signoff/lna), the
-drawn core's report, trim/table.csv and build/sweep/, and the Touchstone files into build/datasheet/s2p/. `make trim` and `make sweep` run as many
-signoff jobs as the process has cores (JOBS, from nproc). `.ci/run` calls `make test`. On a clean clone with an empty HOME, under `taskset -c 0,1` (two cores), it
-took **2852 s (47.5 min)** at commit 7c5f149 and **2457 s (41.0 min)** at commit 6dc3066 (the same design and
-benches; documents only between), both green with SIGNOFF PASS for both configurations. The issue's 45 minutes
-with every bench were missed by 152 s in the first run and met in the second; the two differ by the machine's
-speed (signoff's spec check on the extraction took 1947 s and 1650 s). The 30 minutes that the specification's CI
-aims at (review L6) are missed in both, and ci_time stays in signoff/pending. In the first run the two faults of
-signoff/lna.toml took 212 s (208 s in the second); the Tcl tests, the layout, the trim search and
-signoff/lna_core.toml (about 80 s) shared the rest. Each bench's time in the run at 7c5f149, in seconds of one core summed over its runs (from the run
-folders' command and log times; two run at once):
+drawn core's report, trim/table.csv and build/sweep/, and the Touchstone files into build/datasheet/s2p/.
+`make quick` runs the start-up search's full quick mode on transistors (bench quick, tt) and writes
+doc/quick_mode.md. `make trim` and `make sweep` run as many signoff jobs as the process has cores (JOBS,
+from nproc). `.ci/run` calls `make test`.
+
+CI time. On a clean clone with an empty HOME under `taskset -c 0,1` (two cores), `.ci/run` took 2852 s at
+7c5f149 and 2457 s at 6dc3066, before the start-up search. With the search's benches (at 5552e39) signoff's
+spec check of signoff/lna.toml alone took **2793 s (46.5 min)** after about 8 minutes of tests, layout and
+trim search; that run was stopped there, so the whole is at least 55 minutes, over the issue's 45 and the
+specification's aim of 30 (ci_time stays in signoff/pending). Each bench's time in that run, in seconds of
+one core summed over its runs (from the run folders' command and log times; two run at once):
 
 | Bench | Runs | Seconds | Largest run |
 |---|---|---|---|
-| startup | 21 (5 corners, 16 samples) | 1310 | 87 |
-| kick | 5 | 605 | 127 |
-| function | 5 | 542 | 115 |
-| stab | 15 (5 corners, 2 supply ends each) | 275 | 22 |
-| iip3 | 1 | 254 | 254 |
-| sp_full | 21 | 218 | 14 |
-| model | 5 | 207 | 52 |
-| merged | 5 | 205 | 45 |
-| package | 5 | 104 | 23 |
-| power | 1 | 93 | 93 |
-| nf | 5 | 46 | 10 |
-| op | 5 | 16 | 4 |
-| sp_listen | 5 | 8 | 2 |
+| loop | 1 | 856 | 856 |
+| merged | 5 | 589 | 309 |
+| cmpaz | 21 (5 corners, 16 samples at tt) | 548 | 29 |
+| kick | 5 | 546 | 114 |
+| startup | 21 (5 corners, 16 samples) | 485 | 29 |
+| pdet_lna | 1 | 398 | 398 |
+| pdet | 5 | 358 | 73 |
+| function | 5 | 310 | 64 |
+| sp_full | 21 | 276 | 36 |
+| iip3 | 1 | 259 | 259 |
+| stab | 15 (5 corners, 2 supply ends each) | 239 | 19 |
+| model (with the search record) | 5 | 183 | 48 |
+| package | 5 | 134 | 51 |
+| settle | 5 | 130 | 42 |
+| power | 1 | 95 | 95 |
+| flow | 1 | 81 | 81 |
+| nf | 5 | 54 | 12 |
+| op | 5 | 19 | 5 |
+| sp_listen | 5 | 7 | 2 |
+| logic | 1 | 3 | 3 |
 
-kick and function were cut to under 3 minutes a corner (review D7: 8 and 6 minutes before; each deck says what
-was cut); the start-up bench, now the largest, is the next to cut.
+The start-up bench's reference now comes from an operating point (1310 s before), and function's DFT takes
+4.005-4.015 us (542 s before); each deck says what was cut. The loop costs about 4 s of one core a simulated
+ns (d_cosim's clock events and the tone's picosecond steps), against the 2.5 s that its plan took.
+
