@@ -115,8 +115,8 @@ fail LVS.
 
 ## Results
 
-Every figure below is from the **extracted layout**: the benches simulate signoff's extraction of
-build/gds/lna_core.gds (capacitance, every finger of M1 and M2 its own device), drawn by `make layout`,
+Every figure below is from the **extracted layout** of the core: the benches simulate signoff's extraction of
+build/gds/lna_core.gds (the start-up search's pdet and cmpaz as schematics) (capacitance, every finger of M1 and M2 its own device), drawn by `make layout`,
 with the four inductors lumped outside and vss_in's two bondwires in every bench, over the corners tt,
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with 16
 fixed-seed mismatch samples at tt where a row asks for them, and each corner's own trim codes
@@ -124,51 +124,81 @@ fixed-seed mismatch samples at tt where a row asks for them, and each corner's o
 pair 3,3 beside them). The rows that say "merged view" are the bench merged's: the same extraction with each
 MOS's fingers merged into one device, after its own trim (below); the rows that say "in the package" are
 the bench package's. The table is signoff's own spec table (build/signoff/lna/spec/table.md), copied from
-`.ci/run` on a clean clone at commit 7c5f149 with an empty HOME under `taskset -c 0,1` (two cores), whose
-verdicts were SIGNOFF PASS for signoff/lna.toml (33 of 33 spec items; the planted faults no_startup and
-bank_gs_small_units caught) and for signoff/lna_core.toml. The stretch row iip3_tt, which gates nothing, is
-missed and stands in `signoff/pending`. The crossings of the corners (doc/crossings.md, run G at fdae18b: the
-same layout scripts and netlists as 7c5f149 but for comments; the start-up row left out there, see
-doc/crossings.md) met all their rows. The datasheet, [doc/datasheet.md](doc/datasheet.md), is made by
-`make datasheet` from the same run.
+`.ci/run` on a clean clone at commit 23e4736 with an empty HOME, run on seven cores (taskset -c 0-5,7; 2094 s):
+signoff/lna.toml ended in SIGNOFF OPEN, its spec check 59 of 61 items with the two comparator rows
+cmpaz_wrong and cmpaz_wrong_mismatch missed and pending (four recorded attempts, doc/failures.md), its four
+planted faults (no_startup, bank_gs_small_units, cmp_sense_inverted, cdet_open) caught; signoff/lna_core.toml
+ended in SIGNOFF PASS. signoff marks every row "on the schematic" because the start-up search's pdet and cmpaz
+are still schematic cells; lna_core, the whole LNA's core, is simulated as signoff's extraction of its layout in
+every row. The stretch row iip3_tt, which gates nothing, is missed and stands in `signoff/pending`. The crossings
+of the corners (doc/crossings.md, run G at fdae18b) met all their rows before the search. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is made by `make datasheet` from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole-circuit transient gain at 4.4 GHz, full range, typical | at least 10 | 21.519 | dB | tt | 21.519 | 21.519 | met on the extraction |
-| whole-circuit transient gain at 4.4 GHz, full range, every corner | at least 10 | 18.43 | dB | ss_hot | 18.43 | 23.078 | met on the extraction |
-| supply power, full range | at most 12 | 8.6755 | mW | tt | 8.6755 | 8.6755 | met on the extraction |
-| S21 at 4.4 GHz, full range, after trim | at least 10 | 18.812 | dB | ss_hot | 18.812 | 23.328 | met on the extraction |
-| noise figure at 4.4 GHz from .noise, 290 K source, full range, after trim | at most 5 | 2.8995 | dB | ss_hot | 1.7124 | 2.8995 | met on the extraction |
-| S11 at 4.4 GHz, full range, after trim | at most -8 | -13.403 | dB | ss_cold | -19.366 | -13.403 | met on the extraction |
-| S21 at 4.4 GHz, low-power listen range, after trim | at least 6 | 14.043 | dB | ss_cold | 14.043 | 18.719 | met on the extraction |
-| least Rollett K from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at least 1 | 2.3445 |  | ff_cold | 2.3445 | 3.7028 | met on the extraction |
-| largest \|Delta\| from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at most 1 | 0.99731 |  | ff_hot | 0.99604 | 0.99731 | met on the extraction |
-| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.75883 | % | ss_cold | 0.024058 | 0.75883 | met on the extraction |
-| noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.014578 | dB | ff_hot | 0.011367 | 0.014578 | met on the extraction |
-| S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 21.667 | dB | tt sample 5 | 21.667 | 21.943 | met on the extraction |
-| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.1717 | % | tt sample 14 | 0.1564 | 0.1717 | met on the extraction |
-| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 | 0.0061115 | dB | ff_cold | 0.0038383 | 0.0061115 | met on the extraction |
-| input third-order intercept, full range, typical | at least -10 | -11.792 | dBm | tt | -11.792 | -11.792 | missed on the extraction (stretch) |
-| noise figure at 4.4 GHz, full range, typical | at most 3.5 | 2.1331 | dB | tt | 2.1331 | 2.1331 | met on the extraction (stretch) |
-| window steps where rfout's envelope rose above the floor after a kick (internal stability) | at most 0 | 0 |  | tt | 0 | 0 | met on the extraction |
-| rfout's envelope in the last window over the first, after ordinary ringing (internal stability) | at most 1 | 1 |  | tt | 1 | 1 | met on the extraction |
-| least Rollett K from 0.1 to 20 GHz at both supply ends, both ranges, chosen and four extreme code pairs | at least 1 | 2.3445 |  | ff_cold vdd=1.32 | 2.3445 | 3.7028 | met on the extraction |
-| least M1 drain-source voltage, both ranges | at least 0.2 | 0.26343 | V | ss_hot | 0.26343 | 0.49589 | met on the extraction |
-| least M2 drain-source voltage, both ranges | at least 0.4 | 0.6769 | V | ff_hot | 0.6769 | 0.71645 | met on the extraction |
-| supply current with en = 0 | at most 1 | 0.5 | uA | ff_hot | 0.0026864 | 0.5 | met on the extraction |
-| best S21 over the cmid codes less the better of codes 0 and 7 (an interior gain peak) | at least 0.2 | 0.30617 | dB | ff_hot | 0.30617 | 0.45804 | met on the extraction |
-| bank_gs's tuning span of Ct about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 27.382 | % | ff_hot | 27.382 | 30.534 | met on the extraction |
-| bank_mid's tuning span of d1's capacitance about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 13.305 | % | ff_cold | 13.305 | 21.631 | met on the extraction |
-| S21 at 4.4 GHz, full range, after its own trim, merged view of the RF transistors | at least 10 | 17.559 | dB | ss_hot | 17.559 | 21.335 | met on the merged view of the extraction |
-| noise figure at 4.4 GHz from .noise, 290 K source, full range, after its own trim, merged view | at most 5 | 3.9559 | dB | ss_hot | 2.7081 | 3.9559 | met on the merged view of the extraction |
-| S11 at 4.4 GHz, full range, after its own trim, merged view | at most -8 | -12.987 | dB | ss_hot | -15.08 | -12.987 | met on the merged view of the extraction |
-| S21 at 4.4 GHz, low-power listen range, after its own trim, merged view | at least 6 | 12.677 | dB | ss_cold | 12.677 | 17.188 | met on the merged view of the extraction |
-| least Rollett K from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs, merged view | at least 1 | 1.548 |  | ss_cold | 1.548 | 1.6978 | met on the merged view of the extraction |
-| largest \|Delta\| from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs, merged view | at most 1 | 0.99729 |  | ff_hot | 0.99596 | 0.99729 | met on the merged view of the extraction |
-| S21 at 4.4 GHz, full range, in the package, after trim | at least 10 | 19.206 | dB | ss_hot | 19.206 | 24.083 | met on the extraction, in the package |
-| S11 at 4.4 GHz, full range, in the package, after trim | at most -8 | -11.016 | dB | ss_cold | -13.3 | -11.016 | met on the extraction, in the package |
-| least Rollett K from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs | at least 1 | 1.3073 |  | ss_cold | 1.3073 | 1.4246 | met on the extraction, in the package |
-| largest \|Delta\| from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs | at most 1 | 0.9973 |  | ff_hot | 0.99601 | 0.9973 | met on the extraction, in the package |
+| whole-circuit transient gain at 4.4 GHz, full range, typical | at least 10 | 21.508 | dB | tt | 21.508 | 21.508 | met on the schematic |
+| whole-circuit transient gain at 4.4 GHz, full range, every corner | at least 10 | 18.422 | dB | ss_hot | 18.422 | 23.061 | met on the schematic |
+| supply power, full range | at most 12 | 8.6755 | mW | tt | 8.6755 | 8.6755 | met on the schematic |
+| S21 at 4.4 GHz, full range, after trim | at least 10 | 18.808 | dB | ss_hot | 18.808 | 23.327 | met on the schematic |
+| noise figure at 4.4 GHz from .noise, 290 K source, full range, after trim | at most 5 | 2.8997 | dB | ss_hot | 1.7125 | 2.8997 | met on the schematic |
+| S11 at 4.4 GHz, full range, after trim | at most -8 | -13.475 | dB | ss_cold | -19.473 | -13.475 | met on the schematic |
+| S21 at 4.4 GHz, low-power listen range, after trim | at least 6 | 14.06 | dB | ss_cold | 14.06 | 18.731 | met on the schematic |
+| least Rollett K from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at least 1 | 2.3581 |  | ff_cold | 2.3581 | 3.7208 | met on the schematic |
+| largest \|Delta\| from 0.1 to 20 GHz, both ranges, chosen and four extreme code pairs | at most 1 | 0.99731 |  | ff_hot | 0.99604 | 0.99731 | met on the schematic |
+| bias current error 2 us after enable, after a 1 us supply ramp | at most 5 | 0.76101 | % | ss_cold | 0.02501 | 0.76101 | met on the schematic |
+| noise figure added by the bias generator and its distribution, full range | at most 0.1 | 0.014577 | dB | ff_hot | 0.011366 | 0.014577 | met on the schematic |
+| S21 at 4.4 GHz, full range, over mismatch samples | at least 10 | 21.662 | dB | tt sample 5 | 21.662 | 21.937 | met on the schematic |
+| bias current error 2 us after enable, over mismatch samples | at most 5 | 0.17192 | % | tt sample 14 | 0.15622 | 0.17192 | met on the schematic |
+| largest \|S21 model - S21 transistors\| at 4.4 GHz, both ranges, chosen codes | at most 0.5 | 0.0060772 | dB | ff_cold | 0.0038264 | 0.0060772 | met |
+| input third-order intercept, full range, typical | at least -10 | -11.716 | dBm | tt | -11.716 | -11.716 | missed on the schematic (stretch) |
+| noise figure at 4.4 GHz, full range, typical | at most 3.5 | 2.1332 | dB | tt | 2.1332 | 2.1332 | met on the schematic (stretch) |
+| window steps where rfout's envelope rose above the floor after a kick (internal stability) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| rfout's envelope in the last window over the first, after ordinary ringing (internal stability) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| least Rollett K from 0.1 to 20 GHz at both supply ends, both ranges, chosen and four extreme code pairs | at least 1 | 2.3581 |  | ff_cold vdd=1.32 | 2.3581 | 3.7208 | met on the schematic |
+| least M1 drain-source voltage, both ranges | at least 0.2 | 0.26343 | V | ss_hot | 0.26343 | 0.49589 | met on the schematic |
+| least M2 drain-source voltage, both ranges | at least 0.4 | 0.6769 | V | ff_hot | 0.6769 | 0.71645 | met on the schematic |
+| supply current with en = 0 | at most 1 | 0.51537 | uA | ff_hot | 0.0027183 | 0.51537 | met on the schematic |
+| best S21 over the cmid codes less the better of codes 0 and 7 (an interior gain peak) | at least 0.2 | 0.30151 | dB | ff_hot | 0.30151 | 0.44975 | met on the schematic |
+| bank_gs's tuning span of Ct about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 27.382 | % | ff_hot | 27.382 | 30.534 | met |
+| bank_mid's tuning span of d1's capacitance about its middle, codes 0 to 7, from the model's block simulations | at least 12 | 13.305 | % | ff_cold | 13.305 | 21.631 | met |
+| S21 at 4.4 GHz, full range, after its own trim, merged view of the RF transistors | at least 10 | 17.537 | dB | ss_hot | 17.537 | 21.312 | met |
+| noise figure at 4.4 GHz from .noise, 290 K source, full range, after its own trim, merged view | at most 5 | 3.956 | dB | ss_hot | 2.7082 | 3.956 | met |
+| S11 at 4.4 GHz, full range, after its own trim, merged view | at most -8 | -12.973 | dB | ss_hot | -15.057 | -12.973 | met |
+| S21 at 4.4 GHz, low-power listen range, after its own trim, merged view | at least 6 | 12.686 | dB | ss_cold | 12.686 | 17.185 | met |
+| least Rollett K from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs, merged view | at least 1 | 1.536 |  | ss_cold | 1.536 | 1.6736 | met |
+| largest \|Delta\| from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs, merged view | at most 1 | 0.99729 |  | ff_hot | 0.99596 | 0.99729 | met |
+| S21 at 4.4 GHz, full range, in the package, after trim | at least 10 | 19.211 | dB | ss_hot | 19.211 | 24.102 | met on the schematic |
+| S11 at 4.4 GHz, full range, in the package, after trim | at most -8 | -11.026 | dB | ss_cold | -13.298 | -11.026 | met on the schematic |
+| least Rollett K from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs | at least 1 | 1.3069 |  | ss_cold | 1.3069 | 1.4157 | met on the schematic |
+| largest \|Delta\| from 0.1 to 20 GHz in the package, both ranges, chosen and four extreme code pairs | at most 1 | 0.9973 |  | ff_hot | 0.99601 | 0.9973 | met on the schematic |
+| largest shortfall of the found pair's S21 from the best of the 64 pairs, both ranges, two tones, 20 seeds (model) | at most 0.2 | 0.0212 | dB | ff_hot | 0 | 0.0212 | met |
+| worst S11 at the pairs that the search finds, full range (model) | at most -8 | -13.478 | dB | ss_cold | -19.485 | -13.478 | met |
+| longest search from en and cal to done, both ranges, at the logic's counted waits (model) | at most 15 | 8.3 | us | tt | 8.3 | 8.3 | met |
+| largest settling time over lna_cal's counted wait for it: en, a cin step, a cmid step, a range change (extraction) | at most 1 | 0.86518 |  | ss_cold | 0.66703 | 0.86518 | met on the schematic |
+| S21 at 4.4 GHz with the detector on against off, chosen full-range pair (extraction) | at most 0.05 | 0.0086 | dB | tt | 0.0086 | 0.0086 | met on the schematic |
+| the detector's drop from the chosen pair to the nearer of its cmid neighbours at -35 dBm, against the comparator's 0.15 mV (extraction) | at least 0.15 | 0.3306 | mV | tt | 0.3306 | 0.3306 | met on the schematic |
+| cmid kept by lna_cal after one winning and one losing candidate, less the trim table's (extraction) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the better candidate wins its compare (1) in the loop (extraction) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| failed checks of lna_cal's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| clocks with an unknown (X or Z) output of lna_cal once reset has been low | at most 0 | 0 |  | tt | 0 | 0 | met |
+| lna_cal's detailed route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| lna_cal's worst setup slack at 100 MHz, slow Liberty (1.08 V, 125 C), RC +11 %, 5 % derates | at least 0 | 0.9005 | ns | tt | 0.9005 | 0.9005 | met |
+| lna_cal's worst hold slack, slow Liberty (1.08 V, 125 C), RC +11 %, 5 % derates | at least 0 | 0.2646 | ns | tt | 0.2646 | 0.2646 | met |
+| lna_cal's worst setup slack at 100 MHz, fast Liberty (1.32 V, -40 C), RC -11 %, 5 % derates | at least 0 | 1.1962 | ns | tt | 1.1962 | 1.1962 | met |
+| lna_cal's worst hold slack, fast Liberty (1.32 V, -40 C), RC -11 %, 5 % derates | at least 0 | 0.052 | ns | tt | 0.052 | 0.052 | met |
+| lna_cal's pins over Liberty's or the SDC's slew, capacitance or fanout (8) limit, slow Liberty, RC +11 % | at most 0 | 0 |  | tt | 0 | 0 | met |
+| lna_cal's pins over Liberty's or the SDC's slew, capacitance or fanout (8) limit, fast Liberty, RC -11 % | at most 0 | 0 |  | tt | 0 | 0 | met |
+| lna_cal's standard cells in its routed layout, fillers left out | at most 500 | 467 |  | tt | 467 | 467 | met |
+| detector output slope at -45 dBm, full range, fed from d2's source | at least 3 | 12.365 | mV/dB | ss_hot | 12.365 | 40.769 | met on the schematic |
+| detector output slope at -45 dBm, listen range, fed from d2's source | at least 3 | 5.4147 | mV/dB | ss_hot | 5.4147 | 12.855 | met on the schematic |
+| detector output within 1 % of a 2 dB step's change, both ranges, both signs | at most 30 | 25.573 | ns | ss_cold | 19.892 | 25.573 | met on the schematic |
+| detector supply current, det_en = 1 | at most 100 | 63.336 | uA | ff_hot | 27.288 | 63.336 | met on the schematic |
+| detector supply current, det_en = 0 | at most 10 | 6.7768 | nA | ff_hot | 0.011974 | 6.7768 | met on the schematic |
+| detector input capacitance at 4.4 GHz, det_en on less off | at most 17 | 1.1747 | fF | ff_hot | 1.0793 | 1.1747 | met on the schematic |
+| wrong comparator decisions for +-0.15 mV steps, at once and after a 1.6 us hold, with its own noise, nominal devices | at most 0 | 2 |  | tt | 1 | 2 | missed on the schematic |
+| wrong comparator decisions for +-0.15 mV steps, at once and after a 1.6 us hold, with its own noise, 16 mismatch samples | at most 0 | 2 |  | tt sample 13 | 0 | 2 | missed on the schematic |
+| comparator supply current, det_en = 1 | at most 100 | 88.403 | uA | ff_hot | 39.336 | 88.403 | met on the schematic |
+| comparator supply current, det_en = 0 | at most 10 | 8.8921 | nA | ff_hot | 0.84063 | 8.8921 | met on the schematic |
 
 signoff/lna_core.toml in the same run (the drawn core alone): zero DRC errors, an LVS match, core_s21 met
 (at least 18.812 dB, ss_hot); area **78400 um2** against the 120000 um2 goal; its layout fault bank_unit_open
