@@ -4,7 +4,8 @@ Provant LNA: the start-up search's loop at 4.4 GHz, lna_cal (Icarus under d_cosi
 * settled bias and the detector on (bench/loop_top.sv cuts the waits for en and the detector to one clock).
 * Clock 100 MHz, first rising edge at 1 ns. The figures are read at the edges that lna_cal drives: the
 * detector's level just before each az falls and just before each cmp_clk rises, the comparator's output
-* just before each cmp_clk falls, and lna_cal's full-range cmid register at the end (the kept code).
+* just before each cmp_clk falls, and lna_cal's full-range cmid register at the end (the kept code). cmp_clk's
+* edges are read from 5 ns on, past the pulse at 0.2-2.2 ns that clears cmpaz's hold latch (bench/loop_top.sv).
 .include ../ip/lna.spice
 .include bondwire.spice
 .include ../trim/codes.spice
@@ -23,11 +24,11 @@ let vh = v(vdd)[0]/2
 let cmexp = floor(v(cmx)[0] + 0.5)
 set vh = "$&vh"
 meas tran t_az1 when v(az)=$vh fall=1
-meas tran t_clk1 when v(cmp_clk)=$vh rise=1
-meas tran t_dec1 when v(cmp_clk)=$vh fall=1
+meas tran t_clk1 when v(cmp_clk)=$vh rise=1 td=5n
+meas tran t_dec1 when v(cmp_clk)=$vh fall=1 td=5n
 meas tran t_az2 when v(az)=$vh fall=2
-meas tran t_clk2 when v(cmp_clk)=$vh rise=2
-meas tran t_dec2 when v(cmp_clk)=$vh fall=2
+meas tran t_clk2 when v(cmp_clk)=$vh rise=2 td=5n
+meas tran t_dec2 when v(cmp_clk)=$vh fall=2 td=5n
 let ta1 = t_az1 - 0.1n
 let tc1 = t_clk1 - 0.1n
 let td1 = t_dec1 - 0.1n

@@ -46,8 +46,8 @@ print quick_held_cmid quick_trim_full quick_trim_listen quick_kept_full quick_ke
 let n = 1
 repeat 14
   meas tran ta when v(az)=$vh fall=$&n
-  meas tran tc when v(cmp_clk)=$vh rise=$&n
-  meas tran tf when v(cmp_clk)=$vh fall=$&n
+  meas tran tc when v(cmp_clk)=$vh rise=$&n td=5n
+  meas tran tf when v(cmp_clk)=$vh fall=$&n td=5n
   let a1 = ta - 0.1n
   let c1 = tc - 0.1n
   let f1 = tf - 0.1n

@@ -500,3 +500,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix: rounded to the nearest code in bench/loop.sp (and bench/quick.sp's three codes).
 - Run: .ci/run at 5552e39 under taskset -c 0,1 (spec check: 58 of 61 items, loop_kept and the two pending
   cmpaz rows failed).
+
+## Loop bench: the compare figures read at the latch-clearing pulse
+
+- What failed: after bench/loop_top.sv gained its cmp_clk pulse at 0.2-2.2 ns (clearing cmpaz's hold
+  latch), the loop deck's first cmp_clk edge was that pulse: in the CI run at 23e4736 loop_win1 (row
+  loop_win) and the first step were read at 2.1 ns, the second compare's figures at the first compare. The
+  kept code (row loop_kept, from lna_cal's register at 199.5 ns) was read right.
+- Cause: the deck counts cmp_clk's edges from t = 0.
+- Fix: cmp_clk's edges counted from 5 ns (meas td=5n) in bench/loop.sp and bench/quick.sp.
+- Run: .ci/run at 23e4736 (seven cores): t_dec1 2.235 ns, loop_step_win_mv -544.7 in the loop's run.log.
