@@ -132,7 +132,10 @@ ended in SIGNOFF PASS. signoff marks every row "on the schematic" because the st
 are still schematic cells; lna_core, the whole LNA's core, is simulated as signoff's extraction of its layout in
 every row. The stretch row iip3_tt, which gates nothing, is missed and stands in `signoff/pending`. The crossings
 of the corners (doc/crossings.md, run G at fdae18b) met all their rows before the search. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), is made by `make datasheet` from the same run.
+[doc/datasheet.md](doc/datasheet.md), is made by `make datasheet` from the same run. In that run the loop row loop_win was read at the
+latch-clearing cmp_clk pulse at 2.1 ns, not at the first compare (doc/failures.md, "Loop bench: the compare figures
+read at the latch-clearing pulse"; fixed at d96d1a6); its figure there does not show the first decision. The
+kept code (loop_kept) was read right.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
