@@ -135,7 +135,9 @@ of the corners (doc/crossings.md, run G at fdae18b) met all their rows before th
 [doc/datasheet.md](doc/datasheet.md), is made by `make datasheet` from the same run. In that run the loop row loop_win was read at the
 latch-clearing cmp_clk pulse at 2.1 ns, not at the first compare (doc/failures.md, "Loop bench: the compare figures
 read at the latch-clearing pulse"; fixed at d96d1a6); its figure there does not show the first decision. The
-kept code (loop_kept) was read right.
+kept code (loop_kept) was read right. The fixed deck at d96d1a6 (signoff sim signoff/lna.toml loop --corner tt,
+extraction with pdet and cmpaz as schematics): first compare a win at +1.92 mV, second a loss at -1.90 mV,
+decided at 91 and 181 ns, cmid 2 kept; loop_kept and loop_win met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

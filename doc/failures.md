@@ -509,4 +509,5 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   kept code (row loop_kept, from lna_cal's register at 199.5 ns) was read right.
 - Cause: the deck counts cmp_clk's edges from t = 0.
 - Fix: cmp_clk's edges counted from 5 ns (meas td=5n) in bench/loop.sp and bench/quick.sp.
-- Run: .ci/run at 23e4736 (seven cores): t_dec1 2.235 ns, loop_step_win_mv -544.7 in the loop's run.log.
+- Run: .ci/run at 23e4736 (seven cores): t_dec1 2.235 ns, loop_step_win_mv -544.7 in the loop's run.log;
+  after the fix, signoff sim loop --corner tt at d96d1a6: a win at +1.92 mV, a loss at -1.90 mV, cmid 2 kept.
