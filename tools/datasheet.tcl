@@ -780,8 +780,10 @@ proc ds::startup_md {data run view} {
         lappend md "From the model, not transistors: the model bench's search record (tools/search.tcl, in"
         lappend md "\`model/<corner>/command.log\`): lna_cal in Icarus around model/lna_model.sv, whose parameters come from the"
         lappend md "bench's block simulations of the $view at the corner, with the detector and comparator at their budget"
-        lappend md "limits and seeded noise; tones -45 and -25 dBm, both ranges, 20 seeds. Shortfall: the found pair's S21"
-        lappend md "below the best of the 64 pairs, the largest."
+        lappend md "limits. The record's detector is noiseless. With the detector's own output noise (pdet table) a compare"
+        lappend md "cannot resolve neighbouring pairs, and the search fails search_shortfall and search_time. The comparator's"
+        lappend md "noise is seeded; tones -45 and -25 dBm, both ranges, 20 seeds. Shortfall: the found pair's S21 below the"
+        lappend md "best of the 64 pairs, the largest."
         lappend md ""
         lappend md {*}[ds::su_table Figure $cs [dict get $s figures] {
             "Shortfall from the best pair (dB)" search_shortfall_db

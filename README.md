@@ -283,17 +283,21 @@ Sequence, full range then listen: wait for the bias; cmid 0 to 7 at cin 0, the b
 while the candidate wins, stopping at its first loss; cmid again only if cin moved. A candidate: apply the
 best pair, wait, az (2 clocks); apply the candidate, wait, cmp_clk (1 clock); cmp_out is registered where
 cmp_clk falls and acted on a clock later; the candidate is kept only on a win. quick = 1 re-centres cmid
-alone at the held cin (candidates held + 1, + 2, ... mod 8). Every wait is a counted number of clocks, from the
-settle bench on the extraction (bench/settle.sp, no tone; the time until g1 is within 1 mV, d1 within 2 mV and
-the stack current within 0.5 % of final, plus the detector's 30 ns; worst corner of five, run at 59b9982):
+alone at the held cin (candidates held + 1, + 2, ... mod 8); its first compare comes W_DET after det_en.
+Every wait is a counted number of clocks, from the settle bench on the extraction (bench/settle.sp, no tone;
+the time until g1 is within 1 mV, d1 within 2 mV and the stack current within 0.5 % of final, plus the
+detector's 30 ns; worst corner of five, run at 59b9982):
 
 | Wait | Clocks | Settle bench, worst corner |
 |---|---|---|
 | after en rises (W_EN) | 250 (2.5 us) | 2.17 us (ss_cold) |
 | after a range change (W_RANGE) | 200 | 1.72 us (ss_hot) |
-| after a cin step (W_CIN) | 100 | 0.78 us |
+| after a one-code cin step (W_CIN) | 100 | 0.78 us |
 | after a cmid step (W_CMID) | 5 | 44 ns |
-| det_en before the first az (W_DET) | 10 | detector 30 ns budget |
+| det_en before the first az (W_DET) | 10 | the detector's 30 ns step settling only, not pdet's and cmpaz's start-up: at ss_cold the first compare after det_en rises is decided wrong |
+
+A full search started with en high from a high held cin steps cin to 0, which at the slow corners settles
+after W_CIN, so its first compare is read early.
 
 Time: 8.30 us for both ranges at tt on the model (cin does not move at any corner: one cin compare a range),
 against 15 us (row search_time; model bench at 234b6af). Logic: 400 cells after synthesis, 467 in the routed
@@ -304,7 +308,7 @@ Rows of the search (project rows in signoff/lna.toml):
 
 | Row | Limit | Bench | View |
 |---|---|---|---|
-| search_shortfall: found pair's S21 below the best of 64, both ranges, tones -45 and -25 dBm, 20 seeds | at most 0.2 dB | model (lna_cal in Icarus with model/lna_model.sv, detector and comparator at their budget limits) | model, every corner |
+| search_shortfall: found pair's S21 below the best of 64, both ranges, tones -45 and -25 dBm, 20 seeds | at most 0.2 dB | model (lna_cal in Icarus with model/lna_model.sv, detector and comparator at their budget limits). The record's detector is noiseless. With the detector's own output noise (the datasheet's pdet table) a compare cannot resolve neighbouring pairs, and the search fails search_shortfall and search_time. | model, every corner |
 | search_s11: S11 at the found full-range pair | at most -8 dB | model | model, every corner |
 | search_time: en and cal to done | at most 15 us | model | model, every corner |
 | logic_failures, logic_unknowns | 0 | logic (bench/lna_cal_tb.sv around the model) | RTL |

@@ -365,8 +365,10 @@ pdet and cmpaz are schematic cells outside the drawn core.
 From the model, not transistors: the model bench's search record (tools/search.tcl, in
 `model/<corner>/command.log`): lna_cal in Icarus around model/lna_model.sv, whose parameters come from the
 bench's block simulations of the extracted layout at the corner, with the detector and comparator at their budget
-limits and seeded noise; tones -45 and -25 dBm, both ranges, 20 seeds. Shortfall: the found pair's S21
-below the best of the 64 pairs, the largest.
+limits. The record's detector is noiseless. With the detector's own output noise (pdet table) a compare
+cannot resolve neighbouring pairs, and the search fails search_shortfall and search_time. The comparator's
+noise is seeded; tones -45 and -25 dBm, both ranges, 20 seeds. Shortfall: the found pair's S21 below the
+best of the 64 pairs, the largest.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -511,3 +511,25 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix: cmp_clk's edges counted from 5 ns (meas td=5n) in bench/loop.sp and bench/quick.sp.
 - Run: .ci/run at 23e4736 (seven cores): t_dec1 2.235 ns, loop_step_win_mv -544.7 in the loop's run.log;
   after the fix, signoff sim loop --corner tt at d96d1a6: a win at +1.92 mV, a loss at -1.90 mV, cmid 2 kept.
+
+## Search documents: the record's detector noiseless, W_DET and W_CIN narrower than stated
+
+- What failed: three statements about the start-up search. The README's rows table and the datasheet's
+  Search record gave rows search_shortfall and search_time as met with no word that the record's detector
+  is noiseless; the README's waits table gave W_DET as the detector's 30 ns budget and W_CIN as the wait
+  after any cin step, so a user would trust codes that the search does not find.
+- Cause: model/search_run.sv takes the detector at its budget with no noise (the comparator's offset and
+  noise alone), while pdet's own output noise (the datasheet's pdet table) lies mostly in the comparator's
+  band and az does not cancel it. The cmpaz bench holds det_en high from the start and the loop bench
+  starts with the detector on, so no bench runs pdet's and cmpaz's start-up before a first compare, which
+  W_DET alone precedes in quick mode and in a full search started with en high at cin 0. The settle bench
+  steps cin by one code only, while a full search started with en high from a high held cin steps it to 0.
+- Fix: the documents narrowed to what the search does: the README's waits and rows tables, the datasheet's
+  Search record (and tools/datasheet.tcl's text), settle_share's description in signoff/lna.toml; pending
+  rows search_detector_noise, search_det_startup and search_cin_reset. The circuit, the logic and the
+  limits are unchanged.
+- Run: simulations outside the project's benches, not committed, and not rerun for this note: rtl/lna_cal.sv
+  in Icarus around each corner's S21 of all 64 pairs from the extracted LNA with pdet's .noise output as
+  the decision noise, 20 seeds a corner; cmpaz's schematic at ss_cold with az W_DET after det_en; the
+  extracted LNA with cin stepped from 7 to 0. Their figures stand in no document until a project bench
+  makes them.

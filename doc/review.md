@@ -3,7 +3,7 @@
 Each finding of the design review of the plan (R1 to R11), of the second review (cases 1 and 2, in
 `doc/design_review.rst`), of the review of the first circuit (L1 to L6) and of the review of the plan for
 the drawn core and the model (N1 to N5), of the review of the drawn core (D1 to D7) and of the review of the plan
-for the robust core and the start-up search (S1 to S5),
+for the robust core and the start-up search (S1 to S5), of the search's documents (S6),
 the test or run that covers it, and its status. Rows R1 to R11 and
 cases 1 and 2 were first closed on the schematic (`signoff run signoff/lna.toml` at commit a46f758); their
 status figures below are now from the **extracted layout**, in the CI run on a clean clone named in the
@@ -47,3 +47,4 @@ README's results table (the same run gives every figure of that table), unless t
 | S3 | the search spent its 40 us on a pass whose answer is known | rtl/lna_cal.sv: cin climbs from 0 and stops at its first loss, cmid again only if cin moved; one wait counter, each wait a counted number of clocks; the search record in the model bench (tools/search.tcl, model/search_run.sv: rows search_shortfall, search_s11, search_time); the logic bench counts each search's clocks | met on the model: 8.30 us for both ranges at tt (cin never moves at any corner), shortfall 0 dB and S11 -16.47 dB at the found full pair (signoff sim model at tt, 234b6af); every corner in the CI run named in the README |
 | S4 | mode changes around the search were neither waited for nor tested | waits after en (W_EN 250 clocks) and a range change (W_RANGE 200), after a cin step (W_CIN 100) and a cmid step (W_CMID 5), each from the settle bench (bench/settle.sp, tools/post_settle.tcl: g1 within 1 mV, d1 within 2 mV, the stack within 0.5 %, plus the detector's 30 ns; row settle_share); lna_cal takes listen in and drives the range out, keeps both ranges' codes across en, clears them on reset or a new cal; the logic bench (bench/lna_cal_tb.sv: listen and en changes, restart, reset with unknown inputs) | met: settle on the extraction en 2.17 us (ss_cold), range 1.72 us (ss_hot), cin 0.78 us, cmid 44 ns (59b9982, every corner); logic 0 failures, 0 unknowns (234b6af) |
 | S5 | the new benches did not fit CI | each bench costed in simulated ns first; merged about 41 s a corner, package about 21 s; kick and function cut; the detector on the whole LNA at tt alone (pdet_lna, 150 ns), alone at every corner from d2's source (pdet); the loop at tt alone with one win and one loss (200 ns); the full quick mode a make target (make quick, doc/quick_mode.md); the search record inside the model bench | the whole CI time is in the README (Commands) and in signoff/pending (ci_time) |
+| S6 | the search's documents overstated it: a noiseless detector's record; W_DET and W_CIN as covering every first compare | README (waits, rows), datasheet's Search record, settle_share's description | open: search_detector_noise, search_det_startup, search_cin_reset in signoff/pending |
